@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+.PHONY: all test unit signoff sim phases clean
+
+all: test
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	cat signoff/pending
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+sim:
+	signoff sim signoff/isehr10.toml receiver --corner tt
+
+phases:
+	signoff sim signoff/isehr10.toml phases --corner tt
+
+clean:
+	rm -rf build .pytest_cache

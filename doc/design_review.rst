@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the requirements, the plan and the kit's files
+and by arithmetic, and the plan was fixed. A second reading of the fixed plan added four cases (R1 to R4).
+Each row gives the failing case, its severity, the fix, and the test or run that covers it now. A row whose
+covering part is not built yet says so, and the part stands in the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Branch B drives two paths in each slot, so with A's load resistance each B path sees a higher source
+       resistance than an A path. B's effective weight falls to about 0.9 of A's instead of 1.618, HRR3 drops
+       to 14 to 18 dB and the optimum gain ratio lies far outside the trim range.
+     - blocker
+     - B has half of A's load resistance and twice the transconductance of a 1.618 stage. Each connection
+       carries a series rppd (about 250 ohm with its switch) and the branch outputs stay at or below 0.4 of
+       it, so B's shared node couples its two paths only weakly.
+     - receiver rows hrr3, hrr7, gain and gain_typical at every corner, with the codes printed beside them;
+       model_gain once the model exists (pending).
+   * - 2
+     - Ring stage 0 drove its AND gates from Q_N, whose edges lead Q's, so adjacent phases overlapped at the
+       fast corner and the early edges limited HRR3 and HRR7 to 28 to 35 dB.
+     - blocker
+     - Every phase edge comes from the clock: ph[2i] = A_i AND w_lo and ph[2i+1] = B_i AND w_hi, with the
+       windows from a non-overlapping two-phase generator.
+     - phases bench: overlap_max and the twenty edge times at every corner, 1.0 and 1.5 GHz; receiver HRR rows.
+   * - 3
+     - A reset release inside the clock gate's setup window, or a slow reset net, left the rings out of step
+       for good. Reset assertion could raise ph[0] before the running phase fell.
+     - major
+     - The enable passes two flip-flops on the ungated clock, the rings leave reset with the gated clock
+       stopped, ring A takes the first gated edge, and rst_n forces both windows low before the rings clear.
+     - phases bench: reset asserted mid-run and released at several instants across one clock period, at
+       every corner, 1.0 and 1.5 GHz (phase_settle, phase_overlap).
+   * - 4
+     - The integrated clock-gating cell needs a longer high pulse in the slow corner than a 1.5 GHz clock gives.
+     - major
+     - The clock gate is a low-transparent latch (sg13g2_dllrq_1) and an AND gate.
+     - phases bench at ss_cold and ss_hot, 1.5 GHz; the logic flow's pulse-width check is not built (pending).
+   * - 5
+     - The common-mode IF output at f_IF moves by one CS trim step far below ngspice's tolerances, so the CS
+       trim would be decided by numerical error.
+     - major
+     - The branches are pseudo-differential, and the CS residue is the common mode at the tone frequency,
+       first order in the LNA imbalance.
+     - trim_cs bench (not built, pending).
+   * - 6
+     - The receiver bench at one corner and the whole CI run exceed the default run limit and the CI aim.
+     - major
+     - Whole-circuit benches allow 60 minutes and run their four transients side by side, one thread each.
+     - the receiver prints each transient's run time (run_minutes_tone1 to run_minutes_tone7); the CI wall
+       time is recorded in the README.
+   * - 7
+     - A trim pick at an end code passes, because the missing neighbour cannot be lower.
+     - minor
+     - The trim benches count an end-code pick as a lower neighbour, and the trim range is budgeted to keep
+       the optimum three codes from either end.
+     - trim_ratio and trim_cs benches (not built, pending); the receiver prints gr_code and cs_code.
+   * - 8
+     - The noise estimate left out branch A and the CG bias sink.
+     - minor
+     - The budget carries both terms (5 dB), and the row stays a stretch row.
+     - noise bench, nf_db (stretch row nf).
+   * - 9
+     - The kit's mismatch gives 4 to 5 ps of edge spread through the flip-flop, gate and driver chain, not 3 ps.
+     - minor
+     - The budget carries 5 ps, and the mismatch bench prints the spread.
+     - mismatch bench (not built, pending).
+   * - 10
+     - The trim benches' figure names differed from the rows' names.
+     - minor
+     - Both trim benches print lower_neighbours.
+     - trim_ratio and trim_cs rows (not built, pending).
+   * - 11
+     - A path's two zero-weight slots were left open, so each capacitor partly tracked and then held its
+       source, a sample-and-hold that folds the harmonics back (HRR3 of 22 dB with ideal sources).
+     - blocker
+     - In its zero slots each path's two capacitors are joined through a switch and a resistor of twice the
+       connection and branch resistance, so every capacitor sees one constant conductance.
+     - receiver HRR rows at every corner; tests/test_switch_map.py checks the array's wiring against the
+       switch map, zero-slot switches included.
+   * - R1
+     - With one pair of coupling capacitors and one gate bias shared by all three branches, the gain-ratio trim
+       moves all three branch currents together, or two bias sources fight on one node, so B/A does not move.
+     - major
+     - Each branch has its own coupling capacitors and gate bias, with B's capacitors and bias resistors scaled
+       with its gate width so that coupling loss and delay match A's.
+     - branches bench at gr_trim codes 8, 16 and 24 (see the design notes).
+   * - R2
+     - The receiver rows could pass on the schematic switch array with estimated wire loads, while the
+       requirements set HRR and gain with the array extracted. A wiring load three times the estimate would
+       take HRR3 below 38 dB, and trim cannot remove a delay error.
+     - major
+     - The receiver and trim benches will instantiate the extracted switch array, and the model will take its
+       array parameters from it. The run will fail if that netlist is missing.
+     - not built: the layout of the switch array is pending, and the receiver rows stand as schematic figures
+       until it lands.
+   * - R3
+     - The start-up row measured settling to the reference's own final value, so a reference stuck in its
+       zero-current state would pass.
+     - major
+     - The startup bench also requires the final reference current to lie within a stated tolerance of the
+       corner's live value.
+     - startup bench, bias_startup row, at both ramps and every corner.
+   * - R4
+     - A repeat of the same one-thread transient gives a run-to-run difference of exactly zero, so any
+       code-to-code difference would pass the CS trim check, even one made by numerical error.
+     - major
+     - The picked code and both neighbours are also run with another maximum time step; the ranking must hold
+       and the code-to-code differences must exceed the change between the two settings.
+     - trim_cs bench (not built, pending).
