@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff sim phases clean
+.PHONY: all test unit signoff sim phases branches switch_ron array clean
 
 all: test
 
@@ -26,3 +26,6 @@ phases:
 
 clean:
 	rm -rf build .pytest_cache
+
+branches switch_ron array:
+	signoff sim signoff/isehr10.toml $@ --corner tt

@@ -5,7 +5,7 @@ import re
 IDEAL = {"v": "voltage source", "i": "current source", "e": "controlled source", "f": "controlled source",
          "g": "controlled source", "h": "controlled source", "b": "behavioural source", "s": "switch", "w": "switch",
          "r": "ideal resistor", "l": "inductor", "a": "XSPICE model", "t": "transmission line", "o": "transmission line"}
-TRANSISTOR = re.compile(r"(?i)\bsg13_(lv|hv)_(nmos|pmos)\b")
+TRANSISTOR = re.compile(r"(?i)sg13_(lv|hv)_(nmos|pmos)")
 
 
 class NetlistError(ValueError):
@@ -26,26 +26,48 @@ def lines(text):
     return joined
 
 
-def check_transistor_circuit(text, least_transistors):
-    """The number of MOS devices inside the subcircuits. Raises on an ideal element inside one, or too few devices.
-
-    Plain capacitors are allowed there: they are the estimated wire loads.
-    """
-    depth, devices, ideal = 0, 0, []
+def subcircuits(text):
+    """{name: [model of each X instance]}, lower case. Raises on an ideal element inside a subcircuit."""
+    found, inside, ideal = {}, [], []
     for line in lines(text):
-        word = line.split()[0].lower()
+        words = line.split()
+        word = words[0].lower()
         if word == ".subckt":
-            depth += 1
+            inside.append(words[1].lower())
+            found[inside[-1]] = []
         elif word == ".ends":
-            depth -= 1
-        elif depth and word[0] in IDEAL:
+            if not inside:
+                raise NetlistError("an .ends has no .subckt")
+            inside.pop()
+        elif inside and word[0] in IDEAL:
             ideal.append(f"{IDEAL[word[0]]} '{line[:60]}'")
-        elif depth and word[0] == "x" and TRANSISTOR.search(line):
-            devices += 1
-    if depth:
+        elif inside and word[0] == "x":
+            plain = [part for part in words[1:] if "=" not in part]
+            found[inside[-1]].append(plain[-1].lower())
+    if inside:
         raise NetlistError("a .subckt has no .ends")
     if ideal:
         raise NetlistError(f"{len(ideal)} ideal elements inside the blocks, first {ideal[0]}")
-    if devices < least_transistors:
-        raise NetlistError(f"only {devices} MOS devices, where the circuit has at least {least_transistors}")
-    return devices
+    return found
+
+
+def mos_count(parts, name, above=()):
+    """MOS devices in one instance of a subcircuit, its whole hierarchy counted."""
+    if name in above:
+        raise NetlistError(f"{name} holds itself")
+    if name not in parts:
+        raise NetlistError(f"no .subckt {name}")
+    return sum(1 if TRANSISTOR.fullmatch(model) else mos_count(parts, model, (*above, name)) if model in parts else 0
+               for model in parts[name])
+
+
+def check_transistor_circuit(text, blocks):
+    """MOS devices of each named block, each counted once. Raises unless every block is there and holds MOS devices.
+
+    Plain capacitors are allowed inside the blocks: they are the estimated wire loads.
+    """
+    parts = subcircuits(text)
+    counts = {name: mos_count(parts, name.lower()) for name in blocks}
+    if empty := [name for name, count in counts.items() if not count]:
+        raise NetlistError(f"{', '.join(empty)} holds no MOS device")
+    return counts

@@ -1,0 +1,169 @@
+"""Timing of the ten phases against the clock, from one transient with several reset releases."""
+
+import math
+
+import numpy as np
+
+from measure import waves
+
+PHASES = 10
+COLUMNS = ["v(clk)", "v(rst_n)", "v(vdd)"] + [f"v(ph{k})" for k in range(PHASES)]
+
+# a steady run starts one clock cycle after the first pulse of a settled sequence
+SKIPPED_PULSES = 2
+
+
+class PhaseError(ValueError):
+    pass
+
+
+def crossings(time, values, level):
+    """Times at which values rises through level and falls through it, interpolated between points."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    times = time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+    rising = above[index + 1]
+    return times[rising], times[~rising]
+
+
+def high_intervals(time, values, level):
+    """(start, end) of every stretch above level; one that is high at an end of the record starts or ends there."""
+    rising, falling = crossings(time, values, level)
+    starts = list(rising)
+    ends = list(falling)
+    if values[0] > level:
+        starts.insert(0, time[0])
+    if values[-1] > level:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def most_at_once(intervals):
+    """Largest number of intervals open at one instant. An interval that ends where another starts does not count with it."""
+    events = sorted([(start, 1) for start, _ in intervals] + [(end, -1) for _, end in intervals])
+    count = most = 0
+    for _, step in events:
+        count += step
+        most = max(most, count)
+    return most
+
+
+def pulses(time, phases, level):
+    """(start, end, phase) of every high stretch of every phase, by start."""
+    found = [(start, end, k) for k, values in enumerate(phases) for start, end in high_intervals(time, values, level)]
+    return sorted(found)
+
+
+def settled_run(segment, period):
+    """The pulses of the longest tail of a segment that runs one-hot and in order, each about half a period wide."""
+    def good_pulse(pulse):
+        return period / 4 < pulse[1] - pulse[0] < 3 * period / 4
+
+    if not segment or not good_pulse(segment[-1]):
+        return []
+    first = len(segment) - 1
+    while first > 0:
+        before, after = segment[first - 1], segment[first]
+        gap = after[0] - before[1]
+        if not (good_pulse(before) and after[2] == (before[2] + 1) % PHASES and 0 <= gap < period / 4):
+            break
+        first -= 1
+    return segment[first:]
+
+
+def segments(time, reset, level):
+    """(release, assertion) of every release of reset; the last may run to the end of the record."""
+    releases, assertions = crossings(time, reset, level)
+    if len(releases) == 0:
+        raise PhaseError("reset is never released")
+    found = []
+    for release in releases:
+        later = assertions[assertions > release]
+        found.append((release, later[0] if len(later) else time[-1]))
+    return found
+
+
+def clock_period(time, clock, level):
+    rising, _ = crossings(time, clock, level)
+    if len(rising) < 2:
+        raise PhaseError("the clock has fewer than two rising edges")
+    return (rising[-1] - rising[0]) / (len(rising) - 1)
+
+
+def transition_time(time, values, low, high, instant, rising):
+    """10-90 % time of the edge of values that passes half supply at instant."""
+    low_rising, low_falling = crossings(time, values, low)
+    high_rising, high_falling = crossings(time, values, high)
+    if rising:
+        before, after = low_rising[low_rising <= instant], high_rising[high_rising >= instant]
+    else:
+        before, after = high_falling[high_falling <= instant], low_falling[low_falling >= instant]
+    if not len(before) or not len(after):
+        raise PhaseError(f"the edge at {instant:.4g} s does not run from rail to rail")
+    return after[0] - before[-1]
+
+
+def measure(columns):
+    """Figures of a table with the clock, the reset, the supply and the ten phases (names as in COLUMNS).
+
+    settle_cycles is inf when some release is never followed by a settled run, and the edge figures
+    are then left out if no release is.
+    """
+    missing = [name for name in ["time"] + COLUMNS if name not in columns]
+    if missing:
+        raise PhaseError(f"no column {', '.join(missing)}")
+    time = np.asarray(columns["time"], dtype=float)
+    if len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise PhaseError("time must rise from point to point")
+    supply = float(np.median(columns["v(vdd)"]))
+    if not supply > 0:
+        raise PhaseError("the supply is not positive")
+    half = supply / 2
+    phases = [np.asarray(columns[f"v(ph{k})"], dtype=float) for k in range(PHASES)]
+    period = clock_period(time, np.asarray(columns["v(clk)"], dtype=float), half)
+    every_pulse = pulses(time, phases, half)
+
+    settle = []
+    steady = []
+    for release, assertion in segments(time, np.asarray(columns["v(rst_n)"], dtype=float), half):
+        complete = [pulse for pulse in every_pulse if pulse[1] > release and pulse[1] < assertion]
+        run = settled_run(complete, period)
+        if len(run) < PHASES:
+            settle.append(math.inf)
+        else:
+            settle.append((run[0][0] - release) / period)
+            steady.append(run[SKIPPED_PULSES:])
+    figures = {"settle_cycles": max(settle), "overlap_max": most_at_once([pulse[:2] for pulse in every_pulse])}
+    if not steady:
+        return figures
+
+    slot = period / 2
+    rises = [[] for _ in range(PHASES)]
+    falls = [[] for _ in range(PHASES)]
+    for run in steady:
+        origin = np.mean([(start + end) / 2 - (j + 0.5) * slot for j, (start, end, _) in enumerate(run)])
+        for j, (start, end, k) in enumerate(run):
+            rises[k].append(start - origin - j * slot)
+            falls[k].append(end - origin - (j + 1) * slot)
+    absent = [str(k) for k in range(PHASES) if not rises[k]]
+    if absent:
+        raise PhaseError(f"no steady pulse of phase {', '.join(absent)}")
+    for k in range(PHASES):
+        figures[f"edge_rise{k}_ps"] = float(np.mean(rises[k])) * 1e12
+        figures[f"edge_fall{k}_ps"] = float(np.mean(falls[k])) * 1e12
+
+    steady_pulses = [pulse for run in steady for pulse in run]
+    widths = [end - start for start, end, _ in steady_pulses]
+    gaps = [after[0] - before[1] for run in steady for before, after in zip(run, run[1:])]
+    figures["slot_min_ps"] = min(widths) * 1e12
+    figures["slot_max_ps"] = max(widths) * 1e12
+    figures["gap_min_ps"] = min(gaps) * 1e12
+
+    low, high = 0.1 * supply, 0.9 * supply
+    figures["rise_ps"] = max(transition_time(time, phases[k], low, high, start, True) for start, _, k in steady_pulses) * 1e12
+    figures["fall_ps"] = max(transition_time(time, phases[k], low, high, end, False) for _, end, k in steady_pulses) * 1e12
+    return figures
+
+
+def measure_file(path):
+    return measure(waves.read(path, COLUMNS))
