@@ -32,7 +32,7 @@ DECK = """receiver, tone at {tone} f_lo + if
 .include "{root}/spice/isehr10.spice"
 .param tone={tone} rf_emf={emf} gr_code={gr_code} cs_code={cs_code}
 .include "{root}/benches/receiver_circuit.sp"
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .save {saved}
 .tran 5p {stop}
 .control

@@ -93,7 +93,8 @@ covering part is not built yet says so, and the part stands in the pending list 
      - major
      - Each branch has its own coupling capacitors and gate bias, with B's capacitors and bias resistors scaled
        with its gate width so that coupling loss and delay match A's.
-     - branches bench at gr_trim codes 8, 16 and 24 (see the design notes).
+     - runs of the branches bench at tt with gr_code set to 8, 16 and 24 gave B/A of 1.559, 1.615 and 1.668
+       at 200 MHz (schematic), about 0.45 % a code.
    * - R2
      - The receiver rows could pass on the schematic switch array with estimated wire loads, while the
        requirements set HRR and gain with the array extracted. A wiring load three times the estimate would

@@ -25,7 +25,32 @@ current. The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from schematic simulations (SPICE netlists with junction areas and estimated wire
+loads, no extracted layout) of the whole transistor circuit or of its block benches, made by the first full
+sign-off run (`.ci/run` on a clean clone, 2026-12-20) unless the row says otherwise. The receiver ran at the
+nominal trim codes (gr_trim 16, cs_trim 8), because the model's trim search is not built, so its harmonic
+rejection is untrimmed. The specification asks for HRR after trim.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| conversion gain, worst path (dB) | >= 12 at tt, >= 9 | 14.29 | SSCOLD_CG | 13.19 | 15.15 | receiver |
+| HRR3, worst path, untrimmed (dB) | >= 38 after trim | 42.1 | SSCOLD_H3 | **36.3** | 45.8 | receiver |
+| HRR5, worst path, untrimmed (dB) | >= 38 after trim | 63.0 | SSCOLD_H5 | 65.2 | 61.1 | receiver |
+| HRR7, worst path, untrimmed (dB) | >= 38 after trim | 59.4 | SSCOLD_H7 | 64.1 | 57.6 | receiver |
+| power at 1 GHz clock (mW) | <= 40 at tt | 28.2 | SSCOLD_PW | 22.6 | 34.2 | receiver |
+| S11, worst from 100 to 300 MHz (dB) | <= -9 | -15.5 | -14.9 | -13.8 | -15.9 | lna |
+| phase settling, worst of 5 releases (clock cycles), 1.0 / 1.5 GHz | <= 20 | 3.8 / 4.1 | 4.1 / 4.8 | 4.1 / 4.8 | 3.4 / 3.8 | phases |
+| phases high at once, most (1.0 and 1.5 GHz) | <= 1 | 1 | 1 | 1 | 1 | phases |
+| dead time between phases, least (ps), 1.5 GHz | | 30.8 | 82.5 | 76.1 | 19.9 | phases |
+| bias settling after a 10 ns / 100 us ramp (us) | <= 2 | 0.042 / 0 | 0.060 / 0 | 0.058 / 0 | 0.047 / 0 | startup |
+| reference current (uA) | 20 to 100 | 50.0 | 30.6 | 49.5 | 48.3 | startup |
+| NF at 200 MHz from .noise (dB), an estimate | <= 5 (stretch, tt) | 4.59 | | | | noise |
+
+SSCOLD_NOTE The HRR3 row is unmet at ss_hot and stands in `signoff/pending`. The rows that need the model,
+the trim search, the mismatch bench, the phase generator's RTL and flow, and the drawn and extracted switch
+array are not built yet and stand there too. One 120 ns whole-circuit transient took 24.5 minutes on one
+thread at tt with four side by side and nothing else running (about 30,000 time points), and 48 to 58
+minutes of wall time in the full run, where sixteen of them shared eight cores.
 
 ## Ports
 
