@@ -103,7 +103,7 @@ Operating point at ss_cold
 
 Transient run time
    One 120 ns whole-circuit transient took 24.5 minutes on one thread at tt, with four running side by side
-   (30,000 time points, about 48 ms a point). The phase generator holds 656 of the 799 MOS devices, and the
+   (30,000 time points, about 48 ms a point). The phase generator holds about four fifths of the 800 MOS devices, and the
    phase and clock edges set the step. A 20 ps step ceiling in place of 5 ps gave fewer points (26,000)
    but slower ones, 25.6 minutes, and the default reltol of 1e-3 took 17.6 minutes. All three gave the
    same conversion gain and HRR3 within 0.03 dB.
@@ -112,7 +112,8 @@ Receiver time-out at ss_cold
    In the first full sign-off run, sixteen receiver transients (four corners) shared eight cores, and the
    ss_cold receiver had not finished after its 60 minutes, while the other corners took 48 to 58 minutes.
    The receiver's transients now run at the default reltol of 1e-3, which cost 28 % less time at tt for
-   the same figures, and the bench allows 90 minutes.
+   the same figures, and the bench allows 90 minutes. A receiver run at ss_cold then took 26.5 minutes on
+   four cores and met every receiver row there.
 
 Open observations
 -----------------

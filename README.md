@@ -33,11 +33,11 @@ rejection is untrimmed. The specification asks for HRR after trim.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| conversion gain, worst path (dB) | >= 12 at tt, >= 9 | 14.29 | SSCOLD_CG | 13.19 | 15.15 | receiver |
-| HRR3, worst path, untrimmed (dB) | >= 38 after trim | 42.1 | SSCOLD_H3 | **36.3** | 45.8 | receiver |
-| HRR5, worst path, untrimmed (dB) | >= 38 after trim | 63.0 | SSCOLD_H5 | 65.2 | 61.1 | receiver |
-| HRR7, worst path, untrimmed (dB) | >= 38 after trim | 59.4 | SSCOLD_H7 | 64.1 | 57.6 | receiver |
-| power at 1 GHz clock (mW) | <= 40 at tt | 28.2 | SSCOLD_PW | 22.6 | 34.2 | receiver |
+| conversion gain, worst path (dB) | >= 12 at tt, >= 9 | 14.29 | 13.24 * | 13.19 | 15.15 | receiver |
+| HRR3, worst path, untrimmed (dB) | >= 38 after trim | 42.1 | 41.9 * | **36.3** | 45.8 | receiver |
+| HRR5, worst path, untrimmed (dB) | >= 38 after trim | 63.0 | 64.7 * | 65.2 | 61.1 | receiver |
+| HRR7, worst path, untrimmed (dB) | >= 38 after trim | 59.4 | 58.7 * | 64.1 | 57.6 | receiver |
+| power at 1 GHz clock (mW) | <= 40 at tt | 28.2 | 16.8 * | 22.6 | 34.2 | receiver |
 | S11, worst from 100 to 300 MHz (dB) | <= -9 | -15.5 | -14.9 | -13.8 | -15.9 | lna |
 | phase settling, worst of 5 releases (clock cycles), 1.0 / 1.5 GHz | <= 20 | 3.8 / 4.1 | 4.1 / 4.8 | 4.1 / 4.8 | 3.4 / 3.8 | phases |
 | phases high at once, most (1.0 and 1.5 GHz) | <= 1 | 1 | 1 | 1 | 1 | phases |
@@ -46,11 +46,17 @@ rejection is untrimmed. The specification asks for HRR after trim.
 | reference current (uA) | 20 to 100 | 50.0 | 30.6 | 49.5 | 48.3 | startup |
 | NF at 200 MHz from .noise (dB), an estimate | <= 5 (stretch, tt) | 4.59 | | | | noise |
 
-SSCOLD_NOTE The HRR3 row is unmet at ss_hot and stands in `signoff/pending`. The rows that need the model,
-the trim search, the mismatch bench, the phase generator's RTL and flow, and the drawn and extracted switch
-array are not built yet and stand there too. One 120 ns whole-circuit transient took 24.5 minutes on one
-thread at tt with four side by side and nothing else running (about 30,000 time points), and 48 to 58
-minutes of wall time in the full run, where sixteen of them shared eight cores.
+The full run's receiver used reltol 1e-4, and its ss_cold receiver did not finish inside its 60-minute
+allowance, so the bench now runs at reltol 1e-3 (same gain and HRR3 within 0.03 dB at tt) and allows 90
+minutes. Figures marked * come from one `signoff sim` run of that bench at ss_cold. The HRR3 row is unmet at
+ss_hot and stands in `signoff/pending`. The rows that need the model, the trim search, the mismatch bench,
+the phase generator's RTL and flow, and the drawn and extracted switch array are not built yet and stand
+there too.
+
+One 120 ns whole-circuit transient (about 800 MOS devices, four fifths of them in the phase generator) took 24.5 minutes
+on one thread at tt at reltol 1e-4, with four side by side (about 30,000 time points), 17.6 minutes at
+reltol 1e-3, and 26.5 minutes at ss_cold at reltol 1e-3. In the full run, where sixteen shared eight cores,
+they took 48 to 58 minutes of wall time, and the whole run took 65 minutes against the 30-minute aim.
 
 ## Ports
 
