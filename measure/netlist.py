@@ -19,7 +19,9 @@ def lines(text):
         line = re.sub(r"\s(\$|;).*", "", line).strip()
         if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and joined:
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError("a continuation line has nothing to continue")
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)

@@ -4,6 +4,8 @@ import math
 from collections import Counter
 from pathlib import Path
 
+from measure import netlist
+
 SLOTS = 10
 PATHS = 5
 CELL = "switch_array"
@@ -52,18 +54,11 @@ def expected():
 
 
 def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].split("$ ")[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MapError("continuation line with nothing to continue")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [" ".join(line.replace(" =", "=").replace("= ", "=").split()) for line in lines]
+    try:
+        lines = netlist.lines(text)
+    except netlist.NetlistError as error:
+        raise MapError(str(error)) from None
+    return [" ".join(line.lower().replace(" =", "=").replace("= ", "=").split()) for line in lines]
 
 
 def _subcircuits(text):

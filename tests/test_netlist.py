@@ -40,5 +40,7 @@ def test_broken_netlists_fail():
         netlist.check_transistor_circuit(CELLS.replace(".ends\n.subckt chain", ".subckt chain"), ["inv"])
     with pytest.raises(netlist.NetlistError, match="holds itself"):
         netlist.check_transistor_circuit(CELLS.replace("x2 m y vdd vss inv", "x2 m y vdd vss chain"), ["chain"])
+    with pytest.raises(netlist.NetlistError, match="continuation"):
+        netlist.check_transistor_circuit("+ w=1u\n" + CELLS, ["inv"])
     with pytest.raises(netlist.NetlistError):
         netlist.check_transistor_circuit("", ["inv"])
