@@ -20,7 +20,7 @@ PATHS = 5
 FLO, FIF = 200e6, 10e6
 START, STOP = 20e-9, 120e-9
 RF_EMF = 0.02
-BLOCKS = ("lna", "amp", "bias", "switch_array", "phase_generator")
+BLOCKS = ("lna", "amp", "bias", "switch_array", "phase_generator", "isehr10")
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # nominal codes until the trim search on the model exists
@@ -112,7 +112,7 @@ def main():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header, cells, vdd = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), float(environment("SIGNOFF_VDD"))
     try:
-        devices = netlist.check_transistor_circuit(pathlib.Path(cells).read_text(), BLOCKS)
+        devices = netlist.check_transistor_circuit(pathlib.Path(cells).read_text() + (ROOT / "spice/isehr10.spice").read_text(), BLOCKS)
     except (OSError, netlist.NetlistError) as error:
         sys.exit(f"receiver: the simulated netlist is not the transistor circuit: {error}")
     seconds = run_side_by_side(folder, write_decks(folder, header, cells))
@@ -121,7 +121,7 @@ def main():
         found = figures(tables, vdd)
     except (waves.WaveError, phasor.PhasorError) as error:
         sys.exit(f"receiver: {error}")
-    found |= {"gr_code": GR_CODE, "cs_code": CS_CODE, "mos_devices": sum(devices.values()) + 2 * devices["amp"]}
+    found |= {"gr_code": GR_CODE, "cs_code": CS_CODE, "mos_devices": devices["isehr10"]}
     found |= {f"run_minutes_tone{tone}": value / 60 for tone, value in seconds.items()}
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
