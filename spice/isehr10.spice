@@ -8,9 +8,10 @@ xbias gr_trim4 gr_trim3 gr_trim2 gr_trim1 gr_trim0 cs_trim3 cs_trim2 cs_trim1 cs
 * rf chain
 xlna rf_in lna_p lna_n cg_bias cs_bias vdd vss lna
 * b: 3.236 times a's pair and current, about half its load, for 1.618 times its open-circuit gain
-xamp_a lna_p lna_n ac_bias a_p a_n vdd vss amp pair=1 load=1
-xamp_b lna_p lna_n b_bias b_p b_n vdd vss amp pair=3.236 load=1.95
-xamp_c lna_p lna_n ac_bias c_p c_n vdd vss amp pair=1 load=1
+* a and c: 17 lift fingers raise their outputs to b's level, b's one finger is the least the cell holds
+xamp_a lna_p lna_n ac_bias a_p a_n vdd vss amp pair=1 load=1 lift=17
+xamp_b lna_p lna_n b_bias b_p b_n vdd vss amp pair=3.236 load=1.95 lift=1
+xamp_c lna_p lna_n ac_bias c_p c_n vdd vss amp pair=1 load=1 lift=17
 
 * estimated wire loads, lna to the three branch inputs
 cw_lna_p lna_p vss 40f

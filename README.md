@@ -76,7 +76,7 @@ they took 48 to 58 minutes of wall time, and the whole run took 65 minutes again
 |---|---|
 | spice/isehr10.spice | top level |
 | spice/lna.spice | CG-CS noise-cancelling LNA |
-| spice/amp.spice | branch amplifier, used three times (A and C, and B with `pair=3.236 load=1.95`) |
+| spice/amp.spice | branch amplifier, used three times (A and C with `lift=17`, and B with `pair=3.236 load=1.95 lift=1`) |
 | spice/switch_array.spice | 80 connection switches, 10 zero-slot switches and 10 path capacitors |
 | spice/phase_generator.spice | synchroniser, clock gate, windows, rings, phase gates and drivers on sg13g2_stdcell cells |
 | spice/bias.spice | constant-gm reference, start-up and trim mirrors |
