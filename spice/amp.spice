@@ -30,11 +30,10 @@ xrlp out_p vss vss rppd w={10u*load - 0.094u*lift} l=3.6u b=0 m=1
 xrln out_n vss vss rppd w={10u*load - 0.094u*lift} l=3.6u b=0 m=1
 
 * level lift
-* b carries 3.24 times a's current into 1/1.95 of its load and sat 85 mv above a. 17 pair fingers at
-* the pair's gate bias feed a's two outputs through equal resistors and raise a and c to b's level; as
-* copies of the pair they track it over the corners. Their noise reaches both outputs alike, as common
-* mode, where a current source on each output raised the noise figure from 4.59 to 5.03 db.
-* b has one finger, the least the cell holds, and rises 2 mv.
+* b carries 3.24 times a's current into 1/1.95 of its load, so a and c need more dc current to sit at
+* b's level. The lift fingers copy the pair at its gate bias, so they track it over the corners, and
+* feed both outputs through equal resistors, so their noise reaches the outputs as common mode.
+* b holds one finger, because the cell cannot leave the device out.
 xlift lift bias vdd vdd sg13_lv_pmos w={finger*lift} l=0.13u ng={lift} ad={ljarea} as={ljarea} pd={ljperim} ps={ljperim}
 * 10.4 kohm for one finger, so the lift keeps about 0.33 v across them and 0.54 v (ss_hot) to 0.78 v
 * of source-drain voltage, at least 0.29 v over its saturation voltage

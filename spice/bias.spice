@@ -29,15 +29,14 @@ xpu unit vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=5
 xnu unit unit vss vss sg13_lv_nmos w=38.5u l=8u ng=77 ad=7.39p as=7.39p pd=68.56u ps=68.56u
 
 * branch a and c gate
-* 96 units into one finger of the branch pair. Each side of a and c, 17 fingers at the higher
-* source-drain voltage of the pair, carries about 20 times this current. The 4 units over the
-* former 92 keep a's current and gain now that its output sits at b's level, 85 mv higher.
+* 96 units into one finger of the branch pair. Each side of a and c, 17 fingers at a higher
+* source-drain voltage, carries about 20 times this current.
 xnac ac_bias unit vss vss sg13_lv_nmos w=48u l=8u ng=96 ad=9.12p as=9.27p pd=84.48u ps=86.08u
 xpac ac_bias ac_bias vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u
 
 * branch b gate
-* 81 fixed units plus gr_trim, 97 units at code 16. Both pairs now sit at one level, and the one
-* unit over a's 96 sets b/a to 1.617 at code 16 (1.610 with a at 97 too).
+* 81 fixed units plus gr_trim, 97 units at code 16. The one unit over a's 96 sets b/a to 1.617
+* at code 16.
 xnb0 b_bias unit vss vss sg13_lv_nmos w=40.5u l=8u ng=81 ad=7.77p as=7.77p pd=72.08u ps=72.08u
 xng0 gr_cell0 unit vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xng1 gr_cell1 unit vss vss sg13_lv_nmos w=1u l=8u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
