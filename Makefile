@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+CORNER ?= tt
 
-.PHONY: all test unit signoff sim phases branches switch_ron array clean
+.PHONY: all test unit signoff sim trim phases branches switch_ron array front_end edges connections clean
 
 all: test
 
@@ -23,6 +24,10 @@ sim:
 
 phases:
 	signoff sim signoff/isehr10.toml phases --corner tt
+
+# the tester procedure on the model, with the block parameters of CORNER
+trim:
+	signoff sim signoff/isehr10.toml trim --corner $(CORNER)
 
 clean:
 	rm -rf build .pytest_cache

@@ -37,6 +37,34 @@ B/A ratio low with a literal half load
    conductance and B's higher output level were left out. B's load conductance is 1.95 times A's, and its
    replica has 5 more units.
 
+Branch output levels unequal
+   B carries 3.236 times A's current into 1/1.95 of its load, so its outputs sat at 0.21 V against 0.125 V
+   for A and C at tt, and A fell to 0.081 V at ss_cold. B's twenty switches then saw 85 mV less overdrive,
+   turned on later and off sooner on each phase edge, and lost weight with temperature. Whole-circuit runs
+   at ss_hot gave a worst-path HRR3 of 36.3 dB at gr_trim 16 and still rising at code 28, beyond the word.
+   A and C now carry a level lift, 17 fingers copied from the pair at its gate bias, that feeds both
+   outputs through equal rppd resistors. The three levels match within 1.5 mV at the four corners
+   (branches bench, schematic: 0.214, 0.140, 0.210 and 0.211 V at tt, ss_cold, ss_hot and ff_cold), with
+   B/A at 1.617 to 1.622 and A's gain within 0.05 dB of before. Untrimmed HRR3 at gr_trim 16 and cs_trim
+   8, worst path, went from 42.1 to 58.2 dB at tt and from 36.3 to 59.5 dB at ss_hot (before: the first
+   full sign-off run; after: transients of tones 1 and 3 at a 20 ps step ceiling, schematic).
+
+Level lift noise
+   A current source on each output of A and C, 11 fingers at the pair's gate bias, matched the levels but
+   added 0.65 of the pair's drain noise straight to the differential output, and NF rose from 4.59 to
+   5.03 dB (noise bench, tt). One lift device a branch, feeding both outputs through equal resistors,
+   puts its noise into the common mode, and NF is 4.59 dB again.
+
+B/A low after the level match
+   With both pairs at one output level, B's extra replica units, which had made up for its lower
+   source-drain voltage, raised A's current by 1 % when A took them too, and B/A fell to 1.607 to 1.612.
+   The A and C replica has 96 units against B's 97 at code 16, and B/A is 1.617 to 1.622 at the corners.
+
+Conditional devices in a cell
+   A lift guarded by .if for A and C only was netlisted for every branch, because sign-off drops
+   .if lines from cells, and ngspice stopped on a duplicate device. No cell uses conditionals, and B
+   carries one lift finger, which raises its level by 2.5 mV.
+
 Bias
 ----
 
@@ -92,6 +120,20 @@ Switch on-resistance too close to its bound
    At W = 50 um the connection switch had 48.3 ohm at ss_cold with its source at 0.3 V, where body effect
    and low overdrive add up. It is now 56 um wide, for 42 ohm (switch_ron bench).
 
+Model
+-----
+
+Trim search too slow
+   The first model stepped two LO periods for each of the 56 code and tone solutions and took 30 s for
+   the search (60 s at half the step). The network is linear, so each tone is now solved once for a
+   unit source on each branch side, and every code combines those six responses. The search takes 14 s
+   with the same figures.
+
+Icarus limits
+   Icarus 13 has no associative arrays, no array arguments to tasks or functions and no wall clock. The
+   parameter names go into a hashed table, the work arrays live in the module, and the run time is read
+   from /proc/uptime. The ten-term sums are written out, because an inner loop ran about five times slower.
+
 Whole circuit
 -------------
 
@@ -108,6 +150,13 @@ Transient run time
    but slower ones, 25.6 minutes, and the default reltol of 1e-3 took 17.6 minutes. All three gave the
    same conversion gain and HRR3 within 0.03 dB.
 
+Step ceiling at reltol 1e-3
+   At reltol 1e-4 a 20 ps step ceiling had been slower than ngspice's own 5 ps. At reltol 1e-3 it is not.
+   Side by side at tt, tones 1 and 3 took 16.9 minutes at 5 ps (25,445 points), 11.9 at 10 ps and 10.2
+   at 20 ps (10,450 points), with six transients sharing the machine with other work. The conversion
+   gain of every path moved by at most 0.015 dB and HRR3 by at most 0.13 dB between 5 and 20 ps, so the
+   whole-circuit transients now run with a 20 ps ceiling.
+
 Receiver time-out at ss_cold
    In the first full sign-off run, sixteen receiver transients (four corners) shared eight cores, and the
    ss_cold receiver had not finished after its 60 minutes, while the other corners took 48 to 58 minutes.
@@ -119,16 +168,6 @@ Open observations
 -----------------
 
 These were seen in block runs and are not failures of a limit row, but they bound the margins.
-
-Branch output levels differ
-   B's output sits at 0.21 V and A's at 0.125 V at tt (branches bench), because B carries 3.236 times A's
-   current into about half its load. In the array bench alone, a level step of that size took HRR3 at tt
-   from 54 to 40 dB, and raising B/A by 2.6 % recovered 50.6 dB, so most of it is a gain-ratio error that
-   gr_trim absorbs at the cost of trim range. The receiver's untrimmed HRR3 of about 41 dB at tt shows it.
-
-Branch A level at ss_cold
-   Branch A's output falls to 0.081 V at ss_cold, under the plan's 0.1 V floor, because the constant-gm
-   reference runs at 31 uA there. Holding 0.1 V would cost about 25 % more branch current.
 
 cs_trim margin
    The CS-trim optimum (by the LNA's common mode at 200 MHz) lies exactly three codes from either end at

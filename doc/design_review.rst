@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading the requirements, the plan and the kit's files
-and by arithmetic, and the plan was fixed. A second reading of the fixed plan added four cases (R1 to R4).
+and by arithmetic, and the plan was fixed. A second reading of the fixed plan added four cases (R1 to R4), and
+a review of the trim, mismatch, core and logic work after the first circuit landed added five (T1 to T5).
 Each row gives the failing case, its severity, the fix, and the test or run that covers it now. A row whose
 covering part is not built yet says so, and the part stands in the pending list (``signoff/pending``).
 
@@ -24,7 +25,7 @@ covering part is not built yet says so, and the part stands in the pending list 
        carries a series rppd (about 250 ohm with its switch) and the branch outputs stay at or below 0.4 of
        it, so B's shared node couples its two paths only weakly.
      - receiver rows hrr3, hrr7, gain and gain_typical at every corner, with the codes printed beside them;
-       model_gain once the model exists (pending).
+       model_gain, since the model solves B's shared output node with both of its paths.
    * - 2
      - Ring stage 0 drove its AND gates from Q_N, whose edges lead Q's, so adjacent phases overlapped at the
        fast corner and the early edges limited HRR3 and HRR7 to 28 to 35 dB.
@@ -51,19 +52,21 @@ covering part is not built yet says so, and the part stands in the pending list 
      - major
      - The branches are pseudo-differential, and the CS residue is the common mode at the tone frequency,
        first order in the LNA imbalance.
-     - trim_cs bench (not built, pending).
+     - trim_cs bench at tt, which also reruns the picked code at half the step ceiling.
    * - 6
      - The receiver bench at one corner and the whole CI run exceed the default run limit and the CI aim.
      - major
-     - Whole-circuit benches allow 60 minutes and run their four transients side by side, one thread each.
-     - the receiver prints each transient's run time (run_minutes_tone1 to run_minutes_tone7); the CI wall
-       time is recorded in the README.
+     - Whole-circuit benches allow 60 minutes and run their four transients side by side, one thread each,
+       with a 20 ps step ceiling.
+     - the receiver and trim benches print each transient's run time (run_minutes_*); the CI wall time and
+       each bench's minutes are recorded in the README.
    * - 7
      - A trim pick at an end code passes, because the missing neighbour cannot be lower.
      - minor
      - The trim benches count an end-code pick as a lower neighbour, and the trim range is budgeted to keep
        the optimum three codes from either end.
-     - trim_ratio and trim_cs benches (not built, pending); the receiver prints gr_code and cs_code.
+     - trim_ratio and trim_cs benches at tt count an end-code pick as a lower neighbour; make trim fails on
+       one; the receiver prints gr_code and cs_code and the mismatch bench the margin of both codes.
    * - 8
      - The noise estimate left out branch A and the CG bias sink.
      - minor
@@ -73,12 +76,12 @@ covering part is not built yet says so, and the part stands in the pending list 
      - The kit's mismatch gives 4 to 5 ps of edge spread through the flip-flop, gate and driver chain, not 3 ps.
      - minor
      - The budget carries 5 ps, and the mismatch bench prints the spread.
-     - mismatch bench (not built, pending).
+     - mismatch bench at ss_cold, 40 samples: edge_spread_ps and dead_time_min_ps of each sample.
    * - 10
      - The trim benches' figure names differed from the rows' names.
      - minor
      - Both trim benches print lower_neighbours.
-     - trim_ratio and trim_cs rows (not built, pending).
+     - trim_ratio and trim_cs rows.
    * - 11
      - A path's two zero-weight slots were left open, so each capacitor partly tracked and then held its
        source, a sample-and-hold that folds the harmonics back (HRR3 of 22 dB with ideal sources).
@@ -117,4 +120,43 @@ covering part is not built yet says so, and the part stands in the pending list 
      - major
      - The picked code and both neighbours are also run with another maximum time step; the ranking must hold
        and the code-to-code differences must exceed the change between the two settings.
-     - trim_cs bench (not built, pending).
+     - trim_cs bench at tt, in the cheaper form: the picked code is rerun at half the step ceiling, and the
+       run fails unless both code-to-code differences exceed the change between the two settings.
+   * - T1
+     - The trim, mismatch and fault work adds about 19 transient-equivalents to the sixteen receiver
+       transients, which with the slower machine's transient times would take CI past its 120-minute limit.
+     - blocker
+     - Whole-circuit transients run with a 20 ps step ceiling (60 % of the time, same figures); trim_cs
+       reruns only the picked code; the front-end fault has its own short command; the mismatch bench's
+       edge transient is the shortest that holds one settled LO period; each bench's minutes follow its
+       contended time.
+     - CI wall time and each bench's minutes in the README.
+   * - T2
+     - Magic extracts every finger of a multi-finger PCell as its own device, which would double the
+       whole-circuit transient once the array is extracted.
+     - blocker
+     - The models configuration will simulate a project netlist made from the extraction with parallel
+       fingers merged back, timed on one tt receiver transient first.
+     - not built: the drawn core is pending (rows layout and extracted_array).
+   * - T3
+     - B's outputs sat 85 mV above A's and C's, so B's switches saw less overdrive and an edge timing of
+       their own, which a model with one edge time a slot cannot see, and untrimmed HRR3 fell to 36.3 dB at
+       ss_hot with the gr_trim optimum beyond the word.
+     - major
+     - A and C carry a level lift copied from their pair, so the three levels match within 1.5 mV at every
+       corner with the gains unchanged.
+     - branches bench at the four corners; untrimmed HRR3 at tt and ss_hot rose from 42.1 and 36.3 dB to
+       58.2 and 59.5 dB (schematic); the receiver prints the model's untrimmed HRR and trim_ratio prints
+       the model's residue beside the transistors'.
+   * - T4
+     - A fault aimed at mismatch_yield reruns forty samples of block benches and the model.
+     - major
+     - The front-end fault (B's load without its scaling) is caught by its own command, make trim at tt,
+       which fails when a pick is an end code of its word.
+     - that fault, in CI.
+   * - T5
+     - A layout fault that moves one capacitor of a pair off the centroid passes DRC and LVS and moves no row,
+       because ngspice has no process gradient.
+     - minor
+     - The layout fault will break connectivity (a switch tapped from the wrong branch bus), which LVS catches.
+     - not built: the layout and its fault are pending (rows layout and fault_layout).

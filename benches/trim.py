@@ -1,0 +1,119 @@
+"""The production trim at one corner: block benches, then the model's search over both trim words.
+
+`trim.py procedure` is the tester procedure (make trim); it fails when a pick is an end code of its
+word. `trim.py mismatch` runs the same chain on one mismatch sample and prints whether the sample's
+trimmed harmonic rejection passes.
+"""
+
+import math
+import pathlib
+import sys
+import time
+from concurrent import futures
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import blocks  # noqa: E402
+import whole_circuit as circuit  # noqa: E402
+from measure import codes, model, params  # noqa: E402
+
+GR_LAST, CS_LAST = 31, 15
+MISMATCH_FLOOR_DB = 35
+BENCHES = {"front_end": blocks.front_end_bench, "edges": blocks.edges_bench, "connections": blocks.connections_bench}
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def block_parameters(folder, header, cells, vdd, side_by_side=True):
+    """Runs the three block benches in folder/blocks and returns their figures and the joined parameter file."""
+    where = pathlib.Path(folder) / "blocks"
+    where.mkdir(parents=True, exist_ok=True)
+    workers = len(BENCHES) if side_by_side else 1
+    try:
+        with futures.ThreadPoolExecutor(workers) as pool:
+            started = {name: pool.submit(bench, where, header, cells, vdd) for name, bench in BENCHES.items()}
+            figures = {name: job.result() for name, job in started.items()}
+        joined = pathlib.Path(folder) / "corner.params"
+        joined.write_text("".join((where / f"{name}.params").read_text() for name in BENCHES))
+        params.read([joined], params.required_names())
+    except (blocks.BenchError, params.ParamsError, OSError) as error:
+        raise TrimError(f"block benches: {error}") from None
+    return figures, joined
+
+
+def search(folder, parameter_file, gr=None, cs=None):
+    try:
+        compiled = model.build(pathlib.Path(folder) / "model")
+        return model.run(compiled, parameter_file, gr=gr, cs=cs)
+    except model.ModelError as error:
+        raise TrimError(f"model: {error}") from None
+
+
+def procedure(folder, header, cells, vdd, side_by_side=True):
+    """Block benches and the model's search; returns the model's figures, with the block figures under 'blocks'."""
+    figures, joined = block_parameters(folder, header, cells, vdd, side_by_side)
+    found = search(folder, joined)
+    for word in ("gr_code", "cs_code", "gr_end", "cs_end"):
+        found[word] = int(found[word])
+    found["blocks"] = figures
+    return found
+
+
+def model_residue_db(found, kind, code):
+    name = f"gr_residue_{code}" if kind == "ratio" else f"cs_cm_{code}"
+    if name not in found:
+        raise TrimError(f"the model printed no {name}")
+    return found[name]
+
+
+def edge_figures(parameter_file):
+    """Edge spread about ideal (rms, common offset removed) and the least dead time between adjacent phases."""
+    values = params.read([parameter_file], params.required_names())
+    period = 1 / values["f_lo"]
+    slot = period / 10
+    errors = [values[f"rise{k}"] - k * slot for k in range(10)] + [values[f"fall{k}"] - (k + 1) * slot for k in range(10)]
+    offset = sum(errors) / len(errors)
+    spread = math.sqrt(sum((error - offset) ** 2 for error in errors) / len(errors))
+    gaps = [(values[f"rise{(k + 1) % 10}"] + (period if k == 9 else 0)) - values[f"fall{k}"] for k in range(10)]
+    return {"edge_spread_ps": spread * 1e12, "dead_time_min_ps": min(gaps) * 1e12}
+
+
+def report(found, parameter_file):
+    lines = {name: value for name, value in found.items() if name != "blocks"}
+    lines["gr_margin"] = codes.margin(found["gr_code"], GR_LAST)
+    lines["cs_margin"] = codes.margin(found["cs_code"], CS_LAST)
+    lines |= edge_figures(parameter_file)
+    return lines
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) == 2 else None
+    if mode not in ("procedure", "mismatch"):
+        sys.exit("usage: trim.py procedure|mismatch")
+    bench = "trim" if mode == "procedure" else "mismatch"
+    folder = pathlib.Path(circuit.environment("SIGNOFF_DIR", bench))
+    header = circuit.environment("SIGNOFF_HEADER", bench)
+    cells = circuit.environment("SIGNOFF_NETLIST", bench)
+    vdd = float(circuit.environment("SIGNOFF_VDD", bench))
+    started = time.monotonic()
+    try:
+        found = procedure(folder, header, cells, vdd, side_by_side=mode == "procedure")
+        lines = report(found, folder / "corner.params")
+    except TrimError as error:
+        sys.exit(f"{bench}: {error}")
+    if mode == "mismatch":
+        trimmed = [lines[f"hrr{n}_trimmed_db"] for n in (3, 5, 7)]
+        lines["hrr_pass"] = int(all(value >= MISMATCH_FLOOR_DB for value in trimmed))
+    lines["minutes"] = (time.monotonic() - started) / 60
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if mode == "procedure":
+        ends = [word for word, last in (("gr_code", GR_LAST), ("cs_code", CS_LAST)) if found[word] in (0, last)]
+        if ends:
+            sys.exit(f"trim: the {' and '.join(ends)} pick is an end code of its word, so the optimum may lie outside it")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,116 @@
+"""Whole-circuit transients of isehr10, run side by side on one thread each, and their IF figures."""
+
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import netlist, phasor, waves  # noqa: E402
+
+PATHS = 5
+FLO, FIF = 200e6, 10e6
+START, STOP = 20e-9, 120e-9
+RF_EMF = 0.02
+BLOCKS = ("lna", "amp", "bias", "switch_array", "phase_generator", "isehr10")
+# A 20 ps step ceiling took 60 % of the time of ngspice's own 5 ps at reltol 1e-3, for the same
+# conversion gain within 0.02 dB and HRR3 within 0.2 dB.
+CEILING = 20e-12
+SAVED = [f"v(if_p{p})" for p in range(PATHS)] + [f"v(if_n{p})" for p in range(PATHS)] + ["i(vsup)"]
+
+DECK = """isehr10 receiver, tone at {tone} f_lo + if, gr_trim {gr_code}, cs_trim {cs_code}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/isehr10.spice"
+.param tone={tone} rf_emf={emf} gr_code={gr_code} cs_code={cs_code}
+.include "{root}/benches/receiver_circuit.sp"
+.options method=gear reltol=1e-3
+.save {saved}
+.tran 5p {stop} 0 {ceiling}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {table} {saved}
+.endc
+.end
+"""
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def environment(name, bench):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"{bench}: {name} is not set; run this bench through signoff")
+    return value
+
+
+def check_circuit(cells):
+    """MOS count of the top level; fails unless the simulated netlist is the whole transistor circuit."""
+    try:
+        text = pathlib.Path(cells).read_text() + (ROOT / "spice/isehr10.spice").read_text()
+        return netlist.check_transistor_circuit(text, BLOCKS)["isehr10"]
+    except (OSError, netlist.NetlistError) as error:
+        raise RunError(f"the simulated netlist is not the transistor circuit: {error}") from None
+
+
+def write_deck(folder, name, header, cells, tone, gr_code, cs_code, ceiling=CEILING):
+    """One transient deck; ceiling bounds the time step (s)."""
+    if tone not in (1, 3, 5, 7) or not 0 <= gr_code <= 31 or not 0 <= cs_code <= 15:
+        raise RunError(f"no such run: tone {tone}, gr_trim {gr_code}, cs_trim {cs_code}")
+    deck = pathlib.Path(folder) / f"{name}.sp"
+    deck.write_text(DECK.format(tone=tone, header=header, netlist=cells, root=ROOT, emf=RF_EMF, gr_code=gr_code,
+                                cs_code=cs_code, saved=" ".join(SAVED), stop=f"{STOP * 1e9:g}n",
+                                ceiling=f"{ceiling * 1e12:g}p", table=f"{name}.txt"))
+    return deck
+
+
+def run_side_by_side(folder, decks):
+    """Start every deck at once, one ngspice process each, and wait; returns each run's minutes."""
+    folder = pathlib.Path(folder)
+    started, running = time.monotonic(), {}
+    for name, deck in decks.items():
+        log = open(folder / f"{name}.log", "w")
+        running[name] = (subprocess.Popen(["ngspice", "-b", pathlib.Path(deck).name], cwd=folder, stdout=log,
+                                          stderr=subprocess.STDOUT), log)
+    minutes, failed = {}, []
+    for name, (process, log) in running.items():
+        process.wait()
+        log.close()
+        minutes[name] = (time.monotonic() - started) / 60
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+               or "Timestep too small" in line or "simulation(s) aborted" in line]
+        if process.returncode or bad:
+            failed.append(f"{name}: exit {process.returncode}, {bad[0] if bad else 'no error line'}")
+    if failed:
+        raise RunError("ngspice failed: " + "; ".join(failed) + f" (logs in {folder})")
+    return minutes
+
+
+def read(folder, name):
+    return waves.read(pathlib.Path(folder) / f"{name}.txt", ["time"] + SAVED)
+
+
+def if_phasors(table):
+    """Each path's differential IF phasor, volts."""
+    return [phasor.phasor(table["time"], table[f"v(if_p{p})"] - table[f"v(if_n{p})"], FIF, START, STOP)
+            for p in range(PATHS)]
+
+
+def common_mode(table, frequency):
+    """Each path's common-mode amplitude (if_p + if_n)/2 at frequency, volts."""
+    return [abs(phasor.phasor(table["time"], (table[f"v(if_p{p})"] + table[f"v(if_n{p})"]) / 2, frequency, START, STOP))
+            for p in range(PATHS)]
+
+
+def supply_power(table, vdd):
+    inside = (table["time"] >= START) & (table["time"] <= STOP)
+    current = -phasor.np.trapezoid(table["i(vsup)"][inside], table["time"][inside]) / (STOP - START)
+    return current * vdd
