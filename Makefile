@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff sim phases branches switch_ron array clean
+.PHONY: all test unit signoff sim phases branches switch_ron array front_end edges connections clean
 
 all: test
 
@@ -27,5 +27,5 @@ phases:
 clean:
 	rm -rf build .pytest_cache
 
-branches switch_ron array:
+branches switch_ron array front_end edges connections:
 	signoff sim signoff/isehr10.toml $@ --corner tt

@@ -54,8 +54,11 @@ def pulses(time, phases, level):
     return sorted(found)
 
 
-def settled_run(segment, period):
-    """The pulses of the longest tail of a segment that runs one-hot and in order, each about half a period wide."""
+def settled_run(segment, period, overlap=0.0):
+    """The pulses of the longest tail of a segment that runs one-hot and in order, each about half a period wide.
+
+    Adjacent pulses may overlap by up to overlap seconds and still count as in order.
+    """
     def good_pulse(pulse):
         return period / 4 < pulse[1] - pulse[0] < 3 * period / 4
 
@@ -65,7 +68,7 @@ def settled_run(segment, period):
     while first > 0:
         before, after = segment[first - 1], segment[first]
         gap = after[0] - before[1]
-        if not (good_pulse(before) and after[2] == (before[2] + 1) % PHASES and 0 <= gap < period / 4):
+        if not (good_pulse(before) and after[2] == (before[2] + 1) % PHASES and -overlap <= gap < period / 4):
             break
         first -= 1
     return segment[first:]
@@ -109,18 +112,8 @@ def measure(columns):
     settle_cycles is inf when some release is never followed by a settled run, and the edge figures
     are then left out if no release is.
     """
-    missing = [name for name in ["time"] + COLUMNS if name not in columns]
-    if missing:
-        raise PhaseError(f"no column {', '.join(missing)}")
-    time = np.asarray(columns["time"], dtype=float)
-    if len(time) < 3 or np.any(np.diff(time) <= 0):
-        raise PhaseError("time must rise from point to point")
-    supply = float(np.median(columns["v(vdd)"]))
-    if not supply > 0:
-        raise PhaseError("the supply is not positive")
+    time, supply, phases, period = _checked(columns)
     half = supply / 2
-    phases = [np.asarray(columns[f"v(ph{k})"], dtype=float) for k in range(PHASES)]
-    period = clock_period(time, np.asarray(columns["v(clk)"], dtype=float), half)
     every_pulse = pulses(time, phases, half)
 
     settle = []
@@ -163,6 +156,57 @@ def measure(columns):
     figures["rise_ps"] = max(transition_time(time, phases[k], low, high, start, True) for start, _, k in steady_pulses) * 1e12
     figures["fall_ps"] = max(transition_time(time, phases[k], low, high, end, False) for _, end, k in steady_pulses) * 1e12
     return figures
+
+
+def _checked(columns):
+    """Time, supply, phase waves and clock period of a table, after checking its columns."""
+    missing = [name for name in ["time"] + COLUMNS if name not in columns]
+    if missing:
+        raise PhaseError(f"no column {', '.join(missing)}")
+    time = np.asarray(columns["time"], dtype=float)
+    if len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise PhaseError("time must rise from point to point")
+    supply = float(np.median(columns["v(vdd)"]))
+    if not supply > 0:
+        raise PhaseError("the supply is not positive")
+    phases = [np.asarray(columns[f"v(ph{k})"], dtype=float) for k in range(PHASES)]
+    return time, supply, phases, clock_period(time, np.asarray(columns["v(clk)"], dtype=float), supply / 2)
+
+
+def steady_edges(columns):
+    """Half-supply rise and fall times of the ten phases in the last steady LO period after the last release.
+
+    The LO period is ten slots of half a clock period. Its ten pulses may start at any phase, and those of
+    phases that come round again before phase 0 are moved back one LO period, so rise0 is the first edge.
+    All twenty times are given against the ideal grid (rise k at k slots, fall k at k + 1), with the common
+    offset that makes their mean error zero. Returns (rises, falls, LO period).
+    """
+    time, supply, phases, period = _checked(columns)
+    release, assertion = segments(time, np.asarray(columns["v(rst_n)"], dtype=float), supply / 2)[-1]
+    complete = [pulse for pulse in pulses(time, phases, supply / 2) if release < pulse[1] < assertion]
+    slot = period / 2
+    # a sample with mismatch may overlap its neighbours slightly; that shows as negative dead time
+    run = settled_run(complete, period, overlap=slot / 4)
+    if len(run) < SKIPPED_PULSES + PHASES:
+        raise PhaseError(f"{len(run)} pulses in order after the last release of reset, "
+                         f"fewer than the {SKIPPED_PULSES + PHASES} of a steady LO period")
+    lo_period = PHASES * slot
+    rises, falls = [0.0] * PHASES, [0.0] * PHASES
+    first = run[-PHASES][2]
+    for start, end, k in run[-PHASES:]:
+        shift = lo_period if k < first else 0.0
+        rises[k], falls[k] = start - shift, end - shift
+    offset = np.mean([rises[k] - k * slot for k in range(PHASES)] + [falls[k] - (k + 1) * slot for k in range(PHASES)])
+    return [value - offset for value in rises], [value - offset for value in falls], lo_period
+
+
+def edge_figures(rises, falls, lo_period):
+    """Least dead time between adjacent phases (phase 9 to phase 0 included), and least and largest slot."""
+    if len(rises) != PHASES or len(falls) != PHASES:
+        raise PhaseError(f"expected {PHASES} rises and falls")
+    widths = [fall - rise for rise, fall in zip(rises, falls)]
+    gaps = [rises[(k + 1) % PHASES] + (lo_period if k == PHASES - 1 else 0.0) - falls[k] for k in range(PHASES)]
+    return {"dead_min": min(gaps), "slot_min": min(widths), "slot_max": max(widths)}
 
 
 def measure_file(path):

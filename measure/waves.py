@@ -45,3 +45,28 @@ def _is_number(word):
     except ValueError:
         return False
     return True
+
+
+def printed(text, names):
+    """Values of `name = value` lines in an ngspice log, for each wanted name.
+
+    A wanted name that is missing, printed twice or printed with a value that is not a finite number raises WaveError.
+    """
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or words[0] not in names:
+            continue
+        if words[0] in found:
+            raise WaveError(f"{words[0]} is printed twice")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise WaveError(f"{words[0]} is printed as {words[2]!r}, not a number") from None
+        if not np.isfinite(value):
+            raise WaveError(f"{words[0]} is printed as {words[2]}")
+        found[words[0]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise WaveError(f"no printed value of {', '.join(missing)}")
+    return found

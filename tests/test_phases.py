@@ -234,3 +234,68 @@ def test_edge_short_of_the_rail_fails():
     columns["v(ph5)"] = np.minimum(columns["v(ph5)"], 0.85 * SUPPLY)
     with pytest.raises(phases.PhaseError):
         phases.measure(columns)
+
+
+def steady(pulses, release=2.3e-9, stop=13e-9):
+    return phases.steady_edges(table(pulses, [(release, stop + 1e-9)], stop))
+
+
+@pytest.mark.parametrize("count", [14, 17])
+def test_steady_edges_on_the_ideal_grid(count):
+    # 14 and 17 pulses end the last LO period on different phases
+    rises, falls, lo_period = steady(sequence(2.3e-9 + 3.2 * PERIOD, count), stop=2.3e-9 + (3.2 + count / 2 + 0.3) * PERIOD)
+    assert lo_period == pytest.approx(5e-9, rel=1e-9)
+    for k in range(10):
+        assert rises[k] == pytest.approx(k * SLOT + GAP / 2, abs=1e-14)
+        assert falls[k] == pytest.approx((k + 1) * SLOT - GAP / 2, abs=1e-14)
+
+
+def test_steady_edges_late_phase_and_narrow_phase():
+    pulses = []
+    for start, end, k in sequence(2.3e-9 + 3.2 * PERIOD, 14):
+        if k == 6:
+            start, end = start + 12e-12, end + 12e-12
+        if k == 2:
+            start, end = start + 30e-12, end - 10e-12
+        pulses.append((start, end, k))
+    rises, falls, lo_period = steady(pulses)
+    shift = (2 * 12 + 30 - 10) / 20
+    assert rises[6] - 6 * SLOT == pytest.approx(20e-12 + 12e-12 - shift * 1e-12, abs=1e-14)
+    assert falls[6] - 7 * SLOT == pytest.approx(-20e-12 + 12e-12 - shift * 1e-12, abs=1e-14)
+    assert rises[2] - 2 * SLOT == pytest.approx(50e-12 - shift * 1e-12, abs=1e-14)
+    assert falls[2] - 3 * SLOT == pytest.approx(-30e-12 - shift * 1e-12, abs=1e-14)
+    figures = phases.edge_figures(rises, falls, lo_period)
+    assert figures["slot_min"] == pytest.approx(420e-12, abs=1e-14)
+    assert figures["slot_max"] == pytest.approx(460e-12, abs=1e-14)
+    assert figures["dead_min"] == pytest.approx(28e-12, abs=1e-14)
+
+
+def test_steady_edges_keep_a_small_overlap():
+    rises, falls, lo_period = steady(sequence(2.3e-9 + 3.2 * PERIOD, 14, gap=-10e-12))
+    assert phases.edge_figures(rises, falls, lo_period)["dead_min"] == pytest.approx(-10e-12, abs=1e-14)
+
+
+def test_steady_edges_need_a_whole_period_after_settling():
+    with pytest.raises(phases.PhaseError, match="fewer than"):
+        steady(sequence(2.3e-9 + 3.2 * PERIOD, 11))
+
+
+def test_steady_edges_missing_column_fails():
+    columns = table(sequence(2.3e-9 + 3.2 * PERIOD, 14), [(2.3e-9, 14e-9)], 13e-9)
+    del columns["v(rst_n)"]
+    with pytest.raises(phases.PhaseError):
+        phases.steady_edges(columns)
+
+
+@pytest.mark.parametrize("narrow_gap", ["wrap", "inside"])
+def test_least_dead_time_wherever_it_is(narrow_gap):
+    rises = [k * SLOT + 20e-12 for k in range(10)]
+    falls = [(k + 1) * SLOT - 20e-12 for k in range(10)]
+    if narrow_gap == "wrap":
+        falls[9] += 15e-12
+    else:
+        rises[4] -= 15e-12
+    figures = phases.edge_figures(rises, falls, 10 * SLOT)
+    assert figures["dead_min"] == pytest.approx(25e-12, abs=1e-15)
+    assert figures["slot_max"] == pytest.approx(475e-12, abs=1e-15)
+    assert figures["slot_min"] == pytest.approx(460e-12, abs=1e-15)

@@ -1,0 +1,311 @@
+"""Block benches that write the parameter files of the real-number model: front end, phase edges, switch array.
+
+Each runs at the corner of its signoff run: python3 benches/blocks.py front_end|edges|connections.
+"""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import front_end, params, phases, waves  # noqa: E402
+
+F_LO, F_IF = 200e6, 10e6
+F_CLK = 5 * F_LO
+GR_NOMINAL, CS_NOMINAL = 16, 8
+SIDE_NODES = {branch + side: f"{branch}_{side}" for branch in params.BRANCHES for side in params.SIDES}
+NODES = list(SIDE_NODES.values()) + ["lna_p", "lna_n"]
+
+# a 10 MHz grid from 200 MHz holds the LO and every tone n f_lo + f_if
+SWEEP_START, SWEEP_STEP = 200e6, 10e6
+SWEEP_POINTS = round((7 * F_LO + F_IF - SWEEP_START) / SWEEP_STEP) + 1
+
+# edges run
+# The stop leaves about 0.2 ns after the last pulse that the measurement needs at ss_cold and ss_hot. Gear
+# with a 10 ps ceiling keeps every edge within 0.7 ps of the same run at a 2 ps ceiling and reltol 1e-4
+# (edges bench, tt and ss_cold, schematic). A 20 ps ceiling ran 1.2 times faster but put edges up to 2.2 ps
+# off, because each edge then gets too few points.
+EDGE_RAMP, EDGE_RELEASE = 0.3e-9, 0.35e-9
+EDGE_STOP = 10e-9
+EDGE_OPTIONS = "method=gear"
+EDGE_MAX_STEP = 10e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def simulate(folder, name, text):
+    """Write the deck name.sp, run it in batch mode and return its wall time; raises BenchError on any failure."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log_path = folder / f"{name}.log"
+    started = time.monotonic()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - started
+    text = log_path.read_text(errors="replace")
+    failures = [line.strip() for line in text.splitlines()
+                if line.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+                or "simulation(s) aborted" in line]
+    if result.returncode or failures:
+        reason = failures[0] if failures else "no error line"
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): {reason}; see {log_path}")
+    return seconds
+
+
+def deck_head(title, header, netlist):
+    return f'{title}\n.include "{header}"\n.include "{netlist}"\n'
+
+
+def front_end_lines():
+    """Deck lines of the front end at the nominal trim codes, as front_end_circuit.sp builds it."""
+    return [f".param gr_code={GR_NOMINAL} cs_code={CS_NOMINAL}", f'.include "{ROOT}/benches/front_end_circuit.sp"']
+
+
+def write_params(path, values, names, title):
+    """Write a parameter file and read it back against the names it must hold."""
+    params.write(path, values, f"{title}, {os.environ.get('SIGNOFF_CORNER', 'corner not set')}")
+    params.read([path], names)
+
+
+# front end
+
+def trim_alters(gr_code, cs_code, vdd):
+    lines = [f"alter vgr{bit} dc = {vdd * (gr_code >> bit & 1):g}" for bit in range(5)]
+    lines += [f"alter vcs{bit} dc = {vdd * (cs_code >> bit & 1):g}" for bit in range(4)]
+    return lines
+
+
+def complex_table(name):
+    """Control lines that write every saved node's real and imaginary parts to name."""
+    lines = [f"let {node}_{part} = {function}(v({node}))" for node in NODES for part, function in (("re", "real"), ("im", "imag"))]
+    columns = " ".join(f"{node}_{part}" for node in NODES for part in ("re", "im"))
+    return lines + [f"wrdata {name} {columns}", "destroy"]
+
+
+def front_end_deck(header, netlist, vdd, runs):
+    lines = [deck_head("isehr10 front end, branch sides against trim codes", header, netlist), *front_end_lines(), "",
+             "* current injected into each branch side for its output resistance"]
+    lines += [f"iout_{side} 0 {node} dc 0 ac 0" for side, node in SIDE_NODES.items()]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(NODES)]
+    for name, (gr_code, cs_code) in runs.items():
+        lines += trim_alters(gr_code, cs_code, vdd)
+        lines.append(f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_START + (SWEEP_POINTS - 1) * SWEEP_STEP:g}")
+        lines += complex_table(f"{name}.txt")
+
+    # 1 Hz leaves the 1 nF path capacitors open
+    lines += trim_alters(GR_NOMINAL, CS_NOMINAL, vdd) + ["alter vrf ac = 0"]
+    for side, node in SIDE_NODES.items():
+        lines += [f"alter iout_{side} ac = 1", "ac lin 1 1 1", f"let r_re = real(v({node}))", f"let r_im = imag(v({node}))",
+                  f"wrdata rout_{side}.txt r_re r_im", "destroy", f"alter iout_{side} ac = 0"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def complex_entries(name, value):
+    return {f"{name}_re": value.real, f"{name}_im": value.imag}
+
+
+def node_voltages(table, row):
+    return {node: complex(table[f"{node}_re"][row], table[f"{node}_im"][row]) for node in NODES}
+
+
+def front_end_bench(folder, header, netlist, vdd):
+    folder = pathlib.Path(folder)
+    runs = {f"cs{code}": (GR_NOMINAL, code) for code in range(params.CS_CODES)}
+    runs |= {f"gr{code}": (code, CS_NOMINAL) for code in range(params.GR_CODES)}
+    seconds = simulate(folder, "front_end", front_end_deck(header, netlist, vdd, runs))
+
+    columns = ["frequency"] + [f"{node}_{part}" for node in NODES for part in ("re", "im")]
+    tones = [n * F_LO + F_IF for n in params.TONES]
+    at_lo, at_tones = {}, {}
+    for name in runs:
+        table = waves.read(folder / f"{name}.txt", columns)
+        rows = front_end.rows_at(table["frequency"], [F_LO] + tones)
+        at_lo[name] = node_voltages(table, rows[0])
+        at_tones[name] = [node_voltages(table, row) for row in rows[1:]]
+    r_out = {}
+    for side in SIDE_NODES:
+        table = waves.read(folder / f"rout_{side}.txt", ["frequency", "r_re", "r_im"])
+        r_out[side] = abs(complex(table["r_re"][0], table["r_im"][0]))
+        if not r_out[side] > 0:
+            raise BenchError(f"the output resistance of side {side} is {r_out[side]:g} ohm")
+
+    values = {"f_if": F_IF, "gr_nominal": GR_NOMINAL, "cs_nominal": CS_NOMINAL}
+    values |= {f"r_out_{side}": r_out[side] for side in SIDE_NODES}
+    for index, n in enumerate(params.TONES):
+        for side, node in SIDE_NODES.items():
+            for code in range(params.CS_CODES):
+                values |= complex_entries(f"v_{side}_h{n}_cs{code}", at_tones[f"cs{code}"][index][node])
+        for side in params.SIDES:
+            for code in range(params.GR_CODES):
+                values |= complex_entries(f"v_b{side}_h{n}_gr{code}", at_tones[f"gr{code}"][index][f"b_{side}"])
+    write_params(folder / "front_end.params", values, params.front_end_names(), "front end")
+    return front_end_figures(at_lo, at_tones, tones, r_out) | {"run_seconds": seconds}
+
+
+def front_end_figures(at_lo, at_tones, tones, r_out):
+    nominal = at_lo[f"cs{CS_NOMINAL}"]
+    figures = {"gain_a_emf_db": 20 * math.log10(abs(nominal["a_p"] - nominal["a_n"]))}
+    for n, tone, voltages in zip(params.TONES, tones, at_tones[f"cs{CS_NOMINAL}"]):
+        ratio = front_end.b_over_a(voltages)
+        figures[f"ratio_ba_h{n}"] = abs(ratio)
+        figures[f"delay_ba_h{n}_ps"] = front_end.delay(ratio, tone) * 1e12
+
+    ratios = [abs(front_end.b_over_a(at_lo[f"gr{code}"])) for code in range(params.GR_CODES)]
+    figures |= {f"ratio_ba_gr{code}": ratio for code, ratio in enumerate(ratios)}
+    mean, smallest, largest = front_end.code_steps_pct(ratios, GR_NOMINAL)
+    figures |= {"ratio_step_pct": mean, "ratio_step_min_pct": smallest, "ratio_step_max_pct": largest}
+
+    common = [front_end.common_over_differential_db(at_lo[f"cs{code}"]) for code in range(params.CS_CODES)]
+    figures |= {f"lna_cm_db_cs{code}": value for code, value in enumerate(common)}
+    figures["lna_cm_least_db"], figures["lna_cm_least_code"] = front_end.least(common)
+    return figures | {f"r_out_{side}_ohm": r_out[side] for side in SIDE_NODES}
+
+
+# phase edges
+
+LEVELS_CONTROL = """
+.control
+set num_threads=1
+op
+let level_a = v(a_p)
+let level_b = v(b_p)
+print level_a
+print level_b
+.endc
+.end
+"""
+
+
+def branch_levels(folder, header, netlist):
+    """Output levels of branch A (and C) and branch B from an operating point of the front end, and the run time."""
+    deck = "\n".join([deck_head("isehr10 branch output levels", header, netlist), *front_end_lines(), LEVELS_CONTROL])
+    seconds = simulate(folder, "levels", deck)
+    found = waves.printed((folder / "levels.log").read_text(errors="replace"), ("level_a", "level_b"))
+    return found["level_a"], found["level_b"], seconds
+
+
+def edges_deck(header, netlist, levels, options, max_step, stop):
+    saved = " ".join(["v(clk)", "v(rst_n)", "v(vdd)"] + [f"v(ph{k})" for k in range(phases.PHASES)])
+    return "\n".join([
+        deck_head("isehr10 phase edges, one steady lo period after reset", header, netlist),
+        f".param fclk={F_CLK:g} ramp={EDGE_RAMP:g} release={EDGE_RELEASE:g}",
+        f".param level_a={levels[0]!r} level_b={levels[1]!r}",
+        f'.include "{ROOT}/benches/edges_circuit.sp"',
+        f".options {options}",
+        f".tran 1p {stop:g} 0 {max_step:g} uic",
+        f".save {saved}",
+        ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata edges.txt {saved}", ".endc", ".end", ""])
+
+
+def edges_bench(folder, header, netlist, vdd, options=EDGE_OPTIONS, max_step=EDGE_MAX_STEP, stop=EDGE_STOP):
+    folder = pathlib.Path(folder)
+    level_a, level_b, level_seconds = branch_levels(folder, header, netlist)
+    seconds = level_seconds + simulate(folder, "edges", edges_deck(header, netlist, (level_a, level_b), options, max_step, stop))
+    rises, falls, lo_period = phases.steady_edges(waves.read(folder / "edges.txt", phases.COLUMNS))
+    if abs(lo_period * F_LO - 1) > 1e-3:
+        raise BenchError(f"the LO period is {lo_period:g} s, not 1/{F_LO:g} Hz")
+
+    values = {"f_lo": F_LO} | {f"rise{k}": value for k, value in enumerate(rises)}
+    values |= {f"fall{k}": value for k, value in enumerate(falls)}
+    write_params(folder / "edges.params", values, params.edge_names(), "phase edges")
+
+    slot = lo_period / phases.PHASES
+    figures = {"level_a_v": level_a, "level_b_v": level_b}
+    for k in range(phases.PHASES):
+        figures[f"rise{k}_ps"] = rises[k] * 1e12
+        figures[f"rise{k}_error_ps"] = (rises[k] - k * slot) * 1e12
+    for k in range(phases.PHASES):
+        figures[f"fall{k}_ps"] = falls[k] * 1e12
+        figures[f"fall{k}_error_ps"] = (falls[k] - (k + 1) * slot) * 1e12
+    figures |= {f"{name}_ps": value * 1e12 for name, value in phases.edge_figures(rises, falls, lo_period).items()}
+    return figures | {"run_seconds": seconds}
+
+
+# switch array
+
+CONNECTIONS_CONTROL = """
+.control
+set num_threads=1
+op
+let level_a = v(level_a)
+let level_b = v(level_b)
+let r_conn = (v(on_a_p) - v(on_if_p3)) / -i(von_a_p)
+let r_conn_b = (v(on_b_p) - v(on_if_p4)) / -i(von_b_p)
+let r_zero = (v(on_if_p0) - v(on_if_n0)) / -i(von_if_p0)
+print level_a
+print level_b
+print r_conn
+print r_conn_b
+print r_zero
+* 1 MHz, where the path capacitor is far below its switches' resistance
+alter vrf ac = 0
+ac lin 1 1meg 1meg
+let c_path = -imag(i(voff_if_p0)) / (2*pi*1meg)
+print c_path
+.endc
+.end
+"""
+
+CONNECTION_FIGURES = ("level_a", "level_b", "r_conn", "r_conn_b", "r_zero", "c_path")
+
+
+def connections_bench(folder, header, netlist, vdd):
+    folder = pathlib.Path(folder)
+    deck = "\n".join([deck_head("isehr10 connections at the branch output level", header, netlist), *front_end_lines(),
+                      f'.include "{ROOT}/benches/connections_circuit.sp"', CONNECTIONS_CONTROL])
+    seconds = simulate(folder, "connections", deck)
+    found = waves.printed((folder / "connections.log").read_text(errors="replace"), CONNECTION_FIGURES)
+    for name in ("r_conn", "r_conn_b", "r_zero", "c_path"):
+        if not (math.isfinite(found[name]) and found[name] > 0):
+            raise BenchError(f"{name} is {found[name]:g}")
+
+    values = {"r_conn": found["r_conn"], "r_zero": found["r_zero"], "c_path": found["c_path"], "c_pin": 1e-12, "r_pair": 1e4}
+    write_params(folder / "connections.params", values, params.array_names(), "switch array")
+    return {"level_a_v": found["level_a"], "level_b_v": found["level_b"], "r_conn_ohm": found["r_conn"],
+            "r_conn_at_level_b_ohm": found["r_conn_b"], "r_zero_ohm": found["r_zero"], "c_path_pf": found["c_path"] * 1e12,
+            "run_seconds": seconds}
+
+
+BENCHES = {"front_end": front_end_bench, "edges": edges_bench, "connections": connections_bench}
+
+
+def environment(bench, name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"{bench}: {name} is not set; run this bench through signoff")
+    return value
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        sys.exit(f"usage: blocks.py {'|'.join(BENCHES)}")
+    bench = arguments[0]
+    folder, header, netlist = (environment(bench, name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    supply = environment(bench, "SIGNOFF_VDD")
+    try:
+        vdd = float(supply)
+    except ValueError:
+        sys.exit(f"{bench}: SIGNOFF_VDD is {supply!r}, not a number")
+    try:
+        found = BENCHES[bench](folder, header, netlist, vdd)
+    except (BenchError, waves.WaveError, phases.PhaseError, params.ParamError, front_end.FrontEndError) as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        sys.exit(f"{bench}: {', '.join(bad)} not finite")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

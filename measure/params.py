@@ -1,0 +1,104 @@
+"""Block parameter files: one `name value` pair a line, SI units, `#` comment lines."""
+
+import math
+import re
+
+PATHS = 5
+PHASES = 10
+TONES = (1, 3, 5, 7)
+BRANCHES = ("a", "b", "c")
+SIDES = ("p", "n")
+CS_CODES = 16
+GR_CODES = 32
+
+NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
+
+
+class ParamError(ValueError):
+    pass
+
+
+def array_names():
+    return ["r_conn", "r_zero", "c_path", "c_pin", "r_pair"]
+
+
+def edge_names():
+    return ["f_lo"] + [f"rise{k}" for k in range(PHASES)] + [f"fall{k}" for k in range(PHASES)]
+
+
+def front_end_names():
+    names = ["f_if", "gr_nominal", "cs_nominal"]
+    names += [f"r_out_{x}{s}" for x in BRANCHES for s in SIDES]
+    for x in BRANCHES:
+        for s in SIDES:
+            for n in TONES:
+                for code in range(CS_CODES):
+                    names += [f"v_{x}{s}_h{n}_cs{code}_re", f"v_{x}{s}_h{n}_cs{code}_im"]
+    for s in SIDES:
+        for n in TONES:
+            for code in range(GR_CODES):
+                names += [f"v_b{s}_h{n}_gr{code}_re", f"v_b{s}_h{n}_gr{code}_im"]
+    return names
+
+
+def required_names():
+    """Every name of one corner's whole set, front end, edges and array together."""
+    return front_end_names() + edge_names() + array_names()
+
+
+def read(paths, required=None):
+    """name -> value over several files. With required, a name missing from it or absent from the files is an error."""
+    values, origin = {}, {}
+    for path in paths:
+        try:
+            with open(path) as stream:
+                lines = stream.read().splitlines()
+        except OSError as error:
+            raise ParamError(f"{path}: {error.strerror}") from None
+        for number, line in enumerate(lines, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            where = f"{path}:{number}"
+            if len(words) != 2:
+                raise ParamError(f"{where}: expected `name value`, found {line.strip()!r}")
+            name, text = words
+            if not NAME.match(name):
+                raise ParamError(f"{where}: {name!r} is not a parameter name")
+            try:
+                value = float(text)
+            except ValueError:
+                raise ParamError(f"{where}: {name} has the value {text!r}, which is not a number") from None
+            if not math.isfinite(value):
+                raise ParamError(f"{where}: {name} is not finite ({text})")
+            if name in values:
+                raise ParamError(f"{where}: {name} is given again (first at {origin[name]})")
+            values[name] = value
+            origin[name] = where
+    if required is not None:
+        wanted = set(required)
+        unknown = [name for name in values if name not in wanted]
+        if unknown:
+            raise ParamError(f"unknown parameter {unknown[0]} at {origin[unknown[0]]}" + _more(unknown))
+        missing = [name for name in required if name not in values]
+        if missing:
+            raise ParamError(f"no parameter {missing[0]} in {', '.join(str(path) for path in paths)}" + _more(missing))
+    return values
+
+
+def write(path, values, comment=None):
+    """Write name -> value, in the order given, with full precision."""
+    lines = [f"# {comment}"] if comment else []
+    for name, value in values.items():
+        if not NAME.match(name):
+            raise ParamError(f"{name!r} is not a parameter name")
+        value = float(value)
+        if not math.isfinite(value):
+            raise ParamError(f"{name} is not finite ({value})")
+        lines.append(f"{name} {value!r}")
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def _more(names):
+    return f" and {len(names) - 1} more" if len(names) > 1 else ""
