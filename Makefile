@@ -32,5 +32,5 @@ trim:
 clean:
 	rm -rf build .pytest_cache
 
-branches switch_ron array:
+branches switch_ron array front_end edges connections:
 	signoff sim signoff/isehr10.toml $@ --corner tt
