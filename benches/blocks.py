@@ -279,6 +279,9 @@ def connections_bench(folder, header, netlist, vdd):
 BENCHES = {"front_end": front_end_bench, "edges": edges_bench, "connections": connections_bench}
 
 
+FAILURES = (BenchError, waves.WaveError, phases.PhaseError, params.ParamError, front_end.FrontEndError, OSError)
+
+
 def environment(bench, name):
     value = os.environ.get(name)
     if not value:
@@ -286,19 +289,24 @@ def environment(bench, name):
     return value
 
 
+def signoff_run(bench):
+    """Run folder, header, netlist and supply of a command bench that signoff runs."""
+    folder, header, netlist, supply = (environment(bench, name) for name in
+                                       ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
+    try:
+        return pathlib.Path(folder), header, netlist, float(supply)
+    except ValueError:
+        sys.exit(f"{bench}: SIGNOFF_VDD is {supply!r}, not a number")
+
+
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         sys.exit(f"usage: blocks.py {'|'.join(BENCHES)}")
     bench = arguments[0]
-    folder, header, netlist = (environment(bench, name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    supply = environment(bench, "SIGNOFF_VDD")
-    try:
-        vdd = float(supply)
-    except ValueError:
-        sys.exit(f"{bench}: SIGNOFF_VDD is {supply!r}, not a number")
+    folder, header, netlist, vdd = signoff_run(bench)
     try:
         found = BENCHES[bench](folder, header, netlist, vdd)
-    except (BenchError, waves.WaveError, phases.PhaseError, params.ParamError, front_end.FrontEndError) as error:
+    except FAILURES as error:
         sys.exit(f"{bench}: {error}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -10,6 +10,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import blocks  # noqa: E402
 import trim  # noqa: E402
 import whole_circuit as circuit  # noqa: E402
 from whole_circuit import phasor  # noqa: E402
@@ -33,15 +34,13 @@ def transistor_figures(tables, vdd):
 
 def main():
     bench = "receiver"
-    folder = pathlib.Path(circuit.environment("SIGNOFF_DIR", bench))
-    header = circuit.environment("SIGNOFF_HEADER", bench)
-    cells = circuit.environment("SIGNOFF_NETLIST", bench)
-    vdd = float(circuit.environment("SIGNOFF_VDD", bench))
+    folder, header, cells, vdd = blocks.signoff_run(bench)
     try:
         devices = circuit.check_circuit(cells)
         model = trim.procedure(folder, header, cells, vdd)
         gr_code, cs_code = model["gr_code"], model["cs_code"]
-        decks = {f"tone{tone}": circuit.write_deck(folder, f"tone{tone}", header, cells, tone, gr_code, cs_code)
+        level = model["blocks"]["edges"]["level_a_v"]
+        decks = {f"tone{tone}": circuit.write_deck(folder, f"tone{tone}", header, cells, tone, gr_code, cs_code, level)
                  for tone in TONES}
         minutes = circuit.run_side_by_side(folder, decks)
         found = transistor_figures({tone: circuit.read(folder, f"tone{tone}") for tone in TONES}, vdd)

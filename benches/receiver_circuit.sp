@@ -1,5 +1,5 @@
 * receiver test circuit, included by the decks that benches/receiver.py writes
-* it expects .params vdd, tone, rf_emf, gr_code and cs_code
+* it expects .params vdd, tone, rf_emf, gr_code and cs_code, and a .nodeset of the if pins
 
 .param fclk=1g flo={fclk/5} fif=10meg tedge=50p
 .param ftone={tone*flo + fif}
@@ -33,11 +33,6 @@ vcs0 cs_trim0 0 {vdd*(cs_code - 2*floor(cs_code/2))}
 
 xdut rf_in clk rst_n gr_trim4 gr_trim3 gr_trim2 gr_trim1 gr_trim0 cs_trim3 cs_trim2 cs_trim1 cs_trim0
 + if_p0 if_n0 if_p1 if_n1 if_p2 if_n2 if_p3 if_n3 if_p4 if_n4 vdd 0 isehr10
-
-* In reset every switch is open and the path capacitors hold their level by leakage alone. At
-* ss_cold the operating point then fails to converge unless it starts near the branch level.
-.nodeset v(if_p0)=0.13 v(if_n0)=0.13 v(if_p1)=0.13 v(if_n1)=0.13 v(if_p2)=0.13
-+ v(if_n2)=0.13 v(if_p3)=0.13 v(if_n3)=0.13 v(if_p4)=0.13 v(if_n4)=0.13
 
 * if loads: 1 pf a pin, 10 kohm a pair
 cl_p0 if_p0 0 1p

@@ -5,7 +5,6 @@ word. `trim.py mismatch` runs the same chain on one mismatch sample and prints w
 trimmed harmonic rejection passes.
 """
 
-import math
 import pathlib
 import sys
 import time
@@ -14,7 +13,6 @@ from concurrent import futures
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import blocks  # noqa: E402
-import whole_circuit as circuit  # noqa: E402
 from measure import codes, model, params  # noqa: E402
 
 GR_LAST, CS_LAST = 31, 15
@@ -38,7 +36,7 @@ def block_parameters(folder, header, cells, vdd, side_by_side=True):
         joined = pathlib.Path(folder) / "corner.params"
         joined.write_text("".join((where / f"{name}.params").read_text() for name in BENCHES))
         params.read([joined], params.required_names())
-    except (blocks.BenchError, params.ParamsError, OSError) as error:
+    except blocks.FAILURES as error:
         raise TrimError(f"block benches: {error}") from None
     return figures, joined
 
@@ -68,23 +66,14 @@ def model_residue_db(found, kind, code):
     return found[name]
 
 
-def edge_figures(parameter_file):
-    """Edge spread about ideal (rms, common offset removed) and the least dead time between adjacent phases."""
-    values = params.read([parameter_file], params.required_names())
-    period = 1 / values["f_lo"]
-    slot = period / 10
-    errors = [values[f"rise{k}"] - k * slot for k in range(10)] + [values[f"fall{k}"] - (k + 1) * slot for k in range(10)]
-    offset = sum(errors) / len(errors)
-    spread = math.sqrt(sum((error - offset) ** 2 for error in errors) / len(errors))
-    gaps = [(values[f"rise{(k + 1) % 10}"] + (period if k == 9 else 0)) - values[f"fall{k}"] for k in range(10)]
-    return {"edge_spread_ps": spread * 1e12, "dead_time_min_ps": min(gaps) * 1e12}
-
-
-def report(found, parameter_file):
+def report(found):
+    """The model's figures, the code margins, and the edge figures of the block bench."""
     lines = {name: value for name, value in found.items() if name != "blocks"}
     lines["gr_margin"] = codes.margin(found["gr_code"], GR_LAST)
     lines["cs_margin"] = codes.margin(found["cs_code"], CS_LAST)
-    lines |= edge_figures(parameter_file)
+    edges = found["blocks"]["edges"]
+    for name in ("spread_ps", "dead_min_ps", "slot_min_ps", "slot_max_ps", "level_a_v", "level_b_v"):
+        lines[f"edge_{name}" if name.endswith("_ps") else name] = edges[name]
     return lines
 
 
@@ -93,14 +82,11 @@ def main():
     if mode not in ("procedure", "mismatch"):
         sys.exit("usage: trim.py procedure|mismatch")
     bench = "trim" if mode == "procedure" else "mismatch"
-    folder = pathlib.Path(circuit.environment("SIGNOFF_DIR", bench))
-    header = circuit.environment("SIGNOFF_HEADER", bench)
-    cells = circuit.environment("SIGNOFF_NETLIST", bench)
-    vdd = float(circuit.environment("SIGNOFF_VDD", bench))
+    folder, header, cells, vdd = blocks.signoff_run(bench)
     started = time.monotonic()
     try:
         found = procedure(folder, header, cells, vdd, side_by_side=mode == "procedure")
-        lines = report(found, folder / "corner.params")
+        lines = report(found)
     except TrimError as error:
         sys.exit(f"{bench}: {error}")
     if mode == "mismatch":

@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import blocks  # noqa: E402
 import trim  # noqa: E402
 from measure import codes  # noqa: E402
 import whole_circuit as circuit  # noqa: E402
@@ -39,22 +40,20 @@ def main():
         sys.exit("usage: trim_check.py ratio|cs")
     word = WORDS[kind]
     bench = word["bench"]
-    folder = pathlib.Path(circuit.environment("SIGNOFF_DIR", bench))
-    header = circuit.environment("SIGNOFF_HEADER", bench)
-    cells = circuit.environment("SIGNOFF_NETLIST", bench)
-    vdd = float(circuit.environment("SIGNOFF_VDD", bench))
+    folder, header, cells, vdd = blocks.signoff_run(bench)
     try:
         circuit.check_circuit(cells)
         model = trim.procedure(folder, header, cells, vdd)
         pick = model[word["code"]]
+        level = model["blocks"]["edges"]["level_a_v"]
         checked = [pick] + codes.neighbours(pick, word["last"])
         runs = {}
         for code in checked:
             gr_code = code if kind == "ratio" else model["gr_code"]
             cs_code = code if kind == "cs" else model["cs_code"]
-            runs[f"code{code}"] = circuit.write_deck(folder, f"code{code}", header, cells, word["tone"], gr_code, cs_code)
+            runs[f"code{code}"] = circuit.write_deck(folder, f"code{code}", header, cells, word["tone"], gr_code, cs_code, level)
         if kind == "cs":
-            runs["repeat"] = circuit.write_deck(folder, "repeat", header, cells, word["tone"], model["gr_code"], pick,
+            runs["repeat"] = circuit.write_deck(folder, "repeat", header, cells, word["tone"], model["gr_code"], pick, level,
                                                 ceiling=REPEAT_CEILING)
         minutes = circuit.run_side_by_side(folder, runs)
         residues = {code: residue(kind, circuit.read(folder, f"code{code}")) for code in checked}

@@ -1,6 +1,5 @@
 """Whole-circuit transients of isehr10, run side by side on one thread each, and their IF figures."""
 
-import os
 import pathlib
 import subprocess
 import sys
@@ -9,6 +8,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import blocks  # noqa: E402
 from measure import netlist, phasor, waves  # noqa: E402
 
 PATHS = 5
@@ -19,7 +19,8 @@ BLOCKS = ("lna", "amp", "bias", "switch_array", "phase_generator", "isehr10")
 # A 20 ps step ceiling took 60 % of the time of ngspice's own 5 ps at reltol 1e-3, for the same
 # conversion gain within 0.02 dB and HRR3 within 0.2 dB.
 CEILING = 20e-12
-SAVED = [f"v(if_p{p})" for p in range(PATHS)] + [f"v(if_n{p})" for p in range(PATHS)] + ["i(vsup)"]
+PINS = [f"if_p{p}" for p in range(PATHS)] + [f"if_n{p}" for p in range(PATHS)]
+SAVED = [f"v({pin})" for pin in PINS] + ["i(vsup)"]
 
 DECK = """isehr10 receiver, tone at {tone} f_lo + if, gr_trim {gr_code}, cs_trim {cs_code}
 .include "{header}"
@@ -27,6 +28,7 @@ DECK = """isehr10 receiver, tone at {tone} f_lo + if, gr_trim {gr_code}, cs_trim
 .include "{root}/spice/isehr10.spice"
 .param tone={tone} rf_emf={emf} gr_code={gr_code} cs_code={cs_code}
 .include "{root}/benches/receiver_circuit.sp"
+.nodeset {nodeset}
 .options method=gear reltol=1e-3
 .save {saved}
 .tran 5p {stop} 0 {ceiling}
@@ -44,13 +46,6 @@ class RunError(RuntimeError):
     pass
 
 
-def environment(name, bench):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"{bench}: {name} is not set; run this bench through signoff")
-    return value
-
-
 def check_circuit(cells):
     """MOS count of the top level; fails unless the simulated netlist is the whole transistor circuit."""
     try:
@@ -60,14 +55,19 @@ def check_circuit(cells):
         raise RunError(f"the simulated netlist is not the transistor circuit: {error}") from None
 
 
-def write_deck(folder, name, header, cells, tone, gr_code, cs_code, ceiling=CEILING):
-    """One transient deck; ceiling bounds the time step (s)."""
+def write_deck(folder, name, header, cells, tone, gr_code, cs_code, level, ceiling=CEILING):
+    """One transient deck. level is the branch output level (V) and ceiling bounds the time step (s).
+
+    In reset every switch is open and the path capacitors hold their level by leakage alone, so the
+    operating point fails at ss_cold unless the IF pins start near the branch output level.
+    """
     if tone not in (1, 3, 5, 7) or not 0 <= gr_code <= 31 or not 0 <= cs_code <= 15:
         raise RunError(f"no such run: tone {tone}, gr_trim {gr_code}, cs_trim {cs_code}")
     deck = pathlib.Path(folder) / f"{name}.sp"
     deck.write_text(DECK.format(tone=tone, header=header, netlist=cells, root=ROOT, emf=RF_EMF, gr_code=gr_code,
                                 cs_code=cs_code, saved=" ".join(SAVED), stop=f"{STOP * 1e9:g}n",
-                                ceiling=f"{ceiling * 1e12:g}p", table=f"{name}.txt"))
+                                ceiling=f"{ceiling * 1e12:g}p", table=f"{name}.txt",
+                                nodeset=" ".join(f"v({pin})={level:.4g}" for pin in PINS)))
     return deck
 
 

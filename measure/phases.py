@@ -201,12 +201,18 @@ def steady_edges(columns):
 
 
 def edge_figures(rises, falls, lo_period):
-    """Least dead time between adjacent phases (phase 9 to phase 0 included), and least and largest slot."""
+    """Least dead time between adjacent phases (phase 9 to phase 0 included), least and largest slot, and
+    the rms spread of the twenty edges about their ideal places. The rises' and the falls' own mean
+    offsets are removed, so the dead time that every phase shares is no spread."""
     if len(rises) != PHASES or len(falls) != PHASES:
         raise PhaseError(f"expected {PHASES} rises and falls")
     widths = [fall - rise for rise, fall in zip(rises, falls)]
     gaps = [rises[(k + 1) % PHASES] + (lo_period if k == PHASES - 1 else 0.0) - falls[k] for k in range(PHASES)]
-    return {"dead_min": min(gaps), "slot_min": min(widths), "slot_max": max(widths)}
+    slot = lo_period / PHASES
+    rise_errors = np.array([rise - k * slot for k, rise in enumerate(rises)])
+    fall_errors = np.array([fall - (k + 1) * slot for k, fall in enumerate(falls)])
+    spread = float(np.sqrt((np.var(rise_errors) + np.var(fall_errors)) / 2))
+    return {"dead_min": min(gaps), "slot_min": min(widths), "slot_max": max(widths), "spread": spread}
 
 
 def measure_file(path):

@@ -270,6 +270,18 @@ def test_steady_edges_late_phase_and_narrow_phase():
     assert figures["dead_min"] == pytest.approx(28e-12, abs=1e-14)
 
 
+def test_edge_spread_ignores_the_shared_dead_time():
+    slot = 500e-12
+    rises = [k * slot + 17e-12 for k in range(10)]
+    falls = [(k + 1) * slot - 15e-12 for k in range(10)]
+    assert phases.edge_figures(rises, falls, 10 * slot)["spread"] == pytest.approx(0, abs=1e-18)
+    # one rise in ten 20 ps late: the rises' spread is 20 ps * sqrt(0.1 * 0.9) = 6 ps, the falls' is 0
+    rises[3] += 20e-12
+    assert phases.edge_figures(rises, falls, 10 * slot)["spread"] == pytest.approx(6e-12 / 2 ** 0.5, rel=1e-9)
+    falls[6] -= 20e-12
+    assert phases.edge_figures(rises, falls, 10 * slot)["spread"] == pytest.approx(6e-12, rel=1e-9)
+
+
 def test_steady_edges_keep_a_small_overlap():
     rises, falls, lo_period = steady(sequence(2.3e-9 + 3.2 * PERIOD, 14, gap=-10e-12))
     assert phases.edge_figures(rises, falls, lo_period)["dead_min"] == pytest.approx(-10e-12, abs=1e-14)
