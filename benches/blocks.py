@@ -16,14 +16,12 @@ sys.path.insert(0, str(ROOT))
 from measure import front_end, params, phases, waves  # noqa: E402
 
 F_LO, F_IF = 200e6, 10e6
-F_CLK = 5 * F_LO
 GR_NOMINAL, CS_NOMINAL = 16, 8
 SIDE_NODES = {branch + side: f"{branch}_{side}" for branch in params.BRANCHES for side in params.SIDES}
 NODES = list(SIDE_NODES.values()) + ["lna_p", "lna_n"]
 
-# a 10 MHz grid from 200 MHz holds the LO and every tone n f_lo + f_if
-SWEEP_START, SWEEP_STEP = 200e6, 10e6
-SWEEP_POINTS = round((7 * F_LO + F_IF - SWEEP_START) / SWEEP_STEP) + 1
+# a grid of f_if steps from f_lo holds the LO and every tone n f_lo + f_if
+SWEEP_STEP = F_IF
 
 # edges run
 # The stop leaves about 0.2 ns after the last pulse that the measurement needs at ss_cold and ss_hot. Gear
@@ -89,7 +87,15 @@ def complex_table(name):
     return lines + [f"wrdata {name} {columns}", "destroy"]
 
 
-def front_end_deck(header, netlist, vdd, runs):
+def sweep(flo):
+    """Points, first and last frequency of the ac sweep, f_if steps from f_lo to the last tone at 7 f_lo + f_if."""
+    if not flo > 0 or abs(flo / SWEEP_STEP - round(flo / SWEEP_STEP)) > 1e-9:
+        raise BenchError(f"f_lo of {flo:g} Hz is no multiple of the {SWEEP_STEP:g} Hz sweep step")
+    points = round((6 * flo + F_IF) / SWEEP_STEP) + 1
+    return points, flo, flo + (points - 1) * SWEEP_STEP
+
+
+def front_end_deck(header, netlist, vdd, runs, flo):
     lines = [deck_head("isehr10 front end, branch sides against trim codes", header, netlist), *front_end_lines(), "",
              "* current injected into each branch side for its output resistance"]
     lines += [f"iout_{side} 0 {node} dc 0 ac 0" for side, node in SIDE_NODES.items()]
@@ -97,7 +103,7 @@ def front_end_deck(header, netlist, vdd, runs):
               "save " + " ".join(NODES)]
     for name, (gr_code, cs_code) in runs.items():
         lines += trim_alters(gr_code, cs_code, vdd)
-        lines.append(f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_START + (SWEEP_POINTS - 1) * SWEEP_STEP:g}")
+        lines.append("ac lin {} {:g} {:g}".format(*sweep(flo)))
         lines += complex_table(f"{name}.txt")
 
     # 1 Hz leaves the 1 nF path capacitors open
@@ -117,18 +123,18 @@ def node_voltages(table, row):
     return {node: complex(table[f"{node}_re"][row], table[f"{node}_im"][row]) for node in NODES}
 
 
-def front_end_bench(folder, header, netlist, vdd):
+def front_end_bench(folder, header, netlist, vdd, flo=F_LO):
     folder = pathlib.Path(folder)
     runs = {f"cs{code}": (GR_NOMINAL, code) for code in range(params.CS_CODES)}
     runs |= {f"gr{code}": (code, CS_NOMINAL) for code in range(params.GR_CODES)}
-    seconds = simulate(folder, "front_end", front_end_deck(header, netlist, vdd, runs))
+    seconds = simulate(folder, "front_end", front_end_deck(header, netlist, vdd, runs, flo))
 
     columns = ["frequency"] + [f"{node}_{part}" for node in NODES for part in ("re", "im")]
-    tones = [n * F_LO + F_IF for n in params.TONES]
+    tones = [n * flo + F_IF for n in params.TONES]
     at_lo, at_tones = {}, {}
     for name in runs:
         table = waves.read(folder / f"{name}.txt", columns)
-        rows = front_end.rows_at(table["frequency"], [F_LO] + tones)
+        rows = front_end.rows_at(table["frequency"], [flo] + tones)
         at_lo[name] = node_voltages(table, rows[0])
         at_tones[name] = [node_voltages(table, row) for row in rows[1:]]
     r_out = {}
@@ -193,11 +199,11 @@ def branch_levels(folder, header, netlist):
     return found["level_a"], found["level_b"], seconds
 
 
-def edges_deck(header, netlist, levels, options, max_step, stop):
+def edges_deck(header, netlist, levels, options, max_step, stop, flo):
     saved = " ".join(["v(clk)", "v(rst_n)", "v(vdd)"] + [f"v(ph{k})" for k in range(phases.PHASES)])
     return "\n".join([
         deck_head("isehr10 phase edges, one steady lo period after reset", header, netlist),
-        f".param fclk={F_CLK:g} ramp={EDGE_RAMP:g} release={EDGE_RELEASE:g}",
+        f".param fclk={5 * flo:g} ramp={EDGE_RAMP:g} release={EDGE_RELEASE:g}",
         f".param level_a={levels[0]!r} level_b={levels[1]!r}",
         f'.include "{ROOT}/benches/edges_circuit.sp"',
         f".options {options}",
@@ -207,15 +213,17 @@ def edges_deck(header, netlist, levels, options, max_step, stop):
         f"wrdata edges.txt {saved}", ".endc", ".end", ""])
 
 
-def edges_bench(folder, header, netlist, vdd, options=EDGE_OPTIONS, max_step=EDGE_MAX_STEP, stop=EDGE_STOP):
+def edges_bench(folder, header, netlist, vdd, flo=F_LO, options=EDGE_OPTIONS, max_step=EDGE_MAX_STEP, stop=None):
     folder = pathlib.Path(folder)
+    if stop is None:
+        stop = EDGE_STOP * max(1.0, F_LO / flo)
     level_a, level_b, level_seconds = branch_levels(folder, header, netlist)
-    seconds = level_seconds + simulate(folder, "edges", edges_deck(header, netlist, (level_a, level_b), options, max_step, stop))
+    seconds = level_seconds + simulate(folder, "edges", edges_deck(header, netlist, (level_a, level_b), options, max_step, stop, flo))
     rises, falls, lo_period = phases.steady_edges(waves.read(folder / "edges.txt", phases.COLUMNS))
-    if abs(lo_period * F_LO - 1) > 1e-3:
-        raise BenchError(f"the LO period is {lo_period:g} s, not 1/{F_LO:g} Hz")
+    if abs(lo_period * flo - 1) > 1e-3:
+        raise BenchError(f"the LO period is {lo_period:g} s, not 1/{flo:g} Hz")
 
-    values = {"f_lo": F_LO} | {f"rise{k}": value for k, value in enumerate(rises)}
+    values = {"f_lo": flo} | {f"rise{k}": value for k, value in enumerate(rises)}
     values |= {f"fall{k}": value for k, value in enumerate(falls)}
     write_params(folder / "edges.params", values, params.edge_names(), "phase edges")
 
@@ -277,6 +285,7 @@ def connections_bench(folder, header, netlist, vdd):
 
 
 BENCHES = {"front_end": front_end_bench, "edges": edges_bench, "connections": connections_bench}
+AT_LO = ("front_end", "edges")
 
 
 FAILURES = (BenchError, waves.WaveError, phases.PhaseError, params.ParamError, front_end.FrontEndError, OSError)
@@ -290,22 +299,30 @@ def environment(bench, name):
 
 
 def signoff_run(bench):
-    """Run folder, header, netlist and supply of a command bench that signoff runs."""
+    """Run folder, header, netlist, supply and LO frequency of a command bench that signoff runs.
+
+    The LO frequency is the specification's 200 MHz unless the run sets flo (signoff sim --at flo=...).
+    """
     folder, header, netlist, supply = (environment(bench, name) for name in
                                        ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
+    flo = os.environ.get("SIGNOFF_FLO", str(F_LO))
     try:
-        return pathlib.Path(folder), header, netlist, float(supply)
+        supply = float(supply)
     except ValueError:
         sys.exit(f"{bench}: SIGNOFF_VDD is {supply!r}, not a number")
+    try:
+        return pathlib.Path(folder), header, netlist, supply, float(flo)
+    except ValueError:
+        sys.exit(f"{bench}: SIGNOFF_FLO is {flo!r}, not a frequency in hertz")
 
 
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         sys.exit(f"usage: blocks.py {'|'.join(BENCHES)}")
     bench = arguments[0]
-    folder, header, netlist, vdd = signoff_run(bench)
+    folder, header, netlist, vdd, flo = signoff_run(bench)
     try:
-        found = BENCHES[bench](folder, header, netlist, vdd)
+        found = BENCHES[bench](folder, header, netlist, vdd, **({"flo": flo} if bench in AT_LO else {}))
     except FAILURES as error:
         sys.exit(f"{bench}: {error}")
     for name, value in found.items():

@@ -34,13 +34,13 @@ def transistor_figures(tables, vdd):
 
 def main():
     bench = "receiver"
-    folder, header, cells, vdd = blocks.signoff_run(bench)
+    folder, header, cells, vdd, flo = blocks.signoff_run(bench)
     try:
         devices = circuit.check_circuit(cells)
-        model = trim.procedure(folder, header, cells, vdd)
+        model = trim.procedure(folder, header, cells, vdd, flo)
         gr_code, cs_code = model["gr_code"], model["cs_code"]
         level = model["blocks"]["edges"]["level_a_v"]
-        decks = {f"tone{tone}": circuit.write_deck(folder, f"tone{tone}", header, cells, tone, gr_code, cs_code, level)
+        decks = {f"tone{tone}": circuit.write_deck(folder, f"tone{tone}", header, cells, tone, gr_code, cs_code, level, flo)
                  for tone in TONES}
         minutes = circuit.run_side_by_side(folder, decks)
         found = transistor_figures({tone: circuit.read(folder, f"tone{tone}") for tone in TONES}, vdd)

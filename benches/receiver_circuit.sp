@@ -1,7 +1,7 @@
 * receiver test circuit, included by the decks that benches/receiver.py writes
-* it expects .params vdd, tone, rf_emf, gr_code and cs_code, and a .nodeset of the if pins
+* it expects .params vdd, fclk, tone, rf_emf, gr_code and cs_code, and a .nodeset of the if pins
 
-.param fclk=1g flo={fclk/5} fif=10meg tedge=50p
+.param flo={fclk/5} fif=10meg tedge=50p
 .param ftone={tone*flo + fif}
 
 * supply

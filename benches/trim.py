@@ -17,24 +17,24 @@ from measure import codes, model, params  # noqa: E402
 
 GR_LAST, CS_LAST = 31, 15
 MISMATCH_FLOOR_DB = 35
-BENCHES = {"front_end": blocks.front_end_bench, "edges": blocks.edges_bench, "connections": blocks.connections_bench}
 
 
 class TrimError(RuntimeError):
     pass
 
 
-def block_parameters(folder, header, cells, vdd, side_by_side=True):
+def block_parameters(folder, header, cells, vdd, flo, side_by_side=True):
     """Runs the three block benches in folder/blocks and returns their figures and the joined parameter file."""
     where = pathlib.Path(folder) / "blocks"
     where.mkdir(parents=True, exist_ok=True)
     workers = len(BENCHES) if side_by_side else 1
     try:
         with futures.ThreadPoolExecutor(workers) as pool:
-            started = {name: pool.submit(bench, where, header, cells, vdd) for name, bench in BENCHES.items()}
+            started = {name: pool.submit(bench, where, header, cells, vdd, **({"flo": flo} if name in blocks.AT_LO else {}))
+                       for name, bench in blocks.BENCHES.items()}
             figures = {name: job.result() for name, job in started.items()}
         joined = pathlib.Path(folder) / "corner.params"
-        joined.write_text("".join((where / f"{name}.params").read_text() for name in BENCHES))
+        joined.write_text("".join((where / f"{name}.params").read_text() for name in blocks.BENCHES))
         params.read([joined], params.required_names())
     except blocks.FAILURES as error:
         raise TrimError(f"block benches: {error}") from None
@@ -49,9 +49,9 @@ def search(folder, parameter_file, gr=None, cs=None):
         raise TrimError(f"model: {error}") from None
 
 
-def procedure(folder, header, cells, vdd, side_by_side=True):
+def procedure(folder, header, cells, vdd, flo, side_by_side=True):
     """Block benches and the model's search; returns the model's figures, with the block figures under 'blocks'."""
-    figures, joined = block_parameters(folder, header, cells, vdd, side_by_side)
+    figures, joined = block_parameters(folder, header, cells, vdd, flo, side_by_side)
     found = search(folder, joined)
     for word in ("gr_code", "cs_code", "gr_end", "cs_end"):
         found[word] = int(found[word])
@@ -82,10 +82,10 @@ def main():
     if mode not in ("procedure", "mismatch"):
         sys.exit("usage: trim.py procedure|mismatch")
     bench = "trim" if mode == "procedure" else "mismatch"
-    folder, header, cells, vdd = blocks.signoff_run(bench)
+    folder, header, cells, vdd, flo = blocks.signoff_run(bench)
     started = time.monotonic()
     try:
-        found = procedure(folder, header, cells, vdd, side_by_side=mode == "procedure")
+        found = procedure(folder, header, cells, vdd, flo, side_by_side=mode == "procedure")
         lines = report(found)
     except TrimError as error:
         sys.exit(f"{bench}: {error}")

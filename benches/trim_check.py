@@ -24,13 +24,13 @@ WORDS = {
 }
 
 
-def residue(kind, table):
+def residue(kind, table, flo):
     """Largest residue over the five paths per volt of source EMF: the IF of the harmonic's tone for
     gr_trim, the common mode at the tone frequency for cs_trim."""
     if kind == "ratio":
         values = [abs(value) for value in circuit.if_phasors(table)]
     else:
-        values = circuit.common_mode(table, circuit.FLO + circuit.FIF)
+        values = circuit.common_mode(table, flo + circuit.FIF)
     return max(values) / circuit.RF_EMF
 
 
@@ -40,10 +40,10 @@ def main():
         sys.exit("usage: trim_check.py ratio|cs")
     word = WORDS[kind]
     bench = word["bench"]
-    folder, header, cells, vdd = blocks.signoff_run(bench)
+    folder, header, cells, vdd, flo = blocks.signoff_run(bench)
     try:
         circuit.check_circuit(cells)
-        model = trim.procedure(folder, header, cells, vdd)
+        model = trim.procedure(folder, header, cells, vdd, flo)
         pick = model[word["code"]]
         level = model["blocks"]["edges"]["level_a_v"]
         checked = [pick] + codes.neighbours(pick, word["last"])
@@ -51,13 +51,13 @@ def main():
         for code in checked:
             gr_code = code if kind == "ratio" else model["gr_code"]
             cs_code = code if kind == "cs" else model["cs_code"]
-            runs[f"code{code}"] = circuit.write_deck(folder, f"code{code}", header, cells, word["tone"], gr_code, cs_code, level)
+            runs[f"code{code}"] = circuit.write_deck(folder, f"code{code}", header, cells, word["tone"], gr_code, cs_code, level, flo)
         if kind == "cs":
-            runs["repeat"] = circuit.write_deck(folder, "repeat", header, cells, word["tone"], model["gr_code"], pick, level,
+            runs["repeat"] = circuit.write_deck(folder, "repeat", header, cells, word["tone"], model["gr_code"], pick, level, flo,
                                                 ceiling=REPEAT_CEILING)
         minutes = circuit.run_side_by_side(folder, runs)
-        residues = {code: residue(kind, circuit.read(folder, f"code{code}")) for code in checked}
-        repeat = residue(kind, circuit.read(folder, "repeat")) if kind == "cs" else None
+        residues = {code: residue(kind, circuit.read(folder, f"code{code}"), flo) for code in checked}
+        repeat = residue(kind, circuit.read(folder, "repeat"), flo) if kind == "cs" else None
     except (trim.TrimError, circuit.RunError, circuit.waves.WaveError, phasor.PhasorError) as error:
         sys.exit(f"{bench}: {error}")
 

@@ -12,7 +12,7 @@ import blocks  # noqa: E402
 from measure import netlist, phasor, waves  # noqa: E402
 
 PATHS = 5
-FLO, FIF = 200e6, 10e6
+FLO, FIF = blocks.F_LO, blocks.F_IF
 START, STOP = 20e-9, 120e-9
 RF_EMF = 0.02
 BLOCKS = ("lna", "amp", "bias", "switch_array", "phase_generator", "isehr10")
@@ -22,11 +22,11 @@ CEILING = 20e-12
 PINS = [f"if_p{p}" for p in range(PATHS)] + [f"if_n{p}" for p in range(PATHS)]
 SAVED = [f"v({pin})" for pin in PINS] + ["i(vsup)"]
 
-DECK = """isehr10 receiver, tone at {tone} f_lo + if, gr_trim {gr_code}, cs_trim {cs_code}
+DECK = """isehr10 receiver, tone at {tone} f_lo + if, f_lo {flo:g} Hz, gr_trim {gr_code}, cs_trim {cs_code}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/isehr10.spice"
-.param tone={tone} rf_emf={emf} gr_code={gr_code} cs_code={cs_code}
+.param tone={tone} rf_emf={emf} gr_code={gr_code} cs_code={cs_code} fclk={fclk:g}
 .include "{root}/benches/receiver_circuit.sp"
 .nodeset {nodeset}
 .options method=gear reltol=1e-3
@@ -55,7 +55,7 @@ def check_circuit(cells):
         raise RunError(f"the simulated netlist is not the transistor circuit: {error}") from None
 
 
-def write_deck(folder, name, header, cells, tone, gr_code, cs_code, level, ceiling=CEILING):
+def write_deck(folder, name, header, cells, tone, gr_code, cs_code, level, flo=FLO, ceiling=CEILING):
     """One transient deck. level is the branch output level (V) and ceiling bounds the time step (s).
 
     In reset every switch is open and the path capacitors hold their level by leakage alone, so the
@@ -64,7 +64,7 @@ def write_deck(folder, name, header, cells, tone, gr_code, cs_code, level, ceili
     if tone not in (1, 3, 5, 7) or not 0 <= gr_code <= 31 or not 0 <= cs_code <= 15:
         raise RunError(f"no such run: tone {tone}, gr_trim {gr_code}, cs_trim {cs_code}")
     deck = pathlib.Path(folder) / f"{name}.sp"
-    deck.write_text(DECK.format(tone=tone, header=header, netlist=cells, root=ROOT, emf=RF_EMF, gr_code=gr_code,
+    deck.write_text(DECK.format(tone=tone, flo=flo, fclk=5 * flo, header=header, netlist=cells, root=ROOT, emf=RF_EMF, gr_code=gr_code,
                                 cs_code=cs_code, saved=" ".join(SAVED), stop=f"{STOP * 1e9:g}n",
                                 ceiling=f"{ceiling * 1e12:g}p", table=f"{name}.txt",
                                 nodeset=" ".join(f"v({pin})={level:.4g}" for pin in PINS)))

@@ -14,11 +14,18 @@ def test_trim_bits_least_significant_first():
     assert lines[5:] == ["alter vcs0 dc = 0", "alter vcs1 dc = 0", "alter vcs2 dc = 1.2", "alter vcs3 dc = 1.2"]
 
 
-def test_sweep_holds_the_lo_and_every_tone():
-    grid = [blocks.SWEEP_START + index * blocks.SWEEP_STEP for index in range(blocks.SWEEP_POINTS)]
-    assert grid[-1] == pytest.approx(1410e6)
-    for frequency in [200e6, 210e6, 610e6, 1010e6, 1410e6]:
+@pytest.mark.parametrize("flo", [100e6, 200e6, 300e6])
+def test_sweep_holds_the_lo_and_every_tone(flo):
+    points, first, last = blocks.sweep(flo)
+    grid = [first + index * blocks.SWEEP_STEP for index in range(points)]
+    assert grid[-1] == pytest.approx(7 * flo + 10e6)
+    for frequency in [flo, flo + 10e6, 3 * flo + 10e6, 5 * flo + 10e6, 7 * flo + 10e6]:
         assert min(abs(point - frequency) for point in grid) < 1e-3
+
+
+def test_sweep_refuses_an_lo_off_its_grid():
+    with pytest.raises(blocks.BenchError, match="no multiple"):
+        blocks.sweep(205e6)
 
 
 def test_unset_environment_is_a_clear_error(monkeypatch):
@@ -30,6 +37,10 @@ def test_unset_environment_is_a_clear_error(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("SIGNOFF_VDD", "high")
     with pytest.raises(SystemExit, match="SIGNOFF_VDD is 'high'"):
+        blocks.main(["edges"])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_FLO", "fast")
+    with pytest.raises(SystemExit, match="SIGNOFF_FLO is 'fast'"):
         blocks.main(["edges"])
 
 
