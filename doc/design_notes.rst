@@ -120,6 +120,29 @@ Switch on-resistance too close to its bound
    At W = 50 um the connection switch had 48.3 ohm at ss_cold with its source at 0.3 V, where body effect
    and low overdrive add up. It is now 56 um wide, for 42 ohm (switch_ron bench).
 
+Block benches
+-------------
+
+Phase edges off at a 20 ps step ceiling
+   The edges bench at the phases bench's setting, gear with a 20 ps ceiling, put edges up to 2.2 ps off a
+   run at a 2 ps ceiling and reltol 1e-4, and showed 28.5 ps of dead time at tt where that run gives
+   32.0 ps, because each 45 ps edge got two or three points and the crossing is interpolated between them.
+   The edges bench runs with a 10 ps ceiling, which keeps every edge within 0.7 ps (tt and ss_cold).
+
+First settled pulses not yet steady
+   The first pulses of the settled sequence were up to 0.5 ps off the steady edges (ss_cold). The
+   measured LO period starts two pulses into the settled run.
+
+Branch level in the edges bench
+   Holding the branch buses at 0.15 V instead of the corner's own level moved edges by up to 0.56 ps,
+   through the switches' gate capacitance. The bench takes both branch levels from an operating point of
+   the front end at its corner.
+
+Complex columns and short echoes
+   wrdata writes a complex vector as two columns under one name, which the table reader merged, and
+   echo prints six digits. The front-end bench writes real and imaginary parts as separate vectors, and
+   the connections bench prints with print, which gives ten digits.
+
 Model
 -----
 
@@ -172,6 +195,12 @@ These were seen in block runs and are not failures of a limit row, but they boun
 cs_trim margin
    The CS-trim optimum (by the LNA's common mode at 200 MHz) lies exactly three codes from either end at
    ff_cold (code 4) and ss_hot (code 12).
+
+Gain-ratio error in quadrature
+   In the model with realistic source resistances and ideal edges, B's shared output node leaves about
+   0.58 % of B/A error in quadrature and 0.07 % in phase. gr_trim moves only the in-phase part, so the
+   pick stays at code 16 and HRR3 is 53.5 dB before and after trim (model test with the realistic
+   parameter set).
 
 Phase generator current and dead time
    The generator draws 4.8 mA at 1 GHz and 7.3 mA at 1.5 GHz at tt, against the plan's 3 mA, as each phase
