@@ -1,0 +1,65 @@
+import importlib.util
+import pathlib
+import sys
+
+import pytest
+
+BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+spec = importlib.util.spec_from_file_location("trim", BENCHES / "trim.py")
+trim = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim)
+blocks = trim.blocks
+params = trim.params
+
+
+def stand_ins(values, fail=None):
+    """Block benches that write their share of a parameter set instead of simulating."""
+    shares = {"front_end": params.front_end_names(), "edges": params.edge_names(), "connections": params.array_names()}
+
+    def bench(name):
+        def run(folder, header, netlist, vdd, flo=None):
+            if name == fail:
+                raise blocks.BenchError(f"{name} failed")
+            params.write(pathlib.Path(folder) / f"{name}.params", {key: values[key] for key in shares[name]})
+            return {"flo": flo}
+        return run
+
+    return {name: bench(name) for name in shares}
+
+
+@pytest.fixture
+def ideal():
+    return params.read([pathlib.Path(__file__).parent / "cases" / "model_ideal.params"])
+
+
+@pytest.mark.parametrize("side_by_side", [True, False])
+def test_block_parameters_join_the_three_files(tmp_path, monkeypatch, ideal, side_by_side):
+    monkeypatch.setattr(blocks, "BENCHES", stand_ins(ideal))
+    figures, joined = trim.block_parameters(tmp_path, "header", "cells", 1.2, 300e6, side_by_side)
+    assert params.read([joined], params.required_names()) == ideal
+    assert figures["edges"] == {"flo": 300e6}
+    assert figures["front_end"] == {"flo": 300e6}
+    assert figures["connections"] == {"flo": None}
+
+
+def test_a_failed_block_bench_stops_the_trim(tmp_path, monkeypatch, ideal):
+    monkeypatch.setattr(blocks, "BENCHES", stand_ins(ideal, fail="edges"))
+    with pytest.raises(trim.TrimError, match="edges failed"):
+        trim.block_parameters(tmp_path, "header", "cells", 1.2, 200e6)
+
+
+def test_an_incomplete_parameter_set_stops_the_trim(tmp_path, monkeypatch, ideal):
+    benches = stand_ins(ideal)
+    whole = benches["edges"]
+
+    def short(folder, header, netlist, vdd, flo=None):
+        whole(folder, header, netlist, vdd, flo)
+        path = pathlib.Path(folder) / "edges.params"
+        path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("rise3 ")))
+        return {}
+
+    benches["edges"] = short
+    monkeypatch.setattr(blocks, "BENCHES", benches)
+    with pytest.raises(trim.TrimError, match="rise3"):
+        trim.block_parameters(tmp_path, "header", "cells", 1.2, 200e6)
