@@ -27,7 +27,7 @@ def block_parameters(folder, header, cells, vdd, flo, side_by_side=True):
     """Runs the three block benches in folder/blocks and returns their figures and the joined parameter file."""
     where = pathlib.Path(folder) / "blocks"
     where.mkdir(parents=True, exist_ok=True)
-    workers = len(BENCHES) if side_by_side else 1
+    workers = len(blocks.BENCHES) if side_by_side else 1
     try:
         with futures.ThreadPoolExecutor(workers) as pool:
             started = {name: pool.submit(bench, where, header, cells, vdd, **({"flo": flo} if name in blocks.AT_LO else {}))
