@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: all test unit signoff sim trim phases branches switch_ron array front_end edges connections clean
+.PHONY: all test unit signoff sim trim phases branches switch_ron array front_end edges connections crossings clean
 
 all: test
 
@@ -28,6 +28,45 @@ phases:
 # the tester procedure on the model, with the block parameters of CORNER
 trim:
 	signoff sim signoff/isehr10.toml trim --corner $(CORNER)
+
+# Crossings of the ranges, run once outside CI. Every run goes on after a failure and writes its own folder
+# under build/crossings, because signoff sim empties its output folder first. The block runs share a pool of
+# CROSSING_CORES single-thread runs. Trim runs its three block benches side by side, and the receivers and
+# the mismatch run use CROSSING_CORES each, so those go one at a time after the pool.
+CROSSINGS := crossings/isehr10.toml
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs
+CROSSING_CORES ?= 4
+CROSSING_OUT := build/crossings
+
+# run name, bench, corner, cores, then any other options
+crossing_run = signoff sim $(CROSSINGS) $$1 --corner $$2 -j $$3 $$4 $$5 $$6 --out $(CROSSING_OUT)/$$0 \
+	> $(CROSSING_OUT)/$$0.log 2>&1; status=$$?; echo "$$0 exit $$status"; \
+	[ $$status = 0 ] || echo $$0 >> $(CROSSING_OUT)/failed
+
+crossings:
+	@rm -rf $(CROSSING_OUT) && mkdir -p $(CROSSING_OUT)
+	@for corner in $(CROSSING_CORNERS); do \
+		echo "phases-1.0g-$$corner phases $$corner 1 --at fclk=1.0g"; \
+		echo "phases-1.5g-$$corner phases $$corner 1 --at fclk=1.5g"; \
+	done > $(CROSSING_OUT)/pool
+	@for corner in $(CROSSING_CORNERS); do \
+		echo "lna-$$corner lna $$corner 1"; \
+		echo "branches-$$corner branches $$corner 1"; \
+		echo "startup-10n-$$corner startup $$corner 1 --at ramp=10n"; \
+		echo "startup-100u-$$corner startup $$corner 1 --at ramp=100u"; \
+		echo "switch_ron-$$corner switch_ron $$corner 1"; \
+		echo "front_end-$$corner front_end $$corner 1"; \
+		echo "connections-$$corner connections $$corner 1"; \
+	done >> $(CROSSING_OUT)/pool
+	@echo "edges-300e6-ff_cold edges ff_cold $(CROSSING_CORES) --samples 40 --at flo=300e6" > $(CROSSING_OUT)/single
+	@for flo in 100e6 300e6; do \
+		echo "receiver-$$flo-tt receiver tt $(CROSSING_CORES) --at flo=$$flo"; \
+	done >> $(CROSSING_OUT)/single
+	@for corner in $(CROSSING_CORNERS); do echo "trim-$$corner trim $$corner 3"; done >> $(CROSSING_OUT)/single
+	@xargs -P $(CROSSING_CORES) -L 1 sh -c '$(crossing_run)' < $(CROSSING_OUT)/pool
+	@xargs -P 1 -L 1 sh -c '$(crossing_run)' < $(CROSSING_OUT)/single
+	@if [ -s $(CROSSING_OUT)/failed ]; then echo "failed:"; sed 's/^/  /' $(CROSSING_OUT)/failed; exit 1; fi
+	@echo "every crossing run passed"
 
 clean:
 	rm -rf build .pytest_cache
