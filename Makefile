@@ -39,9 +39,10 @@ CROSSING_CORES ?= 4
 CROSSING_OUT := build/crossings
 
 # run name, bench, corner, cores, then any other options
-crossing_run = signoff sim $(CROSSINGS) $$1 --corner $$2 -j $$3 $$4 $$5 $$6 --out $(CROSSING_OUT)/$$0 \
-	> $(CROSSING_OUT)/$$0.log 2>&1; status=$$?; echo "$$0 exit $$status"; \
-	[ $$status = 0 ] || echo $$0 >> $(CROSSING_OUT)/failed
+crossing_run = run=$$0 bench=$$1 corner=$$2 cores=$$3; shift 3; \
+	signoff sim $(CROSSINGS) $$bench --corner $$corner -j $$cores "$$@" --out $(CROSSING_OUT)/$$run \
+	> $(CROSSING_OUT)/$$run.log 2>&1; status=$$?; echo "$$run exit $$status"; \
+	[ $$status = 0 ] || echo $$run >> $(CROSSING_OUT)/failed
 
 crossings:
 	@rm -rf $(CROSSING_OUT) && mkdir -p $(CROSSING_OUT)

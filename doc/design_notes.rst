@@ -181,3 +181,170 @@ Phase generator current and dead time
 Reset cuts a running phase short
    Both windows close as rst_n falls, but a phase edge already inside its driver can still rise up to about
    0.3 ns later, cut short. Overlap stays at one phase.
+
+Crossings
+---------
+
+The sign-off corners pair slow transistors with the low supply and fast ones with the high supply. The
+block benches were also run once at four crossings of the ranges that those corners leave out, with
+``make crossings`` (configuration crossings/isehr10.toml, which includes the sign-off configuration and
+adds the corners below and one mismatch row). The passives column sets res, cap and hbt together. Every
+figure in this section is from a schematic simulation.
+
+============== ======= ====== ====== ============= ==========================================================
+Crossing       Process Supply Temp   Passives      Reason
+============== ======= ====== ====== ============= ==========================================================
+ss_cold_high   ss      1.32 V -40 C  wcs           slow and cold at the high supply
+ff_hot_low     ff      1.08 V 85 C   bcs           fast and hot at the low supply
+ss_bcs         ss      1.08 V -40 C  bcs           least gate drive (as ss_cold), with the lowest load
+                                                   resistances
+ff_wcs         ff      1.32 V -40 C  wcs           least dead time between phases (as ff_cold), with wcs
+                                                   capacitors on the phase edges
+============== ======= ====== ====== ============= ==========================================================
+
+Each block run is ``signoff sim crossings/isehr10.toml BENCH --corner CROSSING -j 1`` with the ``--at``
+option given in its table. The limits are the specification's where it sets one, and the plan's budget
+where the table says so.
+
+Input match (lna)
+   Command ``signoff sim crossings/isehr10.toml lna --corner CROSSING -j 1``.
+
+   ============== ======= =====================
+   Crossing       s11_db  At most -9 dB
+   ============== ======= =====================
+   ss_cold_high   -15.66  met
+   ff_hot_low     -15.38  met
+   ss_bcs         -16.60  met
+   ff_wcs         -15.34  met
+   ============== ======= =====================
+
+Branch amplifiers (branches)
+   Command ``signoff sim crossings/isehr10.toml branches --corner CROSSING -j 1``. The ratio B/A and its
+   delay are at 200 MHz. No specification row reads this bench. Every output level is inside the plan's
+   0.1 to 0.3 V, and every branch output resistance stays below 0.4 of the connection resistance.
+
+   ============== ====== ========= ========= ====== ======== ========== ========= =========
+   Crossing       idd_ma level_a_v level_b_v B/A    B-A (ps) gain_a_db  r_out_a   r_out_b
+   ============== ====== ========= ========= ====== ======== ========== ========= =========
+   ss_cold_high   15.92  0.179     0.178     1.6185 0.88     14.79      104.0 ohm 51.9 ohm
+   ff_hot_low     26.50  0.249     0.249     1.6132 0.71     12.98      86.7 ohm  43.1 ohm
+   ss_bcs         15.57  0.145     0.143     1.6255 0.96     11.43      86.8 ohm  43.5 ohm
+   ff_wcs         18.25  0.206     0.205     1.6139 0.75     16.18      103.5 ohm 51.4 ohm
+   ============== ====== ========= ========= ====== ======== ========== ========= =========
+
+Bias start-up (startup)
+   Command ``signoff sim crossings/isehr10.toml startup --corner CROSSING -j 1 --at ramp=10n`` and the
+   same with ``ramp=100u``. The reference current is the plan's 20 to 100 uA.
+
+   ============== ======= ================= ================== =========
+   Crossing       iref_ua settle_us, 10 ns  settle_us, 100 us  At most 2
+   ============== ======= ================= ================== =========
+   ss_cold_high   35.1    0.057             0                  met
+   ff_hot_low     68.6    0.058             0                  met
+   ss_bcs         39.5    0.048             0                  met
+   ff_wcs         37.5    0.054             0                  met
+   ============== ======= ================= ================== =========
+
+Switch on-resistance (switch_ron)
+   Command ``signoff sim crossings/isehr10.toml switch_ron --corner CROSSING -j 1``. The plan allows 50 ohm
+   of switch on-resistance at ss_cold.
+
+   ============== ======= ========== ==========
+   Crossing       ron_ohm rconn_ohm  rzero_ohm
+   ============== ======= ========== ==========
+   ss_cold_high   16.4    270.9      758.3
+   ff_hot_low     26.6    240.0      660.5
+   ss_bcs         42.2    253.1      681.5
+   ff_wcs         13.7    268.3      753.3
+   ============== ======= ========== ==========
+
+   ss_bcs has the most, 42.2 ohm, which is within the plan's 50 ohm, and it also has the lowest branch gain.
+
+Phase generator (phases)
+   Command ``signoff sim crossings/isehr10.toml phases --corner CROSSING -j 1 --at fclk=1.0g`` and the same
+   with ``fclk=1.5g``. Figures are given as 1.0 GHz / 1.5 GHz.
+
+   ============== ============== =========== ============= ============= ====================
+   Crossing       settle_cycles  overlap_max gap_min_ps    slot_min_ps   Settle and overlap
+   ============== ============== =========== ============= ============= ====================
+   ss_cold_high   3.75 / 4.04    1 / 1       20.0 / 22.0   475.5 / 307.4 met
+   ff_hot_low     3.79 / 4.11    1 / 1       33.9 / 35.9   462.1 / 293.5 met
+   ss_bcs         4.14 / 4.83    1 / 1       60.7 / 82.2   434.0 / 246.0 met
+   ff_wcs         3.38 / 3.79    1 / 1       19.5 / 19.9   478.1 / 311.3 met
+   ============== ============== =========== ============= ============= ====================
+
+   The dead time between phases follows the supply more than the process. ss_cold_high has as little as
+   ff_cold (20 ps), and ff_wcs has the least of any run, 19.5 ps at 1.0 GHz.
+
+Front end and connections (front_end, connections)
+   Commands ``signoff sim crossings/isehr10.toml front_end --corner CROSSING -j 1`` and the same with
+   ``connections``. These write the model's parameter files, and no row reads them.
+
+   ============== ============== ========== ============ ========== ========== ==========
+   Crossing       gain_a_emf_db  ratio_ba   delay_ba_ps  r_conn_ohm r_zero_ohm c_path_pf
+   ============== ============== ========== ============ ========== ========== ==========
+   ss_cold_high   9.24           1.6185     0.88         266.6      750.0      11.48
+   ff_hot_low     7.31           1.6132     0.71         236.2      653.1      9.45
+   ss_bcs         5.67           1.6255     0.96         230.6      638.1      9.46
+   ff_wcs         10.49          1.6139     0.75         266.1      749.0      11.47
+   ============== ============== ========== ============ ========== ========== ==========
+
+Trim procedure on the model (trim)
+   Command ``signoff sim crossings/isehr10.toml trim --corner CROSSING -j 3``. The bench fails only on an
+   end-code pick. The plan wants each optimum at least 3 codes from either end of its word. HRR is the
+   model's, after trim.
+
+   ============== ======= ======= ========= ========= ====== ====== ====== ====== ==================
+   Crossing       gr_code cs_code gr_margin cs_margin cg_db  hrr3   hrr5   hrr7   Margin of 3 codes
+   ============== ======= ======= ========= ========= ====== ====== ====== ====== ==================
+   ss_cold_high   16      4       15        4         15.35  61.1   64.4   60.3   met
+   ff_hot_low     17      12      14        3         13.81  56.4   61.2   58.8   met, at the bound
+   ss_bcs         15      10      15        5         12.16  57.2   60.0   56.1   met
+   ff_wcs         17      1       14        1         16.46  60.3   64.6   61.9   **not met**
+   ============== ======= ======= ========= ========= ====== ====== ====== ====== ==================
+
+   At ff_wcs the common-mode null of the CS word lies between codes 1 and 2 (-55.3 and -54.7 dB, against
+   -48.0 dB at code 0), so the LNA wants a CS current near the bottom of the word's range. The cold,
+   high-supply cases pull the same way (code 4 at ss_cold_high and at ff_cold), and wcs resistors add to
+   it. The word's range is centred too high for this crossing, and a mismatch sample or a wider spread can
+   push the optimum past code 0. At ff_hot_low the optimum sits exactly 3 codes from the top end.
+
+Receiver at the ends of the band
+   Commands ``signoff sim crossings/isehr10.toml receiver --corner tt -j 4 --at flo=100e6`` and the same
+   with ``flo=300e6``, whole circuit on transistors at the codes that the model's search picks at tt. The
+   power limit is set for a 1 GHz clock, so the two power figures (0.5 and 1.5 GHz clock) are not judged
+   against it.
+
+   ====================== ============ ============ =================
+   Figure                 f_LO 100 MHz f_LO 300 MHz Limit
+   ====================== ============ ============ =================
+   cg_db, worst path      14.62        13.91        at least 12, met
+   hrr3_db, worst path    48.03        60.16        at least 38, met
+   hrr5_db, worst path    55.30        70.30        at least 38, met
+   hrr7_db, worst path    54.13        61.19        at least 38, met
+   gr_code / cs_code      17 / 8       16 / 7
+   model_cg_error_db      0.11         0.10         at most 0.5, met
+   power_mw               28.0         33.6
+   transient, minutes     5.6          12.3
+   ====================== ============ ============ =================
+
+Phase edges with mismatch (edges)
+   Command ``signoff sim crossings/isehr10.toml edges --corner ff_cold -j 4 --samples 40 --at flo=300e6``,
+   a 1.5 GHz clock with 40 fixed-seed mismatch samples. The row edge_dead_time of the crossings
+   configuration holds the least dead time between adjacent phases at 0 ps or more, because a sample
+   below that overlaps. The same bench without mismatch
+   (``signoff sim signoff/isehr10.toml edges --corner ff_cold -j 1 --at flo=300e6``) gives the nominal
+   column. The spread is the rms of the twenty edges about their ideal places, with the mean offsets of
+   the rises and of the falls removed.
+
+   ========================= ======= ============== ====== ======
+   Figure                    Nominal 40 samples,    mean   most
+                                     least
+   ========================= ======= ============== ====== ======
+   dead_min_ps               20.4    10.95          16.2   23.3
+   spread_ps                 0.68    1.18           2.42   3.92
+   ========================= ======= ============== ====== ======
+
+   No sample overlaps, and none has less than 5 ps of dead time, so the row is met. Mismatch takes up to
+   9.5 ps from the nominal dead time, and 13 of the 40 samples fall below the plan's 15 ps window dead
+   time at ff_cold.
