@@ -7,7 +7,9 @@ onto five differential capacitor paths. The weights sample a sine of the LO, so 
 harmonics cancel on every path, and the five paths are five IF outputs 72 degrees apart. The phases come from
 two 5-stage shift-register rings on complementary edges of a clock at 5 f_LO. A constant-gm bias feeds every
 block and carries two trim words, one for the gain ratio of the middle branch and one for the LNA's CS
-current. The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
+current. The codes are set in production by a search on a real-number model of the receiver, whose
+parameters come from short block simulations of the part. The supply is 1.08 to 1.32 V and the temperature
+-40 to 85 C.
 
 ```
             +-------+  lna_p   +-----------------+  a_p a_n  +-----------------+
@@ -25,38 +27,75 @@ current. The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
 ## Results
 
-All figures below are from schematic simulations (SPICE netlists with junction areas and estimated wire
-loads, no extracted layout) of the whole transistor circuit or of its block benches, made by the first full
-sign-off run (`.ci/run` on a clean clone, 2026-12-20) unless the row says otherwise. The receiver ran at the
-nominal trim codes (gr_trim 16, cs_trim 8), because the model's trim search is not built, so its harmonic
-rejection is untrimmed. The specification asks for HRR after trim.
+All figures are from schematic simulations (SPICE netlists with junction areas and estimated wire loads, no
+extracted layout) unless marked as the model's. Transistor figures come from the whole circuit at the codes
+that the model's search picked at that corner, and HRR is the worst of the five paths. The receiver figures
+were made by `signoff sim` runs of the receiver bench at each corner (RUN_NAME), and the trim and mismatch
+figures by the benches named in the last column.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| conversion gain, worst path (dB) | >= 12 at tt, >= 9 | 14.29 | 13.24 * | 13.19 | 15.15 | receiver |
-| HRR3, worst path, untrimmed (dB) | >= 38 after trim | 42.1 | 41.9 * | **36.3** | 45.8 | receiver |
-| HRR5, worst path, untrimmed (dB) | >= 38 after trim | 63.0 | 64.7 * | 65.2 | 61.1 | receiver |
-| HRR7, worst path, untrimmed (dB) | >= 38 after trim | 59.4 | 58.7 * | 64.1 | 57.6 | receiver |
-| power at 1 GHz clock (mW) | <= 40 at tt | 28.2 | 16.8 * | 22.6 | 34.2 | receiver |
+| conversion gain, worst path (dB) | >= 12 at tt, >= 9 | 14.27 | 13.25 | 13.40 | 14.97 | receiver |
+| HRR3 after trim (dB) | >= 38 | 58.4 | 60.3 | 59.4 | 55.8 | receiver |
+| HRR5 after trim (dB) | >= 38 | 63.7 | 65.2 | 66.3 | 61.7 | receiver |
+| HRR7 after trim (dB) | >= 38 | 59.0 | 56.6 | 57.9 | 59.2 | receiver |
+| gr_trim, cs_trim picked by the model | | 16, 7 | 15, 8 | 16, 12 | 16, 4 | receiver |
+| HRR3 / HRR5 / HRR7, model, untrimmed (dB) | | 58.1 / 62.7 / 59.2 | MODEL_SS_COLD_UNTRIMMED | 61.3 / 64.3 / 58.4 | 54.8 / 60.4 / 59.3 | receiver |
+| HRR3 / HRR5 / HRR7, model, trimmed (dB) | | 58.1 / 62.7 / 59.2 | MODEL_SS_COLD_TRIMMED | 61.3 / 64.3 / 58.4 | 54.8 / 60.4 / 59.2 | receiver |
+| model conversion gain against the transistors (dB) | <= 0.5 | 0.13 | 0.17 | 0.19 | 0.13 | receiver |
+| power at 1 GHz clock (mW) | <= 40 at tt | 30.7 | 18.2 | 25.0 | 36.8 | receiver |
+| one-LSB neighbours below the gr_trim pick, transistors | 0 | 0 | | | | trim_ratio |
+| one-LSB neighbours below the cs_trim pick, transistors | 0 | 0 | | | | trim_cs |
+| samples with model HRR3, HRR5, HRR7 >= 35 dB after trim | >= 90 % of 40 | | MISMATCH_YIELD | | | mismatch |
 | S11, worst from 100 to 300 MHz (dB) | <= -9 | -15.5 | -14.9 | -13.8 | -15.9 | lna |
 | phase settling, worst of 5 releases (clock cycles), 1.0 / 1.5 GHz | <= 20 | 3.8 / 4.1 | 4.1 / 4.8 | 4.1 / 4.8 | 3.4 / 3.8 | phases |
 | phases high at once, most (1.0 and 1.5 GHz) | <= 1 | 1 | 1 | 1 | 1 | phases |
-| dead time between phases, least (ps), 1.5 GHz | | 30.8 | 82.5 | 76.1 | 19.9 | phases |
 | bias settling after a 10 ns / 100 us ramp (us) | <= 2 | 0.042 / 0 | 0.060 / 0 | 0.058 / 0 | 0.047 / 0 | startup |
-| reference current (uA) | 20 to 100 | 50.0 | 30.6 | 49.5 | 48.3 | startup |
 | NF at 200 MHz from .noise (dB), an estimate | <= 5 (stretch, tt) | 4.59 | | | | noise |
 
-The full run's receiver used reltol 1e-4, and its ss_cold receiver did not finish inside its 60-minute
-allowance, so the bench now runs at reltol 1e-3 (same gain and HRR3 within 0.03 dB at tt) and allows 90
-minutes. Figures marked * come from one `signoff sim` run of that bench at ss_cold. The HRR3 row is unmet at
-ss_hot and stands in `signoff/pending`. The rows that need the model, the trim search, the mismatch bench,
-the phase generator's RTL and flow, and the drawn and extracted switch array are not built yet and stand
-there too.
+Before the branch output levels were matched, the untrimmed HRR3 at gr_trim 16 and cs_trim 8 was 42.1 dB at tt
+and 36.3 dB at ss_hot (first full sign-off run). The model finds HRR3 nearly the same before and after trim at
+every corner, because with equal branch levels the gain-ratio optimum sits at or next to the nominal code.
+On transistors at tt the gr_trim pick (code 16) lies 4.6 dB below code 15 and only 0.03 dB below code 17, and
+the cs_trim pick (code 7) lies 2.8 dB below both neighbours. At the crossings of the ranges every row held,
+but at ff, 1.32 V, -40 C with wcs passives the cs_trim optimum is code 1, short of the plan's three codes
+from either end (make crossings, doc/design_notes.rst), and stands in `signoff/pending`.
 
-One 120 ns whole-circuit transient (about 800 MOS devices, four fifths of them in the phase generator) took 24.5 minutes
-on one thread at tt at reltol 1e-4, with four side by side (about 30,000 time points), 17.6 minutes at
-reltol 1e-3, and 26.5 minutes at ss_cold at reltol 1e-3. In the full run, where sixteen shared eight cores,
-they took 48 to 58 minutes of wall time, and the whole run took 65 minutes against the 30-minute aim.
+## Production trim
+
+The trim runs on the model with the block parameters of the part under test, so no whole-circuit simulation
+is needed to pick the codes. `make trim CORNER=tt` runs it at one corner of the specification.
+
+1. The front-end bench finds, by .ac, the loaded voltage of each branch output side at f_LO + IF and at 3, 5
+   and 7 f_LO + IF for every gr_trim code (cs_trim 8) and every cs_trim code (gr_trim 16), and each side's
+   output resistance.
+2. The edges bench runs the phase generator on the switch array's gates from reset, and keeps the twenty
+   half-supply crossings of one settled LO period.
+3. The connections bench finds the connection resistance and the zero-slot resistance at the branch output
+   level, and the path capacitance.
+4. The model applies a tone at 3 f_LO + IF, steps gr_trim over its 32 codes, and keeps the code with the
+   smallest IF residue on the worst path.
+5. The model then applies a tone at f_LO + IF, steps cs_trim over its 16 codes at that gr_trim, and keeps
+   the code with the smallest common mode (if_p + if_n)/2 at the tone frequency on the worst path.
+
+The procedure prints every code's residue, both picks and their distance to the ends of the words, and the
+conversion gain and HRR before and after trim. It fails when a pick is an end code, where the optimum may lie
+outside the word. The three block benches and the search take about a minute at tt.
+
+## Model
+
+model/ holds a real-number SystemVerilog model of the receiver, run in Icarus Verilog. Each branch side is a
+Thevenin source V (1 + r_out / r_load) behind its output resistance r_out, where V is the loaded voltage from
+the front-end bench and r_load the connection resistance (half of it for B, which serves two paths). A side
+node with closed conductances g_i to capacitors i sits at (V_th + r_out sum g_i x_i) / (1 + r_out sum g_i),
+which solves B's shared outputs with both of their paths. Each capacitor follows
+(c_path + c_pin) dx/dt = sum g_i (v - x) + (x_pair - x) (1 / r_pair + z / r_zero), where z is 1 while one of the
+path's zero-slot phases is high, and phase k closes weight (k - 2p) mod 10 on path p. The network is stepped
+by the trapezoidal rule at no more than 5 ps, split exactly at the twenty measured edges, and the periodic
+steady state in the LO period comes from the period's transition matrix, so nothing settles. The IF phasor
+and the common mode at the tone frequency are Fourier integrals over one LO period. The model's tests
+compare it with an independent calculation of the same network (tests/exact_switched_rc.py) and with the
+harmonic-rejection formula for a 1 % B/A error.
 
 ## Ports
 
@@ -80,24 +119,29 @@ they took 48 to 58 minutes of wall time, and the whole run took 65 minutes again
 | spice/switch_array.spice | 80 connection switches, 10 zero-slot switches and 10 path capacitors |
 | spice/phase_generator.spice | synchroniser, clock gate, windows, rings, phase gates and drivers on sg13g2_stdcell cells |
 | spice/bias.spice | constant-gm reference, start-up and trim mirrors |
-| benches/ | ngspice testbenches and the receiver bench runner |
-| measure/ | measurement code (phasors, harmonic rejection, phase timing, switch map, netlist checks) |
+| model/ | the receiver's real-number model and its trim search (SystemVerilog) |
+| benches/ | ngspice testbenches, the block parameter benches, the trim procedure and the whole-circuit runner |
+| measure/ | measurement code (phasors, harmonic rejection, phase timing, switch map, netlist checks, parameter files, the model's runner) |
+| tests/ | unit tests, the model's test cases and the planted faults |
 | doc/design_review.rst | the design review table |
 | doc/design_notes.rst | design failures met, with their causes and fixes |
 
 ## Verification
 
-Tools needed: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy and
-pytest, and the sign-off command `signoff`, which runs the project's benches at the corners of the
-specification and judges each figure against its limit. Only a run whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or
-not built yet, which `make test` prints.
+Tools needed: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13, Python 3
+with NumPy and pytest, and the sign-off command `signoff`, which runs the project's benches at the corners of
+the specification and judges each figure against its limit. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not
+met or not built yet, which `make test` prints.
 
 | Command | What it does |
 |---|---|
-| `make test` | unit tests of the measurement code, then `signoff run` on each configuration in `signoff/` |
+| `make test` | unit tests (measurement code, model, block-parameter chain), then `signoff run` on each configuration in `signoff/` |
 | `make sim` | the receiver bench at the typical corner, printing its figures |
+| `make trim CORNER=tt` | the production trim on the model at one corner |
 | `make phases` | the phase generator bench at the typical corner |
-| `make branches` | the front-end gain and B/A bench at the typical corner |
+| `make branches`, `make front_end`, `make edges`, `make connections` | block benches at the typical corner |
 
 `.ci/run` installs what the checks use and calls `make test`.
+
+BENCH_MINUTES
