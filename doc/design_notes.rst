@@ -133,6 +133,12 @@ First settled pulses not yet steady
    The first pulses of the settled sequence were up to 0.5 ps off the steady edges (ss_cold). The
    measured LO period starts two pulses into the settled run.
 
+Edges run too short for a late mismatch sample
+   In the first full sign-off run with the mismatch bench, 2 of the 40 samples at ss_cold left reset one
+   clock cycle later than the others (ph1 at 4.85 ns against 3.86 ns), and the 10 ns edges run ended with
+   10 of the 12 pulses that the measurement needs, so those samples gave no value and the row failed. The
+   edges run now stops at 12 ns.
+
 Branch level in the edges bench
    Holding the branch buses at 0.15 V instead of the corner's own level moved edges by up to 0.56 ps,
    through the switches' gate capacitance. The bench takes both branch levels from an operating point of
@@ -193,8 +199,14 @@ Open observations
 These were seen in block runs and are not failures of a limit row, but they bound the margins.
 
 cs_trim margin
-   The CS-trim optimum (by the LNA's common mode at 200 MHz) lies exactly three codes from either end at
-   ff_cold (code 4) and ss_hot (code 12).
+   The model's cs_trim pick is code 7 at tt, 8 at ss_cold, 12 at ss_hot and 4 at ff_cold (receiver bench at
+   each corner), so ss_hot sits exactly three codes from the top end. At the ff_wcs crossing the pick is
+   code 1 (see Crossings), and the word stands in the pending list.
+
+Phase edges at the phases bench's step ceiling
+   The phases bench runs gear with a 20 ps step ceiling, which put edges up to 2.2 ps off in the edges
+   bench and read its dead time 3.5 ps low at tt. Its settle and overlap figures are not affected at that
+   size, but its gap_min_ps is a slight underestimate.
 
 Gain-ratio error in quadrature
    In the model with realistic source resistances and ideal edges, B's shared output node leaves about
@@ -204,8 +216,9 @@ Gain-ratio error in quadrature
 
 Phase generator current and dead time
    The generator draws 4.8 mA at 1 GHz and 7.3 mA at 1.5 GHz at tt, against the plan's 3 mA, as each phase
-   line carries 0.9 pF of switch gate. The dead time between phases is 19.6 ps at ff_cold, thin against an
-   edge spread of 4 to 5 ps from mismatch.
+   line carries 0.9 pF of switch gate. The dead time between phases is about 20 ps at ff_cold and 1.5 GHz.
+   Forty mismatch samples there left at least 10.95 ps, with an edge spread of 1.2 to 3.9 ps rms (see
+   Crossings), so no sample overlapped.
 
 Reset cuts a running phase short
    Both windows close as rst_n falls, but a phase edge already inside its driver can still rise up to about
