@@ -208,6 +208,12 @@ Phase edges at the phases bench's step ceiling
    bench and read its dead time 3.5 ps low at tt. Its settle and overlap figures are not affected at that
    size, but its gap_min_ps is a slight underestimate.
 
+gr_trim range under mismatch
+   In the 40 mismatch samples at ss_cold (sign-off run) the model's gr_trim picks ran from code 7 to code
+   30, so one sample kept a single code of range above its pick. Every sample still met 35 dB after trim
+   (37.7 dB at the least), and 4 of them missed it untrimmed. The edge spread of the samples was 3.2 to
+   9.9 ps rms, above the plan's 5 ps, and the least dead time 38.9 ps.
+
 Gain-ratio error in quadrature
    In the model with realistic source resistances and ideal edges, B's shared output node leaves about
    0.58 % of B/A error in quadrature and 0.07 % in phase. gr_trim moves only the in-phase part, so the

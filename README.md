@@ -30,8 +30,8 @@ parameters come from short block simulations of the part. The supply is 1.08 to 
 All figures are from schematic simulations (SPICE netlists with junction areas and estimated wire loads, no
 extracted layout) unless marked as the model's. Transistor figures come from the whole circuit at the codes
 that the model's search picked at that corner, and HRR is the worst of the five paths. The receiver figures
-were made by `signoff sim` runs of the receiver bench at each corner (RUN_NAME), and the trim and mismatch
-figures by the benches named in the last column.
+come from the sign-off run of `.ci/run` on a clean clone of this revision (2026-12-21), bench by bench as the
+last column names.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -40,18 +40,25 @@ figures by the benches named in the last column.
 | HRR5 after trim (dB) | >= 38 | 63.7 | 65.2 | 66.3 | 61.7 | receiver |
 | HRR7 after trim (dB) | >= 38 | 59.0 | 56.6 | 57.9 | 59.2 | receiver |
 | gr_trim, cs_trim picked by the model | | 16, 7 | 15, 8 | 16, 12 | 16, 4 | receiver |
-| HRR3 / HRR5 / HRR7, model, untrimmed (dB) | | 58.1 / 62.7 / 59.2 | MODEL_SS_COLD_UNTRIMMED | 61.3 / 64.3 / 58.4 | 54.8 / 60.4 / 59.3 | receiver |
-| HRR3 / HRR5 / HRR7, model, trimmed (dB) | | 58.1 / 62.7 / 59.2 | MODEL_SS_COLD_TRIMMED | 61.3 / 64.3 / 58.4 | 54.8 / 60.4 / 59.2 | receiver |
+| HRR3 / HRR5 / HRR7, model, untrimmed (dB) | | 58.3 / 62.6 / 59.0 | 59.6 / 63.8 / 58.3 | 61.2 / 64.6 / 58.6 | 54.9 / 60.4 / 59.1 | receiver |
+| HRR3 / HRR5 / HRR7, model, trimmed (dB) | | 58.3 / 62.6 / 59.0 | 59.9 / 63.9 / 57.6 | 61.2 / 64.6 / 58.6 | 54.9 / 60.4 / 59.1 | receiver |
 | model conversion gain against the transistors (dB) | <= 0.5 | 0.13 | 0.17 | 0.19 | 0.13 | receiver |
 | power at 1 GHz clock (mW) | <= 40 at tt | 30.7 | 18.2 | 25.0 | 36.8 | receiver |
 | one-LSB neighbours below the gr_trim pick, transistors | 0 | 0 | | | | trim_ratio |
 | one-LSB neighbours below the cs_trim pick, transistors | 0 | 0 | | | | trim_cs |
-| samples with model HRR3, HRR5, HRR7 >= 35 dB after trim | >= 90 % of 40 | | MISMATCH_YIELD | | | mismatch |
+| samples with model HRR3, HRR5, HRR7 >= 35 dB after trim | >= 90 % of 40 | | 40 of 40 | | | mismatch |
 | S11, worst from 100 to 300 MHz (dB) | <= -9 | -15.5 | -14.9 | -13.8 | -15.9 | lna |
 | phase settling, worst of 5 releases (clock cycles), 1.0 / 1.5 GHz | <= 20 | 3.8 / 4.1 | 4.1 / 4.8 | 4.1 / 4.8 | 3.4 / 3.8 | phases |
 | phases high at once, most (1.0 and 1.5 GHz) | <= 1 | 1 | 1 | 1 | 1 | phases |
-| bias settling after a 10 ns / 100 us ramp (us) | <= 2 | 0.042 / 0 | 0.060 / 0 | 0.058 / 0 | 0.047 / 0 | startup |
+| dead time between phases, least (ps), 1.0 / 1.5 GHz | | 28.5 / 30.8 | 60.5 / 82.5 | 53.5 / 76.1 | 19.6 / 19.9 | phases |
+| bias settling after a 10 ns / 100 us ramp (us) | <= 2 | 0.042 / 0 | 0.060 / 0 | 0.058 / 0 | 0.046 / 0 | startup |
+| reference current (uA) | 20 to 100 | 50.0 | 30.6 | 49.5 | 48.3 | startup |
 | NF at 200 MHz from .noise (dB), an estimate | <= 5 (stretch, tt) | 4.59 | | | | noise |
+
+In the mismatch run (40 fixed-seed samples at ss_cold, model after trim) the worst of HRR3, HRR5 and HRR7 was
+37.7 dB at the least and the worst HRR3 42.7 dB on average. Untrimmed, 4 of the 40 samples fell below 35 dB
+(33.0 dB at the least). The samples' edge spread was 3.2 to 9.9 ps rms, their least dead time between phases
+38.9 ps, and their gr_trim picks ran from code 7 to code 30, so one sample kept only one code of range.
 
 Before the branch output levels were matched, the untrimmed HRR3 at gr_trim 16 and cs_trim 8 was 42.1 dB at tt
 and 36.3 dB at ss_hot (first full sign-off run). The model finds HRR3 nearly the same before and after trim at
@@ -144,4 +151,23 @@ met or not built yet, which `make test` prints.
 
 `.ci/run` installs what the checks use and calls `make test`.
 
-BENCH_MINUTES
+The last full run of `.ci/run` on a clean clone (8 cores, `signoff run -j 8`, 2026-12-21) took 53.4 minutes of
+wall time: 1.4 minutes of unit tests, 43.1 minutes for the specification's rows and 8.8 minutes for the two
+planted faults. Each bench's runs took the minutes below in that run, with the other benches sharing the
+cores, against the allowance that the configuration gives them.
+
+| Bench | Runs | Minutes a run | Allowance |
+|---|---|---|---|
+| receiver | 4 corners, four transients each | 21 (ss_hot) to 37 (ss_cold) | 60 |
+| trim_ratio | tt, three transients | 26 | 60 |
+| trim_cs | tt, four transients | 27 | 60 |
+| mismatch | 40 samples at ss_cold | 1.4 to 3.9 | 20 |
+| phases | 4 corners at 1.0 and 1.5 GHz | 5.2 to 13.1 | 30 |
+| startup | 4 corners, two ramps | 0.1 to 0.4 | 30 |
+| lna, noise | 4 corners, tt | under 0.1 | 30 |
+
+The planted faults rerun the phases bench at its eight points (window swap) and run `make trim CORNER=tt`
+with B's load left without its scaling. One whole-circuit transient of 120 ns took 10.2 minutes on one thread
+at tt with a 20 ps step ceiling while six ran side by side, and 19 to 36 minutes when some twenty ngspice
+processes shared the eight cores, as in CI. A machine with two cores would need about four times the wall
+time, past CI's limit.
