@@ -38,6 +38,13 @@ class BenchError(RuntimeError):
     pass
 
 
+def log_failures(text):
+    """Lines of an ngspice log that report an error, a time step that collapsed or an aborted run."""
+    return [line.strip() for line in text.splitlines()
+            if line.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+            or "simulation(s) aborted" in line]
+
+
 def simulate(folder, name, text):
     """Write the deck name.sp, run it in batch mode and return its wall time; raises BenchError on any failure."""
     deck = folder / f"{name}.sp"
@@ -47,10 +54,7 @@ def simulate(folder, name, text):
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - started
-    text = log_path.read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines()
-                if line.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-                or "simulation(s) aborted" in line]
+    failures = log_failures(log_path.read_text(errors="replace"))
     if result.returncode or failures:
         reason = failures[0] if failures else "no error line"
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): {reason}; see {log_path}")

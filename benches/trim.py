@@ -96,7 +96,7 @@ def main():
     for name, value in lines.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if mode == "procedure":
-        ends = [word for word, last in (("gr_code", GR_LAST), ("cs_code", CS_LAST)) if found[word] in (0, last)]
+        ends = [word for word, flag in (("gr_code", "gr_end"), ("cs_code", "cs_end")) if found[flag]]
         if ends:
             sys.exit(f"trim: the {' and '.join(ends)} pick is an end code of its word, so the optimum may lie outside it")
 

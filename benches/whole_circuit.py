@@ -84,9 +84,7 @@ def run_side_by_side(folder, decks):
         process.wait()
         log.close()
         minutes[name] = (time.monotonic() - started) / 60
-        text = (folder / f"{name}.log").read_text(errors="replace")
-        bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-               or "Timestep too small" in line or "simulation(s) aborted" in line]
+        bad = blocks.log_failures((folder / f"{name}.log").read_text(errors="replace"))
         if process.returncode or bad:
             failed.append(f"{name}: exit {process.returncode}, {bad[0] if bad else 'no error line'}")
     if failed:

@@ -52,3 +52,10 @@ def test_unknown_bench_is_refused():
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(blocks.BenchError, match="unknown subckt"):
         blocks.simulate(tmp_path, "broken", "broken\nv1 a 0 1\nx1 a 0 absent\n.op\n.end\n")
+
+
+def test_log_failures_finds_errors_collapsed_steps_and_aborts():
+    log = "Circuit: deck\n  Error: no such vector\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\nsimulation(s) aborted\n"
+    assert blocks.log_failures(log) == ["Error: no such vector", "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                                        "simulation(s) aborted"]
+    assert blocks.log_failures("Note: no errors\nrun time 3 s\n") == []
