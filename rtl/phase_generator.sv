@@ -1,0 +1,55 @@
+module phase_generator (
+  input  logic       clk,
+  input  logic       rst_n,
+  output logic [9:0] ph
+);
+
+  logic       enable_meta;
+  logic       enable_sync;
+  logic       enable;
+  logic       started;
+  logic       gated_clk;
+  logic [4:0] ring_a;
+  logic [4:0] ring_b;
+  logic       window_hi;
+  logic       window_lo;
+
+  // enable synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {enable_sync, enable_meta} <= 2'b00;
+    else        {enable_sync, enable_meta} <= {enable_meta, 1'b1};
+
+  // clock gate
+  always_latch
+    if (!rst_n)    enable = 1'b0;
+    else if (!clk) enable = enable_sync;
+
+  assign gated_clk = clk & enable;
+
+  // The low window stays shut until the first gated rising edge, so ring a has moved
+  // before any even phase can rise and ph[1] comes first.
+  always_latch
+    if (!rst_n)   started = 1'b0;
+    else if (clk) started = enable;
+
+  // ring a, rising edge
+  always_ff @(posedge gated_clk or negedge rst_n)
+    if (!rst_n) ring_a <= 5'b00001;
+    else        ring_a <= {ring_a[3:0], ring_a[4]};
+
+  // ring b, falling edge
+  always_ff @(negedge gated_clk or negedge rst_n)
+    if (!rst_n) ring_b <= 5'b00001;
+    else        ring_b <= {ring_b[3:0], ring_b[4]};
+
+  // non-overlapping windows
+  assign window_hi = clk & enable & rst_n;
+  assign window_lo = ~clk & started & rst_n;
+
+  // phase gates
+  for (genvar k = 0; k < 5; k++) begin : gates
+    assign ph[2 * k]     = window_lo & ring_a[k];
+    assign ph[2 * k + 1] = window_hi & ring_b[k];
+  end
+
+endmodule
