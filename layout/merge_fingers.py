@@ -1,0 +1,123 @@
+"""Merges the fingers that Magic extracts as separate MOS devices back into one device each.
+
+usage: merge_fingers.py EXTRACTED OUTPUT
+
+Fingers merge when they share model, gate, bulk, length and the pair of channel nodes, in either order.
+Widths, finger counts and junction areas and perimeters add up; every other line is kept as it is, so
+the extracted capacitance stays.
+"""
+
+import pathlib
+import re
+import sys
+
+MOS = re.compile(r"(?i)sg13_(lv|hv)_(nmos|pmos)")
+SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$")
+
+
+class MergeError(ValueError):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"{text!r} is not a number")
+    return float(match.group(1)) * UNITS.get((match.group(2) or "").lower(), 1.0)
+
+
+def logical_lines(text):
+    """(first physical line index, joined text) of every line, continuations joined, comments kept."""
+    joined = []
+    for index, line in enumerate(text.splitlines()):
+        if line.startswith("+"):
+            if not joined:
+                raise MergeError("a continuation line has nothing to continue")
+            joined[-1][1].append(line[1:].strip())
+        else:
+            joined.append((index, [line.rstrip()]))
+    return [(index, " ".join(parts)) for index, parts in joined]
+
+
+def device(line):
+    """(name, nodes, model, parameters) of a MOS instance line, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0].lower() not in "xm":
+        return None
+    plain = [word for word in words[1:] if "=" not in word]
+    if not plain or not MOS.fullmatch(plain[-1]):
+        return None
+    if len(plain) != 5:
+        raise MergeError(f"{words[0]} has {len(plain) - 1} nodes, not four: {line[:80]}")
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, text = word.partition("=")
+            parameters[key.lower()] = text
+    return words[0], plain[:4], plain[4], parameters
+
+
+def merge(text):
+    """The netlist with parallel fingers merged, and the device counts before and after."""
+    out, groups, before = [], {}, 0
+    scope = None
+    for _, line in logical_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            scope = words[1]
+        found = device(line)
+        if found is None:
+            out.append(line)
+            continue
+        before += 1
+        name, (drain, gate, source, bulk), model, parameters = found
+        if value(parameters.get("m", "1")) != 1:
+            raise MergeError(f"{name} has m={parameters['m']}; only separate fingers are merged")
+        if "w" not in parameters or "l" not in parameters:
+            raise MergeError(f"{name} has no w or no l")
+        key = (scope, model.lower(), gate, bulk, frozenset((drain, source)), round(value(parameters["l"]) * 1e12))
+        numbers = {name: value(parameters.get(name, "1" if name == "ng" else "0")) for name in SUMMED}
+        rest = {key_: text_ for key_, text_ in parameters.items() if key_ not in (*SUMMED, "l", "m")}
+        if key not in groups:
+            groups[key] = {"name": name, "nodes": (drain, gate, source, bulk), "model": model, "l": parameters["l"],
+                           "numbers": numbers, "present": set(parameters) & set(SUMMED), "rest": rest,
+                           "line": len(out)}
+            out.append(None)
+            continue
+        group = groups[key]
+        if rest != group["rest"]:
+            raise MergeError(f"{name} and {group['name']} differ in {sorted(set(rest.items()) ^ set(group['rest'].items()))}")
+        group["present"] |= set(parameters) & set(SUMMED)
+        flipped = drain != group["nodes"][0]
+        for name_, number in numbers.items():
+            group["numbers"][SWAPPED.get(name_, name_) if flipped else name_] += number
+    for group in groups.values():
+        numbers = group["numbers"]
+        sizes = " ".join(f"{name}={numbers[name]:.6g}" for name in SUMMED if name != "ng" and name in group["present"])
+        rest = "".join(f" {key}={text}" for key, text in group["rest"].items())
+        out[group["line"]] = (f"{group['name']} {' '.join(group['nodes'])} {group['model']} l={group['l']} "
+                              f"ng={round(numbers['ng'])} {sizes}{rest}")
+    return "\n".join(out) + "\n", before, len(groups)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        sys.exit(__doc__.strip().splitlines()[2])
+    source, target = map(pathlib.Path, arguments)
+    try:
+        merged, before, after = merge(source.read_text())
+    except (OSError, MergeError) as error:
+        sys.exit(f"merge_fingers: {error}")
+    if not before:
+        sys.exit(f"merge_fingers: {source} holds no MOS device")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"* generated by layout/merge_fingers.py from {source.name}: {before} fingers merged into {after} devices\n"
+                      + merged)
+    print(f"{source}: {before} MOS fingers merged into {after} devices, written to {target}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
