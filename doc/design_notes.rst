@@ -113,6 +113,13 @@ Operating point of the generator with the array at ss_cold
    failed, with gmin and source stepping. The phases bench starts from zero (uic) with a 1 ns supply ramp
    under reset.
 
+Phase checks read inside the time step
+   The RTL bench in Icarus counted 2680 failures on the unchanged RTL (2632 of a phase in the wrong half
+   of the clock, 24 during reset and 24 unknown) when it checked the phases on the clock, reset or phase
+   event itself, because the check ran before the windows had followed the clock edge of the same time
+   step. Every stimulus edge of the bench falls on a whole picosecond, and each check now samples half a
+   picosecond after its event, which gives 0 failures.
+
 Switch array
 ------------
 

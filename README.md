@@ -147,6 +147,7 @@ met or not built yet, which `make test` prints.
 | `make sim` | the receiver bench at the typical corner, printing its figures |
 | `make trim CORNER=tt` | the production trim on the model at one corner |
 | `make phases` | the phase generator bench at the typical corner |
+| `make logic` | the phase generator RTL bench and reset test in Icarus, printing the failed checks |
 | `make branches`, `make front_end`, `make edges`, `make connections` | block benches at the typical corner |
 
 `.ci/run` installs what the checks use and calls `make test`.
