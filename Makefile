@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: all test unit signoff sim trim phases logic branches switch_ron array front_end edges connections crossings clean
+.PHONY: all test unit signoff sim trim plots phases logic branches switch_ron array front_end edges connections crossings clean
 
 all: test
 
@@ -72,6 +72,15 @@ crossings:
 	@xargs -P 1 -L 1 sh -c '$(crossing_run)' < $(CROSSING_OUT)/single
 	@if [ -s $(CROSSING_OUT)/failed ]; then echo "failed:"; sed 's/^/  /' $(CROSSING_OUT)/failed; exit 1; fi
 	@echo "every crossing run passed"
+
+# datasheet plots from the model's trim runs at tt over the LO range, outside CI
+PLOT_LO := 100e6 150e6 200e6 250e6 300e6
+plots:
+	@rm -rf build/plots && mkdir -p build/plots
+	@for flo in $(PLOT_LO); do echo $$flo; done | xargs -P 2 -I FLO sh -c \
+		'signoff sim signoff/isehr10.toml trim --corner tt --at flo=FLO --out build/plots/flo_FLO > build/plots/flo_FLO.log 2>&1 \
+		|| { echo "trim at FLO Hz failed, see build/plots/flo_FLO.log"; exit 255; }'
+	$(PYTHON) doc/plots.py build/plots doc
 
 clean:
 	rm -rf build .pytest_cache
