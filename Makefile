@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: all test unit signoff sim trim phases branches switch_ron array front_end edges connections crossings clean
+.PHONY: all test unit signoff sim trim flow phases branches switch_ron array front_end edges connections crossings clean
 
 all: test
 
@@ -24,6 +24,10 @@ sim:
 
 phases:
 	signoff sim signoff/isehr10.toml phases --corner tt
+
+# the phase generator through the OpenROAD flow into build/flow, with slack at the slow and fast corners
+flow:
+	flow/run.sh
 
 # the tester procedure on the model, with the block parameters of CORNER
 trim:
