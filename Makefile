@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: all test unit signoff sim trim flow phases branches switch_ron array front_end edges connections crossings clean
+.PHONY: all test unit signoff sim trim flow flow_image phases branches switch_ron array front_end edges connections crossings clean
 
 all: test
 
@@ -28,6 +28,11 @@ phases:
 # the phase generator through the OpenROAD flow into build/flow, with slack at the slow and fast corners
 flow:
 	flow/run.sh
+
+# doc/phase_generator_routed.png from the routed layout of make flow
+flow_image:
+	QT_QPA_PLATFORM=offscreen RESULTS=build/flow/results/ihp-sg13g2/phase_generator/base \
+		IMAGE=doc/phase_generator_routed.png openroad -no_init -no_splash -exit flow/image.tcl
 
 # the tester procedure on the model, with the block parameters of CORNER
 trim:

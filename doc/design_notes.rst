@@ -113,6 +113,50 @@ Operating point of the generator with the array at ss_cold
    failed, with gmin and source stepping. The phases bench starts from zero (uic) with a 1 ns supply ramp
    under reset.
 
+Phase generator flow
+--------------------
+
+``make flow`` takes rtl/phase_generator.sv through the kit's OpenROAD flow for ihp-sg13g2 into build/flow at
+a 0.667 ns clock with the slow and fast Liberty corners and 5 % early and late derates, and then times the
+routed layout at each corner alone, with the flow's extraction scaled by 1.11 at slow and 0.89 at fast. The
+synchroniser, both latches and both rings are timed as usual, and the enable at the ring clock gate gets
+OpenSTA's clock-gating check. Each phase port is its own reference pin, so the ring bit must settle before the
+phase's rising edge and hold until after its falling edge, which is the ring bit's check against its window.
+Three things are not timed. The clock edge that forms a phase is the reference and not data. The enable and
+start latches rise once after reset, and a late rise only shortens the first odd or even phase, so their
+paths through the windows are false. Reset is asynchronous and only bounded to two clock periods, with no
+hold check. Non-overlap and dead time are judged on the transistor netlist by the phases bench, not by the
+flow. One run took 115 s of wall time on two cores, and 2.1 minutes inside ``signoff sim``.
+doc/phase_generator_routed.png is drawn from the routed layout by ``make flow_image``.
+
+Clock tree balanced against the windows
+   The stock tree builder treated every gated net of the clock as a tree of its own and balanced them with
+   delay chains and dummy loads, 41 tree cells for 12 registers. The ring clock then came up to 0.9 ns
+   after the windows at the slow corner, and the flow's final image step hung on a dummy load without an
+   output net. The tree is now built without dummy loads or insertion delay, which leaves 15 tree cells.
+
+Phase gates without a check
+   OpenSTA infers a clock-gating check only where the gated clock reaches a register, so the ten phase
+   gates, which drive ports, got none, and the ring-to-window paths were unconstrained. The phase ports now
+   carry zero output delays referenced to themselves. Reset gates the windows ahead of these reference
+   pins, and the flow's metric reports then never end, so they are skipped.
+
+Power grid on a small core
+   A core sized by utilization came out 53 um wide for a netlist one latch smaller, too narrow for the
+   stock TopMetal2 straps (PDN-0185). The die is fixed at 96 um square.
+
+Clock-gate enable late at the slow corner
+   This one is not fixed. The enable reaches the ring clock gate 74 ps late at the slow corner (setup
+   slack -0.074 ns, hold slack 0.081 ns at fast, no route violation). Synthesis folds the latch's reset
+   into its gate (a nand2 of clk and rst_n) and into its D (an and2 with enable_sync) and maps it to
+   sg13g2_dlhq_1, so the synchroniser's flop, the and2 and the latch's D to Q take longer than the AND's
+   clock allows. Written as transparent while reset or the clock is low (enable_sync is already cleared by
+   reset), the latch loses the and2 and the slack is -0.036 ns. Written with no reset, it maps to
+   sg13g2_dllrq_1 straight on the clock, and the slack is -0.075 ns, because that latch's gate-to-output
+   delay alone is 389 ps at the slow corner against a 333 ps low half period. The transistor netlist
+   closes the same path by clocking the AND two inverters after the latch, and the flow keeps no such skew.
+   Ring A's path into the low window (ph[8]) ends at zero slack at the slow corner as well.
+
 Switch array
 ------------
 

@@ -16,8 +16,9 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.02
 
-# floorplan and placement
-export CORE_UTILIZATION = 25
+# A fixed die, because the stock power grid needs a core of at least 53 um for its top straps.
+export DIE_AREA = 0 0 96 96
+export CORE_AREA = 17.76 18.9 78.24 75.6
 export PLACE_DENSITY = 0.55
 
 # clock tree

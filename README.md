@@ -125,6 +125,7 @@ harmonic-rejection formula for a 1 % B/A error.
 | spice/amp.spice | branch amplifier, used three times (A and C with `lift=17`, and B with `pair=3.236 load=1.95 lift=1`) |
 | spice/switch_array.spice | 80 connection switches, 10 zero-slot switches and 10 path capacitors |
 | spice/phase_generator.spice | synchroniser, clock gate, windows, rings, phase gates and drivers on sg13g2_stdcell cells |
+| flow/ | the phase generator's OpenROAD flow: configuration, constraints, hooks and the slack and route bench |
 | spice/bias.spice | constant-gm reference, start-up and trim mirrors |
 | model/ | the receiver's real-number model and its trim search (SystemVerilog) |
 | benches/ | ngspice testbenches, the block parameter benches, the trim procedure and the whole-circuit runner |
@@ -136,10 +137,11 @@ harmonic-rejection formula for a 1 % B/A error.
 ## Verification
 
 Tools needed: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13, Python 3
-with NumPy and pytest, and the sign-off command `signoff`, which runs the project's benches at the corners of
-the specification and judges each figure against its limit. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not
-met or not built yet, which `make test` prints.
+with NumPy and pytest, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the sign-off
+command `signoff`, which runs the project's benches at the corners of the specification and judges each
+figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item stands in `signoff/pending`, the list of what is not met or not built yet, which
+`make test` prints.
 
 | Command | What it does |
 |---|---|
@@ -147,6 +149,7 @@ met or not built yet, which `make test` prints.
 | `make sim` | the receiver bench at the typical corner, printing its figures |
 | `make trim CORNER=tt` | the production trim on the model at one corner |
 | `make phases` | the phase generator bench at the typical corner |
+| `make flow` | the phase generator RTL through the kit's OpenROAD flow into build/flow, printing setup and hold slack (worst of the slow and fast corners) and route violations |
 | `make branches`, `make front_end`, `make edges`, `make connections` | block benches at the typical corner |
 
 `.ci/run` installs what the checks use and calls `make test`.
