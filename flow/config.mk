@@ -6,6 +6,9 @@ PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/phase_generator.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# maps OPENROAD_CLKGATE in the RTL onto the kit's sg13g2_lgcp_1, not a plain wire
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # the stage scripts erase SDC_FILE before clock tree synthesis

@@ -24,7 +24,19 @@ module phase_generator (
     if (!rst_n)    enable = 1'b0;
     else if (!clk) enable = enable_sync;
 
-  assign gated_clk = clk & enable;
+  // The rings take their clock from the kit's integrated clock gate, whose latch settles within the
+  // low half at 1.5 GHz where a separate latch and AND do not. Its latch has no reset, so rst_n
+  // must be held low across a falling clock edge; enable above keeps the reset for the windows.
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE ring_clock_gate (.CK(clk), .E(enable_sync), .GCK(gated_clk));
+`else
+  logic gate_open;
+
+  always_latch
+    if (!clk) gate_open = enable_sync;
+
+  assign gated_clk = clk & gate_open;
+`endif
 
   // The low window stays shut until the first gated rising edge, so ring a has moved
   // before any even phase can rise and ph[1] comes first.
