@@ -148,27 +148,4 @@ xcp4a if_p4 vss cap_cmim w=58u l=58u
 xcp4b if_p4 vss cap_cmim w=58u l=58u
 xcn4a if_n4 vss cap_cmim w=58u l=58u
 xcn4b if_n4 vss cap_cmim w=58u l=58u
-
-* estimated wire loads, branch buses
-* About 300 um across the capacitor field. The b buses are drawn at double width for their twenty
-* taps, so their load doubles with half the resistance and their time constant stays that of a and c.
-cwa_p a_p vss 45f
-cwa_n a_n vss 45f
-cwb_p b_p vss 90f
-cwb_n b_n vss 90f
-cwc_p c_p vss 45f
-cwc_n c_n vss 45f
-
-* estimated wire loads, phase lines
-* about 300 um each, to nine gates spread over all five paths
-cwph0 ph0 vss 45f
-cwph1 ph1 vss 45f
-cwph2 ph2 vss 45f
-cwph3 ph3 vss 45f
-cwph4 ph4 vss 45f
-cwph5 ph5 vss 45f
-cwph6 ph6 vss 45f
-cwph7 ph7 vss 45f
-cwph8 ph8 vss 45f
-cwph9 ph9 vss 45f
 .ends switch_array

@@ -1,0 +1,274 @@
+import os
+import sys
+
+import klayout.db as db
+
+kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "python")
+if not os.path.isdir(kit):
+    sys.exit(f"switch_array.py: no IHP SG13G2 KLayout library under {kit} (set PDK_ROOT)")
+sys.path += [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+if len(sys.argv) != 2:
+    sys.exit("usage: switch_array.py OUT.gds")
+
+# layers (GDS layer, datatype)
+ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
+METAL = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+VIA = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+M1, M2, M3, M4, M5, TM1, TM2 = range(7)
+# via size, array space and the larger of the two metal enclosures
+VIA_RULE = [(0.19, 0.29, 0.06)] * 4 + [(0.42, 0.42, 0.42), (0.9, 1.06, 0.5)]
+
+# connection weights: phase k closes weight (k - 2 p) mod 10 on path p, weight 0 and 5 are the zero slots
+WEIGHT_BRANCH = {1: "a_p", 2: "b_p", 3: "b_p", 4: "a_p", 6: "c_n", 7: "b_n", 8: "b_n", 9: "c_n"}
+BUSES = ["c_n", "c_p", "b_n", "b_p", "a_n", "a_p"]
+
+# plan (um)
+PITCH = 64.0
+CELL = 6.4
+CELL_X = 2.0
+PLATE = 59.2
+LEFT, RIGHT = -12.0, 10 * PITCH + 7.0
+STRAP = 5.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("switch_array")
+index = {}
+
+
+def shapes(layer):
+    if layer not in index:
+        index[layer] = layout.layer(*layer)
+    return top.shapes(index[layer])
+
+
+def rect(layer, x1, y1, x2, y2):
+    shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via_array(level, x1, y1, x2, y2):
+    size, space, margin = VIA_RULE[level]
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    nx = max(1, int((x2 - x1 - 2 * margin + space) / (size + space) + 1e-6))
+    ny = max(1, int((y2 - y1 - 2 * margin + space) / (size + space) + 1e-6))
+    x0 = (x1 + x2 - nx * size - (nx - 1) * space) / 2
+    y0 = (y1 + y2 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x = x0 + i * (size + space)
+            y = y0 + j * (size + space)
+            rect(VIA[level], x, y, x + size, y + size)
+
+
+def stack(x1, y1, x2, y2, low, high):
+    for level in range(low, high + 1):
+        rect(METAL[level], x1, y1, x2, y2)
+    for level in range(low, high):
+        via_array(level, x1, y1, x2, y2)
+
+
+def place(name, params, x, y, mirror=False):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    trans = db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(x, y)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+def label(level, text, x, y, half=1.0):
+    layer = METAL[level][0]
+    rect((layer, 2), x - half, y - half, x + half, y + half)
+    shapes((layer, 25)).insert(db.DText(text, db.DTrans(x, y)))
+
+
+# heights, from the bottom capacitor row up
+BOTTOM_TAB = (PLATE + 0.8, PLATE + 3.2)
+PHASE_Y = [BOTTOM_TAB[1] + 2.1 + 3.4 * k for k in range(10)]
+PHASE_H = 1.64
+BUS_H = {"a": 2.4, "b": 4.8, "c": 2.4}
+bus_y = {}
+y = PHASE_Y[-1] + PHASE_H + 1.7
+for name in BUSES:
+    bus_y[name] = (y, y + BUS_H[name[0]])
+    y += BUS_H[name[0]] + 2.0
+DRAIN_STACK = (y + 0.8, y + 3.2)
+PTAP_Y = DRAIN_STACK[1] + 0.8
+NMOS_Y = PTAP_Y + 2.4
+RPPD_Y = NMOS_Y + 5.6 + 0.18 + 0.61 + 0.7
+RAIL = (RPPD_Y + 6.16 + 0.8, RPPD_Y + 6.16 + 1.8)
+TOP_TAB = (RAIL[0], RAIL[0] + 2.4)
+TOP_PLATE = TOP_TAB[1] + 0.8
+TRACK_Y = [TOP_PLATE + 2.4 + 1.5 * t for t in range(10)]
+HEIGHT = TOP_PLATE + PLATE
+
+
+class Group:
+    # one if node: eight connection switches and half of its path's zero slot, the odd groups mirrored
+    def __init__(self, k):
+        self.k = k
+        self.path, self.side = divmod(k, 2)
+        self.node = f"if_{'pn'[self.side]}{self.path}"
+        self.x0 = k * PITCH
+        self.mirror = self.side == 1
+
+    def x(self, local):
+        return self.x0 + PITCH - local if self.mirror else self.x0 + local
+
+    def rect(self, layer, x1, y1, x2, y2):
+        rect(layer, self.x(x1), y1, self.x(x2), y2)
+
+    def stack(self, x1, y1, x2, y2, low, high):
+        stack(self.x(x1), y1, self.x(x2), y2, low, high)
+
+    def cell_x(self, i):
+        return CELL_X + CELL * i
+
+    def crossing(self):
+        return sorted((self.x(self.cell_x(3) + 5.0), self.x(self.cell_x(3) + 6.0)))
+
+    def switches(self):
+        for slot in range(10):
+            weight = (slot - 2 * self.path) % 10
+            if weight in WEIGHT_BRANCH:
+                branch = WEIGHT_BRANCH[weight]
+                if self.side:
+                    branch = branch[0] + ("_n" if branch.endswith("_p") else "_p")
+                yield slot, branch
+
+
+def device(group, i, fingers, width, resistor_l):
+    cx = group.cell_x(i)
+    activ = 0.51 * fingers + 0.3
+    place("nmos", {"w": f"{width}u", "l": "0.13u", "ng": str(fingers)},
+          group.x(cx), NMOS_Y, group.mirror)
+    place("rppd", {"w": "5u", "l": f"{resistor_l}u", "b": "0"},
+          group.x(cx + 0.2), RPPD_Y, group.mirror)
+
+    # gate bar
+    group.rect(POLY, cx + 0.25, NMOS_Y - 0.58, cx + activ - 0.25, NMOS_Y - 0.15)
+    group.rect(METAL[M1], cx + 0.2, NMOS_Y - 0.62, cx + activ - 0.2, NMOS_Y - 0.24)
+    for j in range(fingers):
+        xc = cx + 0.405 + 0.51 * j
+        group.rect(CONT, xc - 0.08, NMOS_Y - 0.45, xc + 0.08, NMOS_Y - 0.29)
+
+    # source and drain strips: odd strips to the drain bar, even strips to the mid plate
+    for s in range(fingers + 1):
+        xc = cx + 0.15 + 0.51 * s
+        low = NMOS_Y + (0.35 if s % 2 else 3.45)
+        group.rect(METAL[M1], xc - 0.125, low, xc + 0.125, low + 1.8)
+        for v in range(3):
+            vy = low + 0.1 + 0.7 * v
+            group.rect(VIA[0], xc - 0.095, vy, xc + 0.095, vy + 0.19)
+    group.rect(METAL[M2], cx, NMOS_Y + 0.3, cx + activ, NMOS_Y + 2.3)
+    group.rect(METAL[M2], cx, NMOS_Y + 3.3, cx + 5.4, RPPD_Y - 0.1)
+
+    # resistor ends
+    top_end = RPPD_Y + resistor_l + 0.13
+    for n in range(8):
+        vx = cx + 0.5 + 0.6 * n
+        group.rect(VIA[0], vx, RPPD_Y - 0.375, vx + 0.19, RPPD_Y - 0.185)
+        group.rect(VIA[0], vx, top_end + 0.055, vx + 0.19, top_end + 0.245)
+    group.rect(METAL[M2], cx + 0.4, top_end, cx + 5.0, RAIL[1])
+    return cx, activ
+
+
+def gate_drop(group, cx, phase):
+    track = PHASE_Y[phase]
+    group.rect(VIA[0], cx + 0.31, NMOS_Y - 0.525, cx + 0.5, NMOS_Y - 0.335)
+    group.rect(METAL[M2], cx + 0.2, track + 0.1, cx + 0.8, NMOS_Y - 0.24)
+    group.stack(cx + 0.1, track + 0.1, cx + 0.9, track + PHASE_H - 0.1, M2, M5)
+    group.rect(METAL[TM1], cx + 0.1, track, cx + 0.9, track + PHASE_H)
+    via_array(4, group.x(cx + 0.1), track, group.x(cx + 0.9), track + PHASE_H)
+
+
+groups = [Group(k) for k in range(10)]
+
+for group in groups:
+
+    # connection switches
+    for i, (slot, branch) in enumerate(group.switches()):
+        cx, activ = device(group, i, 10, 56, 4.24)
+        gate_drop(group, cx, slot)
+        low, high = bus_y[branch]
+        group.rect(METAL[M2], cx + 2.0, DRAIN_STACK[0], cx + 5.0, NMOS_Y + 0.3)
+        group.stack(cx + 2.3, DRAIN_STACK[0], cx + 4.7, DRAIN_STACK[1], M2, TM1)
+        group.rect(METAL[TM1], cx + 2.3, low, cx + 4.7, DRAIN_STACK[1])
+        via_array(5, group.x(cx + 2.3), low, group.x(cx + 4.7), high)
+
+    # half of the zero slot: resistor to the node, switch to the other side's mid plate
+    zero_phase = (2 * group.path + 5 * group.side) % 10
+    cx, activ = device(group, 8, 5, 28, 6.16)
+    gate_drop(group, cx, zero_phase)
+
+    # substrate tie and node rail
+    place("ptap1", {"w": "56.6u", "l": "0.78u"},
+          group.x(CELL_X), PTAP_Y, group.mirror)
+    group.rect(METAL[M2], CELL_X, RAIL[0], group.cell_x(8) + 5.4, RAIL[1])
+
+    # top capacitor and the stub to the node's join track
+    place("cmim", {"w": "58u", "l": "58u"}, group.x0 + 3.0, TOP_PLATE + 0.6)
+    cap = group.cell_x(1) + 5.7
+    group.stack(cap - 1.2, TOP_TAB[0], cap + 1.2, TOP_TAB[1], M2, TM1)
+    group.rect(METAL[TM1], cap - 1.2, TOP_TAB[0], cap + 1.2, TOP_PLATE + 5.0)
+    stub = group.cell_x(5) + 5.4
+    track = TRACK_Y[group.k]
+    group.rect(METAL[M2], stub, RAIL[0], stub + 0.6, track + 1.0)
+    via_array(1, group.x(stub), track, group.x(stub + 0.6), track + 1.0)
+    label(TM1, group.node, group.x0 + 32.0, TOP_PLATE + 30.0)
+
+# zero slot cross wires between the two halves of each path
+for path in range(5):
+    middle = (2 * path + 1) * PITCH
+    low, high = NMOS_Y + 0.8, NMOS_Y + 1.8
+    # left switch drain to the right mid plate on Metal3
+    stack(middle - 9.7, low, middle - 8.7, high, M2, M3)
+    rect(METAL[M3], middle - 9.7, low, middle + 6.8, high)
+    rect(METAL[M3], middle + 5.8, low, middle + 6.8, NMOS_Y + 5.0)
+    stack(middle + 5.8, NMOS_Y + 4.0, middle + 6.8, NMOS_Y + 5.0, M2, M3)
+    # right switch drain to the left mid plate on Metal4
+    stack(middle + 8.7, low, middle + 9.7, high, M2, M4)
+    rect(METAL[M4], middle - 6.8, low, middle + 9.7, high)
+    rect(METAL[M4], middle - 6.8, low, middle - 5.8, NMOS_Y + 5.0)
+    stack(middle - 6.8, NMOS_Y + 4.0, middle - 5.8, NMOS_Y + 5.0, M2, M4)
+
+# bottom capacitors, mirrored about the array's centre, and their crossings to the join tracks
+for column in range(10):
+    group = groups[9 - column]
+    place("cmim", {"w": "58u", "l": "58u"}, column * PITCH + 3.0, 0.6)
+    x1, x2 = groups[column].crossing()
+    xc = (x1 + x2) / 2
+    track = TRACK_Y[group.k]
+    rect(METAL[TM1], xc - 1.2, PLATE - 4.0, xc + 1.2, BOTTOM_TAB[1])
+    stack(xc - 1.2, BOTTOM_TAB[0], xc + 1.2, BOTTOM_TAB[1], M4, TM1)
+    rect(METAL[M4], x1, BOTTOM_TAB[0], x2, track + 1.0)
+    via_array(2, x1, track, x2, track + 1.0)
+    stub = group.x(group.cell_x(5) + 5.4), group.x(group.cell_x(5) + 6.0)
+    rect(METAL[M3], min(x1, *stub), track, max(x2, *stub), track + 1.0)
+
+# branch buses and phase lines, entering from the left
+# The buses run on TopMetal2 and b is twice as wide as a and c: b feeds twenty switches and its source
+# is half the resistance, so every branch keeps the same ratio of bus to source resistance.
+for name, (low, high) in bus_y.items():
+    rect(METAL[TM2], LEFT, low, 10 * PITCH, high)
+    label(TM2, name, LEFT + 1.2, (low + high) / 2, 0.9)
+for phase, low in enumerate(PHASE_Y):
+    rect(METAL[TM1], LEFT, low, 10 * PITCH, low + PHASE_H)
+    label(TM1, f"ph{phase}", LEFT + 1.2, low + PHASE_H / 2, 0.8)
+
+# ground: capacitor bottom plates joined across the gaps, straps at both ends, substrate rail
+for base in (0.0, TOP_PLATE):
+    for column in range(11):
+        x1 = column * PITCH - 2.4 if column else LEFT + 4.0
+        x2 = column * PITCH + 2.4 if column < 10 else RIGHT
+        rect(METAL[M5], x1, base + 5.0, x2, base + PLATE - 5.0)
+for x in (LEFT + 4.0, RIGHT - STRAP):
+    rect(METAL[M5], x, 0.0, x + STRAP, HEIGHT)
+    stack(x, PTAP_Y - 0.8, x + STRAP, PTAP_Y + 1.6, M1, M5)
+rect(METAL[M1], LEFT + 4.0, PTAP_Y + 0.09, RIGHT, PTAP_Y + 0.69)
+label(M5, "vss", LEFT + 4.0 + STRAP / 2, HEIGHT / 2)
+
+os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+layout.write(sys.argv[1])
+box = top.dbbox()
+print(f"switch_array: {box.width():.1f} x {box.height():.1f} um, {sys.argv[1]}")
