@@ -22,9 +22,12 @@ VIA_RULE = [(0.19, 0.29, 0.06)] * 4 + [(0.42, 0.42, 0.42), (0.9, 1.06, 0.5)]
 
 # connection weights: phase k closes weight (k - 2 p) mod 10 on path p, weight 0 and 5 are the zero slots
 WEIGHT_BRANCH = {1: "a_p", 2: "b_p", 3: "b_p", 4: "a_p", 6: "c_n", 7: "b_n", 8: "b_n", 9: "c_n"}
-BUSES = ["c_n", "c_p", "b_n", "b_p", "a_n", "a_p"]
+# TopMetal2 lines from the bottom, ground shields between all bus lines and one phase line under each shield
+LINES = ["vss", "vss", "a_n", "vss", "c_n", "vss", "b_n", "vss", "b_p", "vss", "b_n", "vss", "b_p", "vss", "c_p",
+         "vss", "a_p", "vss"]
 
 # plan (um)
+PHASE_H = 2.6
 PITCH = 64.0
 CELL = 6.4
 CELL_X = 2.0
@@ -84,15 +87,13 @@ def label(level, text, x, y, half=1.0):
 
 # heights, from the bottom capacitor row up
 BOTTOM_TAB = (PLATE + 0.8, PLATE + 3.2)
-PHASE_Y = [BOTTOM_TAB[1] + 2.1 + 3.4 * k for k in range(10)]
-PHASE_H = 1.64
-BUS_H = {"a": 2.4, "b": 4.8, "c": 2.4}
-bus_y = {}
-y = PHASE_Y[-1] + PHASE_H + 1.7
-for name in BUSES:
-    bus_y[name] = (y, y + BUS_H[name[0]])
-    y += BUS_H[name[0]] + 2.0
-DRAIN_STACK = (y + 0.8, y + 3.2)
+LINE_Y = [BOTTOM_TAB[1] + 2.0 + 4.0 * i for i in range(len(LINES))]
+bus_lines = {}
+for name, low in zip(LINES, LINE_Y):
+    bus_lines.setdefault(name, []).append((low, low + 2.0))
+PHASE_Y = [low - 0.3 for low, high in bus_lines["vss"]]
+y = LINE_Y[-1] + 2.0
+DRAIN_STACK = (y + 2.0, y + 4.4)
 PTAP_Y = DRAIN_STACK[1] + 0.8
 NMOS_Y = PTAP_Y + 2.4
 RPPD_Y = NMOS_Y + 5.6 + 0.18 + 0.61 + 0.7
@@ -177,9 +178,7 @@ def gate_drop(group, cx, phase):
     track = PHASE_Y[phase]
     group.rect(VIA[0], cx + 0.31, NMOS_Y - 0.525, cx + 0.5, NMOS_Y - 0.335)
     group.rect(METAL[M2], cx + 0.2, track + 0.1, cx + 0.8, NMOS_Y - 0.24)
-    group.stack(cx + 0.1, track + 0.1, cx + 0.9, track + PHASE_H - 0.1, M2, M5)
-    group.rect(METAL[TM1], cx + 0.1, track, cx + 0.9, track + PHASE_H)
-    via_array(4, group.x(cx + 0.1), track, group.x(cx + 0.9), track + PHASE_H)
+    group.stack(cx + 0.1, track + 0.2, cx + 0.9, track + PHASE_H - 0.2, M2, M5)
 
 
 groups = [Group(k) for k in range(10)]
@@ -190,11 +189,11 @@ for group in groups:
     for i, (slot, branch) in enumerate(group.switches()):
         cx, activ = device(group, i, 10, 56, 4.24)
         gate_drop(group, cx, slot)
-        low, high = bus_y[branch]
         group.rect(METAL[M2], cx + 2.0, DRAIN_STACK[0], cx + 5.0, NMOS_Y + 0.3)
         group.stack(cx + 2.3, DRAIN_STACK[0], cx + 4.7, DRAIN_STACK[1], M2, TM1)
-        group.rect(METAL[TM1], cx + 2.3, low, cx + 4.7, DRAIN_STACK[1])
-        via_array(5, group.x(cx + 2.3), low, group.x(cx + 4.7), high)
+        group.rect(METAL[TM1], cx + 2.3, bus_lines[branch][0][0], cx + 4.7, DRAIN_STACK[1])
+        for low, high in bus_lines[branch]:
+            via_array(5, group.x(cx + 2.3), low, group.x(cx + 4.7), high)
 
     # half of the zero slot: resistor to the node, switch to the other side's mid plate
     zero_phase = (2 * group.path + 5 * group.side) % 10
@@ -247,14 +246,23 @@ for column in range(10):
     rect(METAL[M3], min(x1, *stub), track, max(x2, *stub), track + 1.0)
 
 # branch buses and phase lines, entering from the left
-# The buses run on TopMetal2 and b is twice as wide as a and c: b feeds twenty switches and its source
-# is half the resistance, so every branch keeps the same ratio of bus to source resistance.
-for name, (low, high) in bus_y.items():
-    rect(METAL[TM2], LEFT, low, 10 * PITCH, high)
-    label(TM2, name, LEFT + 1.2, (low + high) / 2, 0.9)
+# TopMetal2 keeps a bus line near 4 ohm end to end against the 40 ohm switches. Each b bus is two lines,
+# because b has half the source resistance, so its wiring load doubles and its time constant stays that of
+# a and c. The shields keep one branch from coupling into another.
+for name, lines in bus_lines.items():
+    for low, high in lines:
+        if name == "vss":
+            rect(METAL[TM2], LEFT + 4.0, low, RIGHT, high)
+            for x in (LEFT + 4.0, RIGHT - STRAP):
+                stack(x, low, x + STRAP, high, M5, TM2)
+        else:
+            rect(METAL[TM2], LEFT, low, 10 * PITCH, high)
+    if name != "vss":
+        label(TM2, name, LEFT + 1.2, (lines[0][0] + lines[0][1]) / 2, 0.9)
 for phase, low in enumerate(PHASE_Y):
-    rect(METAL[TM1], LEFT, low, 10 * PITCH, low + PHASE_H)
-    label(TM1, f"ph{phase}", LEFT + 1.2, low + PHASE_H / 2, 0.8)
+    rect(METAL[M3], LEFT, low, 10 * PITCH, low + PHASE_H)
+    rect(METAL[M5], 0.0, low, 10 * PITCH, low + PHASE_H)
+    label(M3, f"ph{phase}", LEFT + 1.2, low + PHASE_H / 2, 0.8)
 
 # ground: capacitor bottom plates joined across the gaps, straps at both ends, substrate rail
 for base in (0.0, TOP_PLATE):
