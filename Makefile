@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= tt
+# the kit's PCells need KLayout's Python module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all test unit signoff sim trim phases branches switch_ron array front_end edges connections crossings clean
+.PHONY: all test unit signoff layout layout_png sim trim phases branches switch_ron array front_end edges connections crossings clean
 
 all: test
 
@@ -12,12 +14,18 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+layout:
+	$(LAYOUT_PYTHON) layout/switch_array.py build/layout/switch_array.gds
+
+layout_png: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/switch_array.gds doc/switch_array.png
 
 sim:
 	signoff sim signoff/isehr10.toml receiver --corner tt
