@@ -28,7 +28,8 @@ LINES = ["vss", "vss", "a_n", "vss", "c_n", "vss", "b_n", "vss", "b_p", "vss", "
 
 # plan (um)
 PHASE_H = 2.6
-PITCH = 64.0
+PITCH = 60.0
+CAP_X = (PITCH - 58.0) / 2
 CELL = 6.4
 CELL_X = 2.0
 PLATE = 59.2
@@ -206,7 +207,7 @@ for group in groups:
     group.rect(METAL[M2], CELL_X, RAIL[0], group.cell_x(8) + 5.4, RAIL[1])
 
     # top capacitor and the stub to the node's join track
-    place("cmim", {"w": "58u", "l": "58u"}, group.x0 + 3.0, TOP_PLATE + 0.6)
+    place("cmim", {"w": "58u", "l": "58u"}, group.x0 + CAP_X, TOP_PLATE + 0.6)
     cap = group.cell_x(1) + 5.7
     group.stack(cap - 1.2, TOP_TAB[0], cap + 1.2, TOP_TAB[1], M2, TM1)
     group.rect(METAL[TM1], cap - 1.2, TOP_TAB[0], cap + 1.2, TOP_PLATE + 5.0)
@@ -214,27 +215,27 @@ for group in groups:
     track = TRACK_Y[group.k]
     group.rect(METAL[M2], stub, RAIL[0], stub + 0.6, track + 1.0)
     via_array(1, group.x(stub), track, group.x(stub + 0.6), track + 1.0)
-    label(TM1, group.node, group.x0 + 32.0, TOP_PLATE + 30.0)
+    label(TM1, group.node, group.x0 + PITCH / 2, TOP_PLATE + 30.0)
 
 # zero slot cross wires between the two halves of each path
 for path in range(5):
-    middle = (2 * path + 1) * PITCH
+    left, right = groups[2 * path], groups[2 * path + 1]
     low, high = NMOS_Y + 0.8, NMOS_Y + 1.8
     # left switch drain to the right mid plate on Metal3
-    stack(middle - 9.7, low, middle - 8.7, high, M2, M3)
-    rect(METAL[M3], middle - 9.7, low, middle + 6.8, high)
-    rect(METAL[M3], middle + 5.8, low, middle + 6.8, NMOS_Y + 5.0)
-    stack(middle + 5.8, NMOS_Y + 4.0, middle + 6.8, NMOS_Y + 5.0, M2, M3)
+    stack(left.x(54.3), low, left.x(55.3), high, M2, M3)
+    rect(METAL[M3], left.x(54.3), low, right.x(57.2), high)
+    rect(METAL[M3], right.x(57.2), low, right.x(58.2), NMOS_Y + 5.0)
+    stack(right.x(57.2), NMOS_Y + 4.0, right.x(58.2), NMOS_Y + 5.0, M2, M3)
     # right switch drain to the left mid plate on Metal4
-    stack(middle + 8.7, low, middle + 9.7, high, M2, M4)
-    rect(METAL[M4], middle - 6.8, low, middle + 9.7, high)
-    rect(METAL[M4], middle - 6.8, low, middle - 5.8, NMOS_Y + 5.0)
-    stack(middle - 6.8, NMOS_Y + 4.0, middle - 5.8, NMOS_Y + 5.0, M2, M4)
+    stack(right.x(54.3), low, right.x(55.3), high, M2, M4)
+    rect(METAL[M4], right.x(54.3), low, left.x(57.2), high)
+    rect(METAL[M4], left.x(57.2), low, left.x(58.2), NMOS_Y + 5.0)
+    stack(left.x(57.2), NMOS_Y + 4.0, left.x(58.2), NMOS_Y + 5.0, M2, M4)
 
 # bottom capacitors, mirrored about the array's centre, and their crossings to the join tracks
 for column in range(10):
     group = groups[9 - column]
-    place("cmim", {"w": "58u", "l": "58u"}, column * PITCH + 3.0, 0.6)
+    place("cmim", {"w": "58u", "l": "58u"}, column * PITCH + CAP_X, 0.6)
     x1, x2 = groups[column].crossing()
     xc = (x1 + x2) / 2
     track = TRACK_Y[group.k]
@@ -267,8 +268,8 @@ for phase, low in enumerate(PHASE_Y):
 # ground: capacitor bottom plates joined across the gaps, straps at both ends, substrate rail
 for base in (0.0, TOP_PLATE):
     for column in range(11):
-        x1 = column * PITCH - 2.4 if column else LEFT + 4.0
-        x2 = column * PITCH + 2.4 if column < 10 else RIGHT
+        x1 = (column - 1) * PITCH + CAP_X + 58.6 if column else LEFT + 4.0
+        x2 = column * PITCH + CAP_X - 0.6 if column < 10 else RIGHT
         rect(METAL[M5], x1, base + 5.0, x2, base + PLATE - 5.0)
 for x in (LEFT + 4.0, RIGHT - STRAP):
     rect(METAL[M5], x, 0.0, x + STRAP, HEIGHT)
