@@ -178,8 +178,8 @@ def device(group, i, fingers, width, resistor_l):
 def gate_drop(group, cx, phase):
     track = PHASE_Y[phase]
     group.rect(VIA[0], cx + 0.31, NMOS_Y - 0.525, cx + 0.5, NMOS_Y - 0.335)
-    group.rect(METAL[M2], cx + 0.2, track + 0.1, cx + 0.8, NMOS_Y - 0.24)
-    group.stack(cx + 0.1, track + 0.2, cx + 0.9, track + PHASE_H - 0.2, M2, M5)
+    group.rect(METAL[M2], cx + 0.2, track + 0.1, cx + 1.2, NMOS_Y - 0.24)
+    group.stack(cx + 0.1, track + 0.2, cx + 1.3, track + PHASE_H - 0.2, M2, M5)
 
 
 groups = [Group(k) for k in range(10)]
@@ -247,9 +247,9 @@ for column in range(10):
     rect(METAL[M3], min(x1, *stub), track, max(x2, *stub), track + 1.0)
 
 # branch buses and phase lines, entering from the left
-# TopMetal2 keeps a bus line near 4 ohm end to end against the 40 ohm switches. Each b bus is two lines,
-# because b has half the source resistance, so its wiring load doubles and its time constant stays that of
-# a and c. The shields keep one branch from coupling into another.
+# TopMetal2 keeps a bus line near 4 ohm end to end, small beside a 40 ohm switch. Each b bus is two lines,
+# because b has twenty taps and half the source resistance, and so keeps the time constant of a and c.
+# The ground shields stop one branch coupling into another.
 for name, lines in bus_lines.items():
     for low, high in lines:
         if name == "vss":
