@@ -120,6 +120,42 @@ Switch on-resistance too close to its bound
    At W = 50 um the connection switch had 48.3 ohm at ss_cold with its source at 0.3 V, where body effect
    and low overdrive add up. It is now 56 um wide, for 42 ohm (switch_ron bench).
 
+Switch array layout
+-------------------
+
+The drawn core (``make layout``) is 619 x 218.5 um. The twenty capacitors stand in two rows of ten, and the
+two capacitors of each if node sit mirrored about the centre of the array. A node's eight connection
+switches and its half of the zero slot sit under its top capacitor, and its bottom capacitor reaches the
+node over a Metal4 crossing and a Metal3 track under the top row. The branch buses and the phase lines run
+the length of the array between the rows and enter from the left. Figures in this section come from Magic's
+extraction (capacitance only).
+
+Via arrays too dense
+   Stacks of Via1 to Via4 with more than three rows and columns broke V1.b1 to V4.b1, which ask for 0.29 um
+   between the vias of such an array against 0.22 um elsewhere. Every stacked array is spaced at 0.29 um.
+
+Join track short of its crossing
+   On the mirrored if_n groups the crossing's x range came back reversed, the Metal3 track stopped at the
+   far edge of the crossing, and its Via3s sat on the track's corner (V3.c1). The range is sorted before
+   the track is drawn.
+
+Gate tap at the end of a phase line
+   The last gate tap of the array sat 0.1 um from the end of its TopMetal1 phase line (TV1.d). The phase
+   lines now run to the edge of the array.
+
+Ideal capacitors in the drawn schematic
+   LVS refused the schematic's estimated wire loads as ideal elements. They are deleted, because the drawn
+   wiring is now extracted.
+
+Branch buses coupled to each other
+   In the first cut the six buses lay side by side on TopMetal2, 2 um apart. Extraction gave 41 to 47 fF
+   between neighbours, a_n to b_p and c_p to b_n among them, and loads of 196 to 220 fF on a against 239
+   to 243 fF on c. Behind 100 ohm at 3 f_LO (600 MHz), 43 fF passes about 1.6 % of the neighbour's signal,
+   enough to upset the harmonic weights. Every bus line now lies between ground shields, b is two lines, and
+   the lines are ordered a_p, c_p, b_p, b_n, b_p, b_n, c_n, a_n from the switches. The two lines of a and of
+   c then carry 566 and 571 fF together and b carries 1140 fF, twice as much. The largest coupling between
+   two branches is 25 fF (c_n to b_n), where the drain taps of the lower buses pass under the upper lines.
+
 Block benches
 -------------
 
