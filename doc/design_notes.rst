@@ -128,7 +128,10 @@ two capacitors of each if node sit mirrored about the centre of the array. A nod
 switches and its half of the zero slot sit under its top capacitor, and its bottom capacitor reaches the
 node over a Metal4 crossing and a Metal3 track under the top row. The branch buses and the phase lines run
 the length of the array between the rows and enter from the left. Figures in this section come from Magic's
-extraction (capacitance only).
+extraction (capacitance only). With the array bench at tt (tones at f_LO + IF and 3 f_LO + IF), the
+extracted array gives an HRR3 of 58.3 to 66.8 dB over the five paths and the schematic without wire loads
+53.8 to 54.2 dB. One run took 21 minutes on the extraction, whose 850 switch fingers Magic keeps apart, and
+2 minutes on the schematic.
 
 Via arrays too dense
    Stacks of Via1 to Via4 with more than three rows and columns broke V1.b1 to V4.b1, which ask for 0.29 um
