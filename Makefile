@@ -14,7 +14,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extracted
 	cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -24,13 +24,19 @@ signoff: layout
 layout:
 	$(LAYOUT_PYTHON) layout/switch_array.py build/layout/switch_array.gds
 
+# Magic's netlist of the array, then the whole-circuit benches' copy with each switch's fingers merged
+# back into one device, as drawn in the schematic, so a transient costs what the schematic's does
+extracted: layout
+	signoff extract signoff/switch_array.toml switch_array
+	$(PYTHON) layout/merge_fingers.py build/extracted/switch_array.spice build/merged/switch_array.spice
+
 layout_png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/switch_array.gds doc/switch_array.png
 
-sim:
+sim: extracted
 	signoff sim signoff/isehr10.toml receiver --corner tt
 
-phases:
+phases: extracted
 	signoff sim signoff/isehr10.toml phases --corner tt
 
 # the phase generator RTL bench and reset test in Icarus, in build/logic
@@ -47,7 +53,7 @@ flow_image:
 		IMAGE=doc/phase_generator_routed.png openroad -no_init -no_splash -exit flow/image.tcl
 
 # the tester procedure on the model, with the block parameters of CORNER
-trim:
+trim: extracted
 	signoff sim signoff/isehr10.toml trim --corner $(CORNER)
 
 # Crossings of the ranges, run once outside CI. Every run goes on after a failure and writes its own folder
@@ -102,5 +108,5 @@ plots:
 clean:
 	rm -rf build .pytest_cache
 
-branches switch_ron array front_end edges connections:
+branches switch_ron array front_end edges connections: extracted
 	signoff sim signoff/isehr10.toml $@ --corner tt
