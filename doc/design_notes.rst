@@ -119,20 +119,21 @@ Phase checks read inside the time step
    event itself, because the check ran before the windows had followed the clock edge of the same time
    step. Every stimulus edge of the bench falls on a whole picosecond, and each check now samples half a
    picosecond after its event, which gives 0 failures.
+
 Phase generator flow
 --------------------
 
 ``make flow`` takes rtl/phase_generator.sv through the kit's OpenROAD flow for ihp-sg13g2 into build/flow at
 a 0.667 ns clock with the slow and fast Liberty corners and 5 % early and late derates, and then times the
 routed layout at each corner alone, with the flow's extraction scaled by 1.11 at slow and 0.89 at fast. The
-synchroniser, both latches and both rings are timed as usual, and the enable at the ring clock gate gets
-OpenSTA's clock-gating check. Each phase port is its own reference pin, so the ring bit must settle before the
+synchroniser, both latches and both rings are timed as usual, and the enable is timed at the latch of the
+ring clock gate. Each phase port is its own reference pin, so the ring bit must settle before the
 phase's rising edge and hold until after its falling edge, which is the ring bit's check against its window.
 Three things are not timed. The clock edge that forms a phase is the reference and not data. The enable and
 start latches rise once after reset, and a late rise only shortens the first odd or even phase, so their
 paths through the windows are false. Reset is asynchronous and only bounded to two clock periods, with no
 hold check. Non-overlap and dead time are judged on the transistor netlist by the phases bench, not by the
-flow. One run took 115 s of wall time on two cores, and 2.1 minutes inside ``signoff sim``.
+flow. One run took 100 s of wall time on two cores, and 1.9 minutes inside ``signoff sim``.
 doc/phase_generator_routed.png is drawn from the routed layout by ``make flow_image``.
 
 Clock tree balanced against the windows
@@ -152,16 +153,42 @@ Power grid on a small core
    stock TopMetal2 straps (PDN-0185). The die is fixed at 96 um square.
 
 Clock-gate enable late at the slow corner
-   This one is not fixed. The enable reaches the ring clock gate 74 ps late at the slow corner (setup
-   slack -0.074 ns, hold slack 0.081 ns at fast, no route violation). Synthesis folds the latch's reset
-   into its gate (a nand2 of clk and rst_n) and into its D (an and2 with enable_sync) and maps it to
-   sg13g2_dlhq_1, so the synchroniser's flop, the and2 and the latch's D to Q take longer than the AND's
-   clock allows. Written as transparent while reset or the clock is low (enable_sync is already cleared by
-   reset), the latch loses the and2 and the slack is -0.036 ns. Written with no reset, it maps to
-   sg13g2_dllrq_1 straight on the clock, and the slack is -0.075 ns, because that latch's gate-to-output
-   delay alone is 389 ps at the slow corner against a 333 ps low half period. The transistor netlist
-   closes the same path by clocking the AND two inverters after the latch, and the flow keeps no such skew.
-   Ring A's path into the low window (ph[8]) ends at zero slack at the slow corner as well.
+   The enable reached the ring clock gate 74 ps late at the slow corner. Synthesis folded the latch's reset
+   into its gate (a nand2 of clk and rst_n) and into its D (an and2 with enable_sync) and mapped it to
+   sg13g2_dlhq_1, so the synchroniser's flop, the and2 and the latch's D to Q took longer than the AND's
+   clock allowed. Without the reset the latch lost the and2 (-0.036 ns), and as sg13g2_dllrq_1 on the bare
+   clock its gate-to-output delay of 389 ps alone exceeded the 333 ps low half period (-0.075 ns). In
+   synthesis the rings now take their clock from the kit's integrated clock gate (sg13g2_lgcp_1), whose
+   enable has 0.14 ns of slack at the slow corner.
+
+Ring bits late for their windows at the slow corner
+   Behind the integrated clock gate, ring A's bits reached the low window too late at the slow corner (setup
+   slack -0.066 ns at ph[0] and -0.03 ns at the other even phases, hold slack 0.062 ns at fast). The ring
+   clock passes the clock gate and its own tree, while the windows took the clock straight from the input
+   tree. Each window now takes the clock through two sg13g2_inv_1 of its own, which delay it by 87 ps at
+   the slow corner and 37 ps at the fast one, as the buf_2 ahead of the window clock does in the transistor
+   netlist. The routed layout has 78 cells.
+
+   The attempts are listed below. The setup figure is the flow's worst. With the windows delayed it is set
+   by the start latch, which borrows 0.144 ns of its 0.181 ns allowance, so the worst phase port is given
+   as well. A single buffer kept with dont_touch stopped clock tree synthesis (ODB-0370), which rewires the
+   buffer's input, so that run gave no figures. One pair of inverters for both windows got a two-buffer
+   tree on the net between them, because that net had two loads. Windows taken from the gated clock lagged
+   by the clock gate and a further tree and missed hold at both corners (-0.043 ns at slow), and they bend
+   the duty cycle as well (Duty cycle bent by the clock gate, under Phase generator). With ring A's stage
+   0 held inverted, synthesis folded the inversion into a nor2 phase gate, but repair put a buffer after
+   that stage and the slack did not move, so the ring is written as before.
+
+   ========================================== ================ ====================== ===============
+   Window clock                               Setup, slow (ns) Worst phase, slow (ns) Hold, fast (ns)
+   ========================================== ================ ====================== ===============
+   input clock, no delay                      -0.066           -0.066                 0.062
+   one sg13g2_buf_2 kept with dont_touch      none             none                   none
+   one sg13g2_inv_1 and sg13g2_inv_2 for both 0.000            0.146                  0.011
+   gated clock                                0.000            0.217                  -0.019
+   two sg13g2_inv_1 for each window           0.000            0.051                  0.090
+   as above, ring A's stage 0 held inverted   0.000            0.051                  0.091
+   ========================================== ================ ====================== ===============
 
 Switch array
 ------------

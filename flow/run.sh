@@ -20,7 +20,7 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 start=$(date +%s)
-if ! timeout 1200 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" \
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" \
 	finish > "$work/flow.log" 2>&1; then
 	tail -30 "$work/flow.log" >&2
 	echo "flow failed, log in $work/flow.log" >&2

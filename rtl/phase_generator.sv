@@ -11,6 +11,8 @@ module phase_generator (
   logic       gated_clk;
   logic [4:0] ring_a;
   logic [4:0] ring_b;
+  logic       window_hi_clk;
+  logic       window_lo_clk;
   logic       window_hi;
   logic       window_lo;
 
@@ -54,9 +56,26 @@ module phase_generator (
     if (!rst_n) ring_b <= 5'b00001;
     else        ring_b <= {ring_b[3:0], ring_b[4]};
 
+  // Each window takes the clock through two kit inverters of its own, so the windows lag the ring
+  // clocks and a ring bit settles before its window opens at the slow corner. Inverters are used
+  // because the flow removes plain buffers, and one chain for each window keeps every chain net on a
+  // single load, where the clock tree builder inserts no buffers.
+`ifdef SYNTHESIS
+  logic window_hi_clk_n;
+  logic window_lo_clk_n;
+
+  (* keep *) sg13g2_inv_1 window_hi_delay_first (.A(clk), .Y(window_hi_clk_n));
+  (* keep *) sg13g2_inv_1 window_hi_delay_second (.A(window_hi_clk_n), .Y(window_hi_clk));
+  (* keep *) sg13g2_inv_1 window_lo_delay_first (.A(clk), .Y(window_lo_clk_n));
+  (* keep *) sg13g2_inv_1 window_lo_delay_second (.A(window_lo_clk_n), .Y(window_lo_clk));
+`else
+  assign window_hi_clk = clk;
+  assign window_lo_clk = clk;
+`endif
+
   // non-overlapping windows
-  assign window_hi = clk & enable & rst_n;
-  assign window_lo = ~clk & started & rst_n;
+  assign window_hi = window_hi_clk & enable & rst_n;
+  assign window_lo = ~window_lo_clk & started & rst_n;
 
   // phase gates
   for (genvar k = 0; k < 5; k++) begin : gates
