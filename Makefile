@@ -71,7 +71,7 @@ crossing_run = run=$$0 bench=$$1 corner=$$2 cores=$$3; shift 3; \
 	> $(CROSSING_OUT)/$$run.log 2>&1; status=$$?; echo "$$run exit $$status"; \
 	[ $$status = 0 ] || echo $$run >> $(CROSSING_OUT)/failed
 
-crossings:
+crossings: extracted
 	@rm -rf $(CROSSING_OUT) && mkdir -p $(CROSSING_OUT)
 	@for corner in $(CROSSING_CORNERS); do \
 		echo "phases-1.0g-$$corner phases $$corner 1 --at fclk=1.0g"; \
@@ -98,7 +98,7 @@ crossings:
 
 # datasheet plots from the model's trim runs at tt over the LO range, outside CI
 PLOT_LO := 100e6 150e6 200e6 250e6 300e6
-plots:
+plots: extracted
 	@rm -rf build/plots && mkdir -p build/plots
 	@for flo in $(PLOT_LO); do echo $$flo; done | xargs -P 2 -I FLO sh -c \
 		'signoff sim signoff/isehr10.toml trim --corner tt --at flo=FLO --out build/plots/flo_FLO > build/plots/flo_FLO.log 2>&1 \

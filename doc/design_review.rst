@@ -135,9 +135,13 @@ covering part is not built yet says so, and the part stands in the pending list 
      - Magic extracts every finger of a multi-finger PCell as its own device, which would double the
        whole-circuit transient once the array is extracted.
      - blocker
-     - The models configuration will simulate a project netlist made from the extraction with parallel
-       fingers merged back, timed on one tt receiver transient first.
-     - not built: the drawn core is pending (rows layout and extracted_array).
+     - The models configuration simulates a netlist made from Magic's extraction with each switch's fingers
+       merged back into one device (``make extracted``), which matches the schematic and keeps every extracted
+       capacitance. The core's own configuration keeps Magic's netlist for its one row.
+     - the receiver bench at tt on the merged netlist (four transients side by side, 15.6 to 16.3 minutes
+       each, 10,833 time points against 10,447 on the schematic), timed before the rows moved; every
+       receiver, trim and mismatch row in CI on the merged extraction; hrr3_core on Magic's netlist, where
+       one transient of the array alone took 7.2 minutes at tt.
    * - T3
      - B's outputs sat 85 mV above A's and C's, so B's switches saw less overdrive and an edge timing of
        their own, which a model with one edge time a slot cannot see, and untrimmed HRR3 fell to 36.3 dB at
@@ -158,5 +162,7 @@ covering part is not built yet says so, and the part stands in the pending list 
      - A layout fault that moves one capacitor of a pair off the centroid passes DRC and LVS and moves no row,
        because ngspice has no process gradient.
      - minor
-     - The layout fault will break connectivity (a switch tapped from the wrong branch bus), which LVS catches.
-     - not built: the layout and its fault are pending (rows layout and fault_layout).
+     - The layout fault breaks connectivity: the slot 6 switch of if_p2 is tapped from b_n in place of b_p,
+       which LVS catches.
+     - that fault (tests/faults/switch_tap_polarity.patch) in the core's sign-off run in CI, where LVS finds
+       b_p one switch short and b_n one over.
