@@ -5,7 +5,6 @@ import re
 IDEAL = {"v": "voltage source", "i": "current source", "e": "controlled source", "f": "controlled source",
          "g": "controlled source", "h": "controlled source", "b": "behavioural source", "s": "switch", "w": "switch",
          "r": "ideal resistor", "l": "inductor", "a": "XSPICE model", "t": "transmission line", "o": "transmission line"}
-FLOATING_TIE_OHM = 1e12
 TRANSISTOR = re.compile(r"(?i)sg13_(lv|hv)_(nmos|pmos)")
 
 
@@ -29,16 +28,6 @@ def lines(text):
     return joined
 
 
-def floating_tie(words):
-    """A resistor of 1 Tohm or more from a net to ground, which an extraction adds to each floating piece of metal."""
-    if words[0][0].lower() != "r" or len(words) != 4 or "0" not in words[1:3]:
-        return False
-    try:
-        return float(words[3]) >= FLOATING_TIE_OHM
-    except ValueError:
-        return False
-
-
 def subcircuits(text):
     """{name: [model of each X instance]}, lower case. Raises on an ideal element inside a subcircuit."""
     found, inside, ideal = {}, [], []
@@ -52,7 +41,7 @@ def subcircuits(text):
             if not inside:
                 raise NetlistError("an .ends has no .subckt")
             inside.pop()
-        elif inside and word[0] in IDEAL and not floating_tie(words):
+        elif inside and word[0] in IDEAL:
             ideal.append(f"{IDEAL[word[0]]} '{line[:60]}'")
         elif inside and word[0] == "x":
             plain = [part for part in words[1:] if "=" not in part]
@@ -77,8 +66,7 @@ def mos_count(parts, name, above=()):
 def check_transistor_circuit(text, blocks):
     """MOS devices of each named block, each counted once. Raises unless every block is there and holds MOS devices.
 
-    Plain capacitors are allowed inside the blocks (estimated or extracted wire loads), and so are the
-    extraction's ties of floating metal to ground.
+    Plain capacitors are allowed inside the blocks: they are the estimated wire loads.
     """
     parts = subcircuits(text)
     counts = {name: mos_count(parts, name.lower()) for name in blocks}

@@ -65,3 +65,40 @@ def test_empty_extraction_fails(tmp_path):
     source.write_text(".subckt c a b\nc1 a b 1f\n.ends\n")
     with pytest.raises(SystemExit):
         merge_fingers.main([str(source), str(tmp_path / "out.spice")])
+
+
+FLOATING = """.subckt cell a b vss
+c1 a net_1 2f
+c2 net_1 vss 1f
+c3 net_1 net_2 0.5f
+c4 a b 3f
+c5 b net_2 4f
+Rfloat0 net_1 0 1e15
+Rfloat1 net_2 0 1e15
+xm1 a b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_floating_nets_go_and_their_capacitance_moves_to_ground():
+    text, count = merge_fingers.drop_floating(FLOATING)
+    assert count == 2
+    assert "net_" not in text and "Rfloat" not in text
+    assert "c4 a b 3f" in text
+    grounded = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("Cfloat")}
+    assert grounded == pytest.approx({"a": 2e-15, "b": 4e-15})
+
+
+def test_a_floating_net_on_a_device_fails():
+    with pytest.raises(merge_fingers.MergeError, match="reaches a device"):
+        merge_fingers.drop_floating(FLOATING.replace("xm1 a b", "xm1 net_1 b"))
+
+
+def test_floating_nets_without_a_ground_port_fail():
+    with pytest.raises(merge_fingers.MergeError, match="no vss port"):
+        merge_fingers.drop_floating(FLOATING.replace(".subckt cell a b vss", ".subckt cell a b gnd"))
+
+
+def test_a_netlist_without_floating_nets_stays():
+    text, count = merge_fingers.drop_floating(FINGERS)
+    assert count == 0 and text == FINGERS

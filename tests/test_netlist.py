@@ -28,17 +28,6 @@ def test_ideal_element_inside_a_cell_fails(element):
         netlist.check_transistor_circuit(CELLS.replace("cw y", element + "\ncw y"), ["inv"])
 
 
-def test_extraction_ties_of_floating_metal_pass():
-    text = CELLS.replace("cw y", "rfloat0 net_1 0 1e15\ncw y")
-    assert netlist.check_transistor_circuit(text, ["inv"]) == {"inv": 2}
-
-
-@pytest.mark.parametrize("element", ["r1 net_1 0 1e9", "r1 net_1 y 1e15", "r1 net_1 0 1e15 tc=1", "r1 net_1 0 big"])
-def test_other_high_resistors_fail(element):
-    with pytest.raises(netlist.NetlistError, match="ideal"):
-        netlist.check_transistor_circuit(CELLS.replace("cw y", element + "\ncw y"), ["inv"])
-
-
 def test_missing_or_empty_block_fails():
     with pytest.raises(netlist.NetlistError, match="no .subckt"):
         netlist.check_transistor_circuit(CELLS, ["inv", "lna"])
