@@ -138,10 +138,10 @@ covering part is not built yet says so, and the part stands in the pending list 
      - The models configuration simulates a netlist made from Magic's extraction with each switch's fingers
        merged back into one device (``make extracted``), which matches the schematic and keeps every extracted
        capacitance. The core's own configuration keeps Magic's netlist for its one row.
-     - the receiver bench at tt on the merged netlist (four transients side by side, 15.6 to 16.3 minutes
-       each, 10,833 time points against 10,447 on the schematic), timed before the rows moved; every
-       receiver, trim and mismatch row in CI on the merged extraction; hrr3_core on Magic's netlist, where
-       one transient of the array alone took 7.2 minutes at tt.
+     - one receiver transient at tt timed before the rows moved: 984 s with the fingers merged, 623 s once
+       the extraction's floating rppd strips were also dropped, against 568 s on the schematic (design
+       notes, Switch array layout); every receiver, trim and mismatch row in CI on the merged extraction;
+       hrr3_core on Magic's netlist, where one transient of the array alone took 7.2 minutes at tt.
    * - T3
      - B's outputs sat 85 mV above A's and C's, so B's switches saw less overdrive and an edge timing of
        their own, which a model with one edge time a slot cannot see, and untrimmed HRR3 fell to 36.3 dB at
