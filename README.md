@@ -125,19 +125,24 @@ harmonic-rejection formula for a 1 % B/A error.
 | spice/amp.spice | branch amplifier, used three times (A and C with `lift=17`, and B with `pair=3.236 load=1.95 lift=1`) |
 | spice/switch_array.spice | 80 connection switches, 10 zero-slot switches and 10 path capacitors |
 | spice/phase_generator.spice | synchroniser, clock gate, windows, rings, phase gates and drivers on sg13g2_stdcell cells |
-| flow/ | the phase generator's OpenROAD flow: configuration, constraints, hooks and the slack and route bench |
 | spice/bias.spice | constant-gm reference, start-up and trim mirrors |
+| layout/switch_array.py | the drawn switch array and path capacitors (klayout.db script on the kit's PCells) |
+| layout/merge_fingers.py | the whole-circuit benches' netlist of the extracted array, fingers merged back |
+| rtl/phase_generator.sv | the phase generator's logic in SystemVerilog, with its Icarus testbench and reset test |
+| flow/ | the phase generator's OpenROAD flow: configuration, constraints, hooks and the slack and route bench |
 | model/ | the receiver's real-number model and its trim search (SystemVerilog) |
 | benches/ | ngspice testbenches, the block parameter benches, the trim procedure and the whole-circuit runner |
 | measure/ | measurement code (phasors, harmonic rejection, phase timing, switch map, netlist checks, parameter files, the model's runner) |
 | tests/ | unit tests, the model's test cases and the planted faults |
+| doc/datasheet.rst | the datasheet |
 | doc/design_review.rst | the design review table |
 | doc/design_notes.rst | design failures met, with their causes and fixes |
 
 ## Verification
 
 Tools needed: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13, Python 3
-with NumPy and pytest, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the sign-off
+with NumPy and pytest, KLayout's Python module (`$PYTHON_EXE` or `python3`), Magic and Netgen, Yosys and
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the sign-off
 command `signoff`, which runs the project's benches at the corners of the specification and judges each
 figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`, the list of what is not met or not built yet, which
@@ -151,6 +156,9 @@ every failing item stands in `signoff/pending`, the list of what is not met or n
 | `make phases` | the phase generator bench at the typical corner |
 | `make logic` | the phase generator RTL bench and reset test in Icarus, printing the failed checks |
 | `make flow` | the phase generator RTL through the kit's OpenROAD flow into build/flow, printing setup and hold slack (worst of the slow and fast corners) and route violations |
+| `make layout` | the switch array's GDS into build/layout (`make layout_png` redraws doc/switch_array.png) |
+| `make extracted` | Magic's netlist of the array (`signoff extract`), then the merged copy that the whole-circuit benches simulate |
+| `make plots` | the datasheet's plots from the model's trim at tt over the LO range (needs matplotlib, outside CI) |
 | `make branches`, `make front_end`, `make edges`, `make connections` | block benches at the typical corner |
 
 `.ci/run` installs what the checks use and calls `make test`.
