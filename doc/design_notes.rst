@@ -244,7 +244,19 @@ Whole-circuit transient slow on the extracted array
    floating nets and moving their capacitance to ground at the nets they face brought it to 623 s, with
    every path's conversion gain within 0.0002 dB of the run with them. Lumping couplings under 1 or 5 fF as
    well saved only 20 s more, so every other coupling stays. ``make extracted`` writes this netlist for the
-   whole-circuit benches, and the core's own sign-off keeps Magic's netlist.
+   whole-circuit benches, and the core's own sign-off keeps Magic's netlist. The receiver bench had first
+   refused the merged netlist, because its check of the simulated circuit counts the 1e15 ohm ties as ideal
+   resistors inside a block, and without the floating nets no tie is left.
+
+gr_trim pick off by one code on the extracted array
+   This one is not fixed. On the extracted array at tt the transistors give residues of -45.23, -51.09 and
+   -52.97 dB at gr_trim 15, 16 and 17, and the model picks 16 (-44.55, -47.89 and -46.87 dB), so code 17
+   is a lower neighbour and trim_ratio fails (sign-off run on a clean clone of c58b645). On the schematic
+   array the pick held, with code 17 only 0.03 dB above it, so the transistors' optimum lay near 16.5 codes
+   and has moved up by a fraction of a code. The front-end bench loads each branch with copies of the
+   switches alone, so the model sees neither the drawn bus loads (about 280 fF a line on a and c, 570 fF on
+   b) nor the couplings from ph4 to ph9 onto b (about 21 fF each). Loading the front-end bench with the
+   extracted array's own branch nets is the next step.
 
 Block benches
 -------------

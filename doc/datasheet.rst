@@ -1,0 +1,405 @@
+isehr10 datasheet
+=================
+
+isehr10 is a harmonic-rejecting 10-phase N-path downconverter for 100 to 300 MHz on IHP SG13G2. A CG-CS
+noise-cancelling LNA drives three differential branch amplifiers with gains 1, 1.618 and 1. A switch array
+commutates the branches onto five differential pairs of path capacitors with ten non-overlapping phases of
+1/10 duty, so each path samples the RF signal with a stepped sine of the LO whose 3rd, 5th and 7th harmonics
+cancel. The five paths are five IF outputs, 72 degrees apart. The phases come from a clock at 5 f_LO through
+two 5-stage rings on opposite clock edges. A constant-gm bias feeds every block and carries two trim words,
+which are set in production by a search on the receiver's real-number model.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - LO frequency f_LO (clock at 5 f_LO)
+     - 100
+     - 200
+     - 300
+     - MHz
+   * - Clock frequency at clk
+     - 0.5
+     - 1.0
+     - 1.5
+     - GHz
+   * - RF source resistance
+     -
+     - 50
+     -
+     - ohm
+   * - Load at each IF pin pair
+     -
+     - 1 pF each pin, 10 kohm across
+     -
+     -
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rf_in
+     - input
+     - RF input, 50 ohm. Its DC level (about 0.27 V) is set inside, so the source must be AC coupled.
+   * - clk
+     - input
+     - clock at 5 f_LO, CMOS levels
+   * - rst_n
+     - input
+     - active-low reset. It clears both rings and holds every phase low. Hold it low across at least one
+       falling clock edge.
+   * - gr_trim[4:0]
+     - input
+     - gain-ratio word, current of branch B, about 0.45 % a code, 16 nominal
+   * - cs_trim[3:0]
+     - input
+     - CS word, current of the LNA's CS device, about 20 % over the word, 8 nominal
+   * - if_p[4:0], if_n[4:0]
+     - output
+     - five differential IF outputs, path p at 72 degrees times p, DC level that of the branch outputs
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the sign-off run of ``.ci/run`` on a clean clone of revision 1588f94
+(2026-12-21), bench by bench as the last column names, except the area, which comes from ``make layout``.
+The source column says what was simulated: "extracted" is the whole circuit with the switch array from
+its extraction (capacitance only) and every other block from its schematic, "Magic" is the switch array
+alone from Magic's own netlist, "schematic" is a block from its SPICE netlist with estimated wire loads,
+and "model" is the real-number model with block parameters from the same corner. HRR and conversion gain
+are the worst of the five paths, at f_LO 200 MHz and IF 10 MHz, at the trim codes that the model picked at
+that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 8 8 8 8 12 10
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+     - Bench
+   * - Conversion gain (dB)
+     - >= 12 at tt, >= 9
+     - 14.21
+     - 13.24
+     - 13.35
+     - 14.91
+     - extracted
+     - receiver
+   * - HRR3 after trim (dB)
+     - >= 38
+     - 59.3
+     - 54.4
+     - 54.5
+     - 60.1
+     - extracted
+     - receiver
+   * - HRR5 after trim (dB)
+     - >= 38
+     - 61.7
+     - 58.5
+     - 60.6
+     - 60.1
+     - extracted
+     - receiver
+   * - HRR7 after trim (dB)
+     - >= 38
+     - 54.6
+     - 52.9
+     - 53.6
+     - 55.2
+     - extracted
+     - receiver
+   * - HRR3 of the array alone (dB)
+     - >= 38
+     - @@A1@@
+     - @@A2@@
+     - @@A3@@
+     - @@A4@@
+     - Magic
+     - array
+   * - gr_trim, cs_trim picked
+     -
+     - 16, 7
+     - 16, 8
+     - 16, 12
+     - 16, 4
+     - model
+     - receiver
+   * - Model conversion gain against the transistors (dB)
+     - <= 0.5
+     - 0.18
+     - 0.19
+     - 0.22
+     - 0.20
+     - model, extracted
+     - receiver
+   * - Supply power, 1 GHz clock (mW)
+     - <= 40 at tt
+     - 30.8
+     - 18.3
+     - 25.1
+     - 36.8
+     - extracted
+     - receiver
+   * - S11, worst from 100 to 300 MHz (dB)
+     - <= -9
+     - -15.5
+     - -14.9
+     - -13.8
+     - -15.9
+     - schematic
+     - lna
+   * - Phase settling after reset, 1.0 / 1.5 GHz (clock cycles)
+     - <= 20
+     - 3.8 / 4.1
+     - 4.1 / 4.8
+     - 4.1 / 4.8
+     - 3.4 / 3.8
+     - extracted
+     - phases
+   * - Phases above half supply at once, most
+     - <= 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted
+     - phases
+   * - Dead time between phases, least, 1.0 / 1.5 GHz (ps)
+     -
+     - 30.2 / 33.0
+     - 64.0 / 84.0
+     - 57.2 / 78.5
+     - 21.0 / 20.8
+     - extracted
+     - phases
+   * - Bias settling after a 10 ns / 100 us supply ramp (us)
+     - <= 2
+     - 0.042 / 0
+     - 0.060 / 0
+     - 0.058 / 0
+     - 0.046 / 0
+     - schematic
+     - startup
+   * - Reference current (uA)
+     - 20 to 100
+     - 50.0
+     - 30.6
+     - 49.5
+     - 48.3
+     - schematic
+     - startup
+   * - Noise figure at 200 MHz, LNA chain, from .noise (dB)
+     - <= 5, stretch, tt
+     - 4.59
+     -
+     -
+     -
+     - schematic
+     - noise
+   * - In-band IIP3 (dBm)
+     - >= -10, stretch, tt
+     - not measured
+     -
+     -
+     -
+     -
+     - linearity, not built
+   * - One-LSB neighbours below the gr_trim pick
+     - 0 at tt
+     - 1, unmet
+     -
+     -
+     -
+     - extracted
+     - trim_ratio
+   * - One-LSB neighbours below the cs_trim pick
+     - 0 at tt
+     - 0
+     -
+     -
+     -
+     - extracted
+     - trim_cs
+   * - Samples with HRR3, HRR5 and HRR7 >= 35 dB after trim
+     - >= 36 of 40
+     -
+     - 40 of 40
+     -
+     -
+     - model
+     - mismatch
+   * - Failed checks of the RTL testbench and reset test
+     - 0
+     - 0
+     -
+     -
+     -
+     - RTL
+     - logic
+   * - Setup / hold slack of the routed phase generator, slow and fast corners, 5 % derate (ns)
+     - >= 0
+     - 0.000 / 0.090
+     -
+     -
+     -
+     - routed netlist
+     - flow
+   * - Route violations of the phase generator
+     - 0
+     - 0
+     -
+     -
+     -
+     - routed layout
+     - flow
+   * - Area of the switch array and path capacitors (mm2)
+     -
+     - 0.135
+     -
+     -
+     -
+     - layout
+     - make layout
+
+The phases bench drives the extracted array from the phase generator's schematic. The setup slack of the
+flow reads exactly 0 because the enable and start latches borrow time, and the worst phase port has
++0.051 ns at the slow corner. The gr_trim pick misses its row on the extracted array, where code 17 gives a
+residue 1.9 dB below the pick (-53.0 against -51.1 dB), and the row stands open.
+
+Harmonic rejection before and after trim
+----------------------------------------
+
+Without mismatch the nominal codes sit at or next to the optimum, so the model's HRR at gr_trim 16 and
+cs_trim 8 and after trim differ by less than 0.02 dB at every corner (receiver bench, model on the
+extracted array's parameters).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model HRR3 / HRR5 / HRR7 (dB)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - before trim (gr_trim 16, cs_trim 8)
+     - 56.3 / 62.2 / 58.0
+     - 57.4 / 63.1 / 56.7
+     - 58.9 / 63.3 / 56.6
+     - 54.0 / 60.4 / 58.3
+   * - after trim
+     - 56.3 / 62.2 / 58.0
+     - 57.4 / 63.1 / 56.7
+     - 58.9 / 63.3 / 56.6
+     - 54.0 / 60.4 / 58.3
+
+The trim matters under mismatch. In the mismatch bench (40 fixed-seed samples of branch gains and phase
+edges at ss_cold, model), the worst of HRR3, HRR5 and HRR7 before trim fell below 35 dB in 4 samples
+(32.8 dB at the least). After trim every sample held 35 dB, with 37.6 dB at the least. The samples' gr_trim
+picks ran from code 7 to code 30 and their edge spread from 3.1 to 9.7 ps rms.
+
+.. image:: gain_hrr_flo.png
+   :width: 45%
+
+.. image:: residue_gr_trim.png
+   :width: 45%
+
+Conversion gain and rejection against f_LO (left) come from the model after trim at tt, with block
+parameters from the extracted array, from ``make plots``. The residue of the 3 f_LO + IF tone against the
+gr_trim code (right) is the first step of the trim search at tt and 200 MHz from the same run.
+
+Production trim
+---------------
+
+The trim picks both words on the model with the block parameters of the part, so no whole-circuit
+simulation is needed. ``make trim CORNER=tt`` runs the procedure at one corner of the specification.
+
+1. The front-end bench finds, by .ac, the loaded voltage of each branch output side at f_LO + IF and at 3, 5
+   and 7 f_LO + IF for every gr_trim code (cs_trim 8) and every cs_trim code (gr_trim 16), and each side's
+   output resistance.
+2. The edges bench runs the phase generator on the switch array from reset and keeps the twenty half-supply
+   crossings of one settled LO period.
+3. The connections bench finds the connection and zero-slot resistances at the branch output level and the
+   path capacitance.
+4. The model applies a tone at 3 f_LO + IF, steps gr_trim over its 32 codes and keeps the code with the
+   smallest IF residue on the worst path.
+5. At that gr_trim code the model applies a tone at f_LO + IF, steps cs_trim over its 16 codes and keeps
+   the code with the smallest common mode (if_p + if_n)/2 at the tone frequency on the worst path.
+6. Both codes are written to the trim pins. The procedure fails when a pick is an end code of its word,
+   because the optimum may then lie outside the word.
+
+The procedure prints every code's residue, both picks with their distance to the ends of the words, and the
+conversion gain and rejection before and after trim. It takes about a minute at tt.
+
+Layout
+------
+
+.. image:: switch_array.png
+   :width: 90%
+
+The switch array and its twenty path capacitors are drawn (``make layout``, a klayout.db script on the
+kit's PCells) in 619.0 x 218.5 um (0.135 mm2). Each if node has one 58 um capacitor in the top row and one in the bottom row,
+mirrored about the centre of the array, and its switches sit under its top capacitor. The branch buses run
+on TopMetal2 between ground shields and the phase lines on Metal3 and Metal5 under the shields. The LNA,
+amplifiers, bias and phase generator are not drawn yet, and their figures come from schematics with
+estimated wire loads. The phase generator's logic (rtl/phase_generator.sv) also goes through the kit's
+OpenROAD flow (``make flow``), as a check of its timing at 1.5 GHz in standard cells.
+
+.. image:: phase_generator_routed.png
+   :width: 40%
+
+Sources of the figures
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - What is simulated
+   * - extracted
+     - the whole circuit in ngspice, with the switch array from Magic's extraction (capacitance only), each
+       switch's fingers merged back into one device and Magic's floating rppd strips dropped
+       (``make extracted``), and the LNA, amplifiers, bias and phase generator from their schematics
+   * - Magic
+     - the switch array alone from Magic's own netlist, driven by ideal branch sources behind 100 and 50 ohm
+       and by bench phases with 50 ps edges
+   * - schematic
+     - a block's SPICE netlist with junction areas and estimated wire loads
+   * - model
+     - the real-number SystemVerilog model in Icarus Verilog, with block parameters from the same corner
+   * - RTL, routed netlist
+     - rtl/phase_generator.sv in Icarus Verilog, and its OpenROAD implementation timed in OpenSTA
+
+Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The conversion gain
+changed by -0.06 dB, HRR3 by +0.9 dB, HRR5 by -2.0 dB and HRR7 by -4.4 dB at tt when the array moved from
+its schematic with estimated wire loads to the extraction (README, Results).

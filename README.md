@@ -27,46 +27,40 @@ parameters come from short block simulations of the part. The supply is 1.08 to 
 
 ## Results
 
-All figures are from schematic simulations (SPICE netlists with junction areas and estimated wire loads, no
-extracted layout) unless marked as the model's. Transistor figures come from the whole circuit at the codes
-that the model's search picked at that corner, and HRR is the worst of the five paths. The receiver figures
-come from the sign-off run of `.ci/run` on a clean clone of this revision (2026-12-21), bench by bench as the
-last column names.
+The datasheet (doc/datasheet.rst) gives every figure of the specification at each corner with its source.
+The whole-circuit figures come from the transistors with the switch array from its extraction, at the codes
+that the model's search picked at that corner, and HRR is the worst of the five paths. At the last sign-off
+run of `.ci/run` on a clean clone (revision 1588f94, 2026-12-21) every row was met at every corner but one.
+On the extracted array the gr_trim pick at tt has a neighbour with a lower residue (code 17, 1.9 dB below
+the pick 16), so trim_ratio stands open in `signoff/pending`. The lowest rejection after trim is 52.9 dB
+(HRR7 at ss_cold), the lowest conversion gain 13.24 dB (ss_cold), and power at tt is 30.8 mW. The model's
+conversion gain lies within 0.22 dB of the transistors' at every corner, and 40 of 40 mismatch samples hold
+35 dB after trim.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| conversion gain, worst path (dB) | >= 12 at tt, >= 9 | 14.27 | 13.25 | 13.40 | 14.97 | receiver |
-| HRR3 after trim (dB) | >= 38 | 58.4 | 60.3 | 59.4 | 55.8 | receiver |
-| HRR5 after trim (dB) | >= 38 | 63.7 | 65.2 | 66.3 | 61.7 | receiver |
-| HRR7 after trim (dB) | >= 38 | 59.0 | 56.6 | 57.9 | 59.2 | receiver |
-| gr_trim, cs_trim picked by the model | | 16, 7 | 15, 8 | 16, 12 | 16, 4 | receiver |
-| HRR3 / HRR5 / HRR7, model, untrimmed (dB) | | 58.3 / 62.6 / 59.0 | 59.6 / 63.8 / 58.3 | 61.2 / 64.6 / 58.6 | 54.9 / 60.4 / 59.1 | receiver |
-| HRR3 / HRR5 / HRR7, model, trimmed (dB) | | 58.3 / 62.6 / 59.0 | 59.9 / 63.9 / 57.6 | 61.2 / 64.6 / 58.6 | 54.9 / 60.4 / 59.1 | receiver |
-| model conversion gain against the transistors (dB) | <= 0.5 | 0.13 | 0.17 | 0.19 | 0.13 | receiver |
-| power at 1 GHz clock (mW) | <= 40 at tt | 30.7 | 18.2 | 25.0 | 36.8 | receiver |
-| one-LSB neighbours below the gr_trim pick, transistors | 0 | 0 | | | | trim_ratio |
-| one-LSB neighbours below the cs_trim pick, transistors | 0 | 0 | | | | trim_cs |
-| samples with model HRR3, HRR5, HRR7 >= 35 dB after trim | >= 90 % of 40 | | 40 of 40 | | | mismatch |
-| S11, worst from 100 to 300 MHz (dB) | <= -9 | -15.5 | -14.9 | -13.8 | -15.9 | lna |
-| phase settling, worst of 5 releases (clock cycles), 1.0 / 1.5 GHz | <= 20 | 3.8 / 4.1 | 4.1 / 4.8 | 4.1 / 4.8 | 3.4 / 3.8 | phases |
-| phases high at once, most (1.0 and 1.5 GHz) | <= 1 | 1 | 1 | 1 | 1 | phases |
-| dead time between phases, least (ps), 1.0 / 1.5 GHz | | 28.5 / 30.8 | 60.5 / 82.5 | 53.5 / 76.1 | 19.6 / 19.9 | phases |
-| bias settling after a 10 ns / 100 us ramp (us) | <= 2 | 0.042 / 0 | 0.060 / 0 | 0.058 / 0 | 0.046 / 0 | startup |
-| reference current (uA) | 20 to 100 | 50.0 | 30.6 | 49.5 | 48.3 | startup |
-| NF at 200 MHz from .noise (dB), an estimate | <= 5 (stretch, tt) | 4.59 | | | | noise |
+The table gives the change of each receiver figure at tt when the array moved from its schematic with
+estimated wire loads (sign-off run on a clean clone of 67d79f5) to its extraction (sign-off run on
+1588f94). Both are whole-circuit transients of the same benches at the codes that the model picked.
 
-In the mismatch run (40 fixed-seed samples at ss_cold, model after trim) the worst of HRR3, HRR5 and HRR7 was
-37.7 dB at the least and the worst HRR3 42.7 dB on average. Untrimmed, 4 of the 40 samples fell below 35 dB
-(33.0 dB at the least). The samples' edge spread was 3.2 to 9.9 ps rms, their least dead time between phases
-38.9 ps, and their gr_trim picks ran from code 7 to code 30, so one sample kept only one code of range.
+| Figure at tt | Schematic array | Extracted array | Change |
+|---|---|---|---|
+| conversion gain, worst path (dB) | 14.27 | 14.21 | -0.06 |
+| HRR3 after trim (dB) | 58.4 | 59.3 | +0.9 |
+| HRR5 after trim (dB) | 63.7 | 61.7 | -2.0 |
+| HRR7 after trim (dB) | 59.0 | 54.6 | -4.4 |
+| power (mW) | 30.7 | 30.8 | +0.1 |
+| model conversion gain against the transistors (dB) | 0.13 | 0.18 | +0.05 |
+| model HRR3 / HRR5 / HRR7 after trim (dB) | 58.3 / 62.6 / 59.0 | 56.3 / 62.2 / 58.0 | -2.0 / -0.4 / -1.0 |
+| gr_trim, cs_trim picked | 16, 7 | 16, 7 | none |
+| one-LSB neighbours below the gr_trim pick | 0 | 1 | +1 |
+| one-LSB neighbours below the cs_trim pick | 0 | 0 | none |
 
-Before the branch output levels were matched, the untrimmed HRR3 at gr_trim 16 and cs_trim 8 was 42.1 dB at tt
-and 36.3 dB at ss_hot (first full sign-off run). The model finds HRR3 nearly the same before and after trim at
-every corner, because with equal branch levels the gain-ratio optimum sits at or next to the nominal code.
-On transistors at tt the gr_trim pick (code 16) lies 4.6 dB below code 15 and only 0.03 dB below code 17, and
-the cs_trim pick (code 7) lies 2.8 dB below both neighbours. At the crossings of the ranges every row held,
-but at ff, 1.32 V, -40 C with wcs passives the cs_trim optimum is code 1, short of the plan's three codes
-from either end (make crossings, doc/design_notes.rst), and stands in `signoff/pending`.
+The drawn wiring is the likely cause of the HRR7 drop and the gr_trim shift. The branch buses carry about
+280 fF a line on a and c and 570 fF on b, against 45 and 90 fF estimated, and the drain taps that cross the
+phase lines couple about 21 fF from each of ph4 to ph9 onto the b buses, which injects LO charge at the
+phase edges. The phase lines' own load (about 240 fF each) reaches the model through the edges bench, but
+the bus loads and the couplings do not, because the front-end bench loads each branch with copies of the
+switches alone. One receiver transient at
+tt took 623 s on the merged extraction against 568 s on the schematic (design notes, Switch array layout).
 
 ## Production trim
 
@@ -103,18 +97,6 @@ steady state in the LO period comes from the period's transition matrix, so noth
 and the common mode at the tone frequency are Fourier integrals over one LO period. The model's tests
 compare it with an independent calculation of the same network (tests/exact_switched_rc.py) and with the
 harmonic-rejection formula for a 1 % B/A error.
-
-## Ports
-
-| Pin | Direction | Function |
-|---|---|---|
-| rf_in | input | RF input, 50 ohm, DC level about 0.27 V set inside; the board supplies the DC block |
-| clk | input | clock at 5 f_LO (0.5 to 1.5 GHz), CMOS levels |
-| rst_n | input | active-low reset; clears both rings, stops the gated clock and holds every phase low |
-| gr_trim[4:0] | input | gain-ratio word, current of branch B, about 0.45 % a code; 16 is nominal |
-| cs_trim[3:0] | input | CS word, current of the LNA's CS device, about +-20 % over the word; 8 is nominal |
-| if_p[4:0], if_n[4:0] | output | five differential IF outputs, path p at 72 degrees times p; DC level is the branch output level |
-| vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Design files
 
