@@ -141,10 +141,10 @@ that corner.
      - receiver
    * - HRR3 of the array alone (dB)
      - >= 38
-     - @@A1@@
-     - @@A2@@
-     - @@A3@@
-     - @@A4@@
+     - 56.0
+     - 56.7
+     - 58.7
+     - 55.0
      - Magic
      - array
    * - gr_trim, cs_trim picked

@@ -239,7 +239,7 @@ Branch buses coupled to each other
 Whole-circuit transient slow on the extracted array
    Magic keeps each switch's fingers apart (850 devices for 90) and finds a floating strip of poly in every
    rppd, which the extraction ties to ground through 1e15 ohm. With the fingers merged back but the ninety
-   floating nets kept, one receiver transient at tt (tone 1, alone with four other runs) took 984 s against
+   floating nets kept, one receiver transient at tt (tone 1, beside other runs on the machine) took 984 s against
    568 s on the schematic, for nearly the same number of time points (10,833 and 10,447). Dropping the
    floating nets and moving their capacitance to ground at the nets they face brought it to 623 s, with
    every path's conversion gain within 0.0002 dB of the run with them. Lumping couplings under 1 or 5 fF as

@@ -60,7 +60,8 @@ phase lines couple about 21 fF from each of ph4 to ph9 onto the b buses, which i
 phase edges. The phase lines' own load (about 240 fF each) reaches the model through the edges bench, but
 the bus loads and the couplings do not, because the front-end bench loads each branch with copies of the
 switches alone. One receiver transient at
-tt took 623 s on the merged extraction against 568 s on the schematic (design notes, Switch array layout).
+tt took 623 s on the merged extraction and 568 s on the schematic, each beside other runs on the machine
+(design notes, Switch array layout).
 
 ## Production trim
 
@@ -145,23 +146,29 @@ every failing item stands in `signoff/pending`, the list of what is not met or n
 
 `.ci/run` installs what the checks use and calls `make test`.
 
-The last full run of `.ci/run` on a clean clone (8 cores, `signoff run -j 8`, 2026-12-21) took 53.4 minutes of
-wall time: 1.4 minutes of unit tests, 43.1 minutes for the specification's rows and 8.8 minutes for the two
-planted faults. Each bench's runs took the minutes below in that run, with the other benches sharing the
-cores, against the allowance that the configuration gives them.
+The last full run of `.ci/run` on a clean clone (revision 1588f94, 8 cores, `signoff run -j 8`, 2026-12-21)
+took 74.5 minutes of wall time: 1.4 minutes of unit tests, the layout and its extraction in under a minute,
+48.9 minutes for the rows of isehr10, 16.3 minutes for its three planted faults and 8.5 minutes for the
+switch array's configuration (DRC, LVS, extraction, hrr3_core and the layout fault). isehr10 ended SIGNOFF
+OPEN with trim_ratio the only failing item, and switch_array ended SIGNOFF PASS. Each bench's runs took the
+minutes below in that run, with the other benches sharing the cores, against the allowance that the
+configuration gives them.
 
 | Bench | Runs | Minutes a run | Allowance |
 |---|---|---|---|
-| receiver | 4 corners, four transients each | 21 (ss_hot) to 37 (ss_cold) | 60 |
-| trim_ratio | tt, three transients | 26 | 60 |
-| trim_cs | tt, four transients | 27 | 60 |
-| mismatch | 40 samples at ss_cold | 1.4 to 3.9 | 20 |
-| phases | 4 corners at 1.0 and 1.5 GHz | 5.2 to 13.1 | 30 |
-| startup | 4 corners, two ramps | 0.1 to 0.4 | 30 |
-| lna, noise | 4 corners, tt | under 0.1 | 30 |
+| receiver | 4 corners, four transients each | 24 (ss_hot) to 42 (ss_cold) | 60 |
+| trim_ratio | tt, three transients | 30 | 60 |
+| trim_cs | tt, four transients | 32 | 60 |
+| mismatch | 40 samples at ss_cold | 1.4 to 4.9 | 20 |
+| phases | 4 corners at 1.0 and 1.5 GHz | 5.7 to 14.2 | 30 |
+| startup | 4 corners, two ramps | 0.1 to 0.5 | 30 |
+| lna, noise, logic | 4 corners, tt, no corner | under 0.1 | 30 |
+| flow | no corner | 1.8 | 15 |
+| array (switch_array) | 4 corners, two transients each on Magic's netlist | 6.7 to 7.1 a transient | 45 |
 
-The planted faults rerun the phases bench at its eight points (window swap) and run `make trim CORNER=tt`
-with B's load left without its scaling. One whole-circuit transient of 120 ns took 10.2 minutes on one thread
-at tt with a 20 ps step ceiling while six ran side by side, and 19 to 36 minutes when some twenty ngspice
-processes shared the eight cores, as in CI. A machine with two cores would need about four times the wall
-time, past CI's limit.
+The planted faults rerun the phases bench at its eight points (window swap), run `make trim CORNER=tt` with
+B's load left without its scaling, run the RTL testbench with ring B on the rising edge, and run LVS on the
+array with one switch on the wrong branch bus. In CI the receiver's whole-circuit transients took 24 to 42 minutes
+on the merged extraction against 19 to 36 minutes on the schematic array in the run before, with some twenty
+ngspice processes sharing the eight cores. A machine with two cores would need about four
+times the wall time, past CI's limit.
