@@ -52,9 +52,16 @@ flow_image:
 	QT_QPA_PLATFORM=offscreen RESULTS=build/flow/results/ihp-sg13g2/phase_generator/base \
 		IMAGE=doc/phase_generator_routed.png openroad -no_init -no_splash -exit flow/image.tcl
 
-# the tester procedure on the model, with the block parameters of CORNER
+# the tester procedure on the model, with the block parameters of CORNER at FLO (Hz, 200e6 unless given),
+# ending with the procedure's own report
+FLO ?=
+TRIM_OUT := build/trim
 trim: extracted
-	signoff sim signoff/isehr10.toml trim --corner $(CORNER)
+	@rm -rf $(TRIM_OUT)
+	@signoff sim signoff/isehr10.toml trim --corner $(CORNER) $(if $(FLO),--at flo=$(FLO)) --out $(TRIM_OUT); status=$$?; \
+	report=$$(find $(TRIM_OUT) -name trim_report.txt | head -n 1); \
+	if [ -n "$$report" ]; then echo; cat "$$report"; else echo "trim: no report was written under $(TRIM_OUT)"; status=1; fi; \
+	exit $$status
 
 # Crossings of the ranges, run once outside CI. Every run goes on after a failure and writes its own folder
 # under build/crossings, because signoff sim empties its output folder first. The block runs share a pool of

@@ -20,8 +20,8 @@ GR_NOMINAL, CS_NOMINAL = 16, 8
 SIDE_NODES = {branch + side: f"{branch}_{side}" for branch in params.BRANCHES for side in params.SIDES}
 NODES = list(SIDE_NODES.values()) + ["lna_p", "lna_n"]
 
-# a grid of f_if steps from f_lo holds the LO and every tone n f_lo + f_if
-SWEEP_STEP = F_IF
+# the tones n f_lo + f_if of odd n lie 2 f_lo apart, so one four-point sweep holds them all exactly
+SWEEP_POINTS = 4
 
 # edges run
 # A mismatch sample can leave reset one clock cycle later (ss_cold), so the stop leaves about 1.2 ns after the
@@ -92,11 +92,10 @@ def complex_table(name):
 
 
 def sweep(flo):
-    """Points, first and last frequency of the ac sweep, f_if steps from f_lo to the last tone at 7 f_lo + f_if."""
-    if not flo > 0 or abs(flo / SWEEP_STEP - round(flo / SWEEP_STEP)) > 1e-9:
-        raise BenchError(f"f_lo of {flo:g} Hz is no multiple of the {SWEEP_STEP:g} Hz sweep step")
-    points = round((6 * flo + F_IF) / SWEEP_STEP) + 1
-    return points, flo, flo + (points - 1) * SWEEP_STEP
+    """Points, first and last frequency of the ac sweep, exactly on the tones f_lo + f_if to 7 f_lo + f_if."""
+    if not (math.isfinite(flo) and flo > 2 * F_IF):
+        raise BenchError(f"f_lo of {flo:g} Hz must be a finite frequency above twice the {F_IF:g} Hz IF")
+    return SWEEP_POINTS, flo + F_IF, 7 * flo + F_IF
 
 
 def front_end_deck(header, netlist, vdd, runs, flo):
@@ -107,10 +106,11 @@ def front_end_deck(header, netlist, vdd, runs, flo):
               "save " + " ".join(NODES)]
     for name, (gr_code, cs_code) in runs.items():
         lines += trim_alters(gr_code, cs_code, vdd)
-        lines.append("ac lin {} {:g} {:g}".format(*sweep(flo)))
+        points, first, last = sweep(flo)
+        lines.append(f"ac lin {points} {first!r} {last!r}")
         lines += complex_table(f"{name}.txt")
 
-    # 1 Hz leaves the 1 nF path capacitors open
+    # 1 hz leaves the 1 nf path capacitors open
     lines += trim_alters(GR_NOMINAL, CS_NOMINAL, vdd) + ["alter vrf ac = 0"]
     for side, node in SIDE_NODES.items():
         lines += [f"alter iout_{side} ac = 1", "ac lin 1 1 1", f"let r_re = real(v({node}))", f"let r_im = imag(v({node}))",
@@ -135,12 +135,11 @@ def front_end_bench(folder, header, netlist, vdd, flo=F_LO):
 
     columns = ["frequency"] + [f"{node}_{part}" for node in NODES for part in ("re", "im")]
     tones = [n * flo + F_IF for n in params.TONES]
-    at_lo, at_tones = {}, {}
+    at_tones = {}
     for name in runs:
         table = waves.read(folder / f"{name}.txt", columns)
-        rows = front_end.rows_at(table["frequency"], [flo] + tones)
-        at_lo[name] = node_voltages(table, rows[0])
-        at_tones[name] = [node_voltages(table, row) for row in rows[1:]]
+        rows = front_end.rows_at(table["frequency"], tones)
+        at_tones[name] = [node_voltages(table, row) for row in rows]
     r_out = {}
     for side in SIDE_NODES:
         table = waves.read(folder / f"rout_{side}.txt", ["frequency", "r_re", "r_im"])
@@ -158,23 +157,27 @@ def front_end_bench(folder, header, netlist, vdd, flo=F_LO):
             for code in range(params.GR_CODES):
                 values |= complex_entries(f"v_b{side}_h{n}_gr{code}", at_tones[f"gr{code}"][index][f"b_{side}"])
     write_params(folder / "front_end.params", values, params.front_end_names(), "front end")
-    return front_end_figures(at_lo, at_tones, tones, r_out) | {"run_seconds": seconds}
+    return front_end_figures(at_tones, tones, r_out) | {"run_seconds": seconds}
 
 
-def front_end_figures(at_lo, at_tones, tones, r_out):
-    nominal = at_lo[f"cs{CS_NOMINAL}"]
+def front_end_figures(at_tones, tones, r_out):
+    """Figures at the nominal codes, and against each code at the main tone f_lo + f_if."""
+    at_main = {name: voltages[0] for name, voltages in at_tones.items()}
+    nominal = at_main[f"cs{CS_NOMINAL}"]
     figures = {"gain_a_emf_db": 20 * math.log10(abs(nominal["a_p"] - nominal["a_n"]))}
+    figures |= {f"gain_{side}_emf_db": 20 * math.log10(abs(nominal[node])) for side, node in SIDE_NODES.items()}
+    figures |= {f"ratio_ba_{side}": value for side, value in front_end.side_ratios(nominal).items()}
     for n, tone, voltages in zip(params.TONES, tones, at_tones[f"cs{CS_NOMINAL}"]):
         ratio = front_end.b_over_a(voltages)
         figures[f"ratio_ba_h{n}"] = abs(ratio)
         figures[f"delay_ba_h{n}_ps"] = front_end.delay(ratio, tone) * 1e12
 
-    ratios = [abs(front_end.b_over_a(at_lo[f"gr{code}"])) for code in range(params.GR_CODES)]
+    ratios = [abs(front_end.b_over_a(at_main[f"gr{code}"])) for code in range(params.GR_CODES)]
     figures |= {f"ratio_ba_gr{code}": ratio for code, ratio in enumerate(ratios)}
     mean, smallest, largest = front_end.code_steps_pct(ratios, GR_NOMINAL)
     figures |= {"ratio_step_pct": mean, "ratio_step_min_pct": smallest, "ratio_step_max_pct": largest}
 
-    common = [front_end.common_over_differential_db(at_lo[f"cs{code}"]) for code in range(params.CS_CODES)]
+    common = [front_end.common_over_differential_db(at_main[f"cs{code}"]) for code in range(params.CS_CODES)]
     figures |= {f"lna_cm_db_cs{code}": value for code, value in enumerate(common)}
     figures["lna_cm_least_db"], figures["lna_cm_least_code"] = front_end.least(common)
     return figures | {f"r_out_{side}_ohm": r_out[side] for side in SIDE_NODES}

@@ -5,6 +5,7 @@ word. `trim.py mismatch` runs the same chain on one mismatch sample and prints w
 trimmed harmonic rejection passes.
 """
 
+import os
 import pathlib
 import sys
 import time
@@ -77,6 +78,29 @@ def report(found):
     return lines
 
 
+def residue_table(found):
+    """Every code's model residue, gr_trim at cs_trim nominal and cs_trim at the gr_trim pick, as text."""
+    lines = ["# model residues at each code: gr_trim by the 3 f_lo + f_if tone's IF (dB), cs_trim by the common mode (dB)",
+             "word code residue_db"]
+    lines += [f"gr_trim {code} {model_residue_db(found, 'ratio', code):.3f}" for code in range(GR_LAST + 1)]
+    lines += [f"cs_trim {code} {model_residue_db(found, 'cs', code):.3f}" for code in range(CS_LAST + 1)]
+    return "\n".join(lines) + "\n"
+
+
+def procedure_report(lines, found, corner, flo, residues):
+    """The tester's report: both picks with their margins, and the worst-path figures before and after trim."""
+    rows = [f"isehr10 production trim at {corner}, f_lo {flo / 1e6:g} MHz, on the model with this part's block parameters", ""]
+    rows += [f"{'word':<10}{'pick':>6}{'margin':>8}  end code"]
+    for word, code, margin, end in (("gr_trim", "gr_code", "gr_margin", "gr_end"), ("cs_trim", "cs_code", "cs_margin", "cs_end")):
+        rows.append(f"{word:<10}{found[code]:>6}{lines[margin]:>8}  {'yes' if found[end] else 'no'}")
+    rows += ["", f"{'worst path':<24}{'untrimmed':>10}{'trimmed':>10}"]
+    for label, name in (("conversion gain (dB)", "cg"), ("HRR3 (dB)", "hrr3"), ("HRR5 (dB)", "hrr5"), ("HRR7 (dB)", "hrr7")):
+        rows.append(f"{label:<24}{lines[f'{name}_untrimmed_db']:>10.2f}{lines[f'{name}_trimmed_db']:>10.2f}")
+    rows += ["", f"untrimmed is gr_trim {found['blocks_nominal'][0]}, cs_trim {found['blocks_nominal'][1]}",
+             f"every code's residue: {residues}"]
+    return "\n".join(rows) + "\n"
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) == 2 else None
     if mode not in ("procedure", "mismatch"):
@@ -96,6 +120,14 @@ def main():
     for name, value in lines.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if mode == "procedure":
+        residues = folder / "trim_residues.txt"
+        found["blocks_nominal"] = (blocks.GR_NOMINAL, blocks.CS_NOMINAL)
+        try:
+            residues.write_text(residue_table(found))
+            (folder / "trim_report.txt").write_text(
+                procedure_report(lines, found, os.environ.get("SIGNOFF_CORNER", "an unnamed corner"), flo, residues.resolve()))
+        except (TrimError, OSError) as error:
+            sys.exit(f"{bench}: report: {error}")
         ends = [word for word, flag in (("gr_code", "gr_end"), ("cs_code", "cs_end")) if found[flag]]
         if ends:
             sys.exit(f"trim: the {' and '.join(ends)} pick is an end code of its word, so the optimum may lie outside it")

@@ -30,6 +30,13 @@ def b_over_a(voltages):
     return (voltages["b_p"] - voltages["b_n"]) / differential_a
 
 
+def side_ratios(voltages):
+    """|B / A| on each output side alone, {"p": ..., "n": ...}."""
+    if voltages["a_p"] == 0 or voltages["a_n"] == 0:
+        raise FrontEndError("a side of branch A has no output")
+    return {side: abs(voltages[f"b_{side}"] / voltages[f"a_{side}"]) for side in ("p", "n")}
+
+
 def delay(ratio, frequency):
     """Group-delay-like lag of B behind A, from the phase of their ratio at one frequency (s)."""
     return -cmath.phase(ratio) / (2 * math.pi * frequency)

@@ -29,26 +29,30 @@ xpu unit vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=5
 xnu unit unit vss vss sg13_lv_nmos w=38.5u l=8u ng=77 ad=7.39p as=7.39p pd=68.56u ps=68.56u
 
 * branch a and c gate
-* 96 units into one finger of the branch pair. Each side of a and c, 17 fingers at a higher
-* source-drain voltage, carries about 20 times this current.
-xnac ac_bias unit vss vss sg13_lv_nmos w=48u l=8u ng=96 ad=9.12p as=9.27p pd=84.48u ps=86.08u
-xpac ac_bias ac_bias vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u
+* 288 units into three fingers of the branch pair. A single gate finger set most of b/a's mismatch,
+* which moves both sides alike and which the gr_trim word must hold, so the gate devices of a and b
+* have three. Each side of a and c, 17 fingers at a higher source-drain voltage, carries about 7 times
+* this current.
+xnac ac_bias unit vss vss sg13_lv_nmos w=144u l=8u ng=288 ad=27.36p as=27.51p pd=253.44u ps=255.04u
+xpac ac_bias ac_bias vdd vdd sg13_lv_pmos w=9.9u l=0.13u ng=3 ad=2.376p as=2.376p pd=14.64u ps=14.64u
 
 * branch b gate
-* 81 fixed units plus gr_trim, 97 units at code 16. The one unit over a's 96 sets b/a to 1.617
-* at code 16.
-xnb0 b_bias unit vss vss sg13_lv_nmos w=40.5u l=8u ng=81 ad=7.77p as=7.77p pd=72.08u ps=72.08u
-xng0 gr_cell0 unit vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xng1 gr_cell1 unit vss vss sg13_lv_nmos w=1u l=8u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
-xng2 gr_cell2 unit vss vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u
-xng3 gr_cell3 unit vss vss sg13_lv_nmos w=4u l=8u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
-xng4 gr_cell4 unit vss vss sg13_lv_nmos w=8u l=8u ng=16 ad=1.52p as=1.67p pd=14.08u ps=15.68u
+* Three times a's units, 211 fixed plus five a code, 291 at code 16, into three fingers of b's
+* gate device, so b/a is 1.617 at code 16 as before. Five units a code (1.7 % of the current) move
+* b/a about 0.7 %, and the word spans about 10.5 % either side, 3.5 sigma of b/a's mismatch.
+xnb0 b_bias unit vss vss sg13_lv_nmos w=105.5u l=8u ng=211 ad=20.12p as=20.12p pd=186.48u ps=186.48u
+xng0 gr_cell0 unit vss vss sg13_lv_nmos w=2.5u l=8u ng=5 ad=0.55p as=0.55p pd=5.2u ps=5.2u
+xng1 gr_cell1 unit vss vss sg13_lv_nmos w=5u l=8u ng=10 ad=0.95p as=1.1p pd=8.8u ps=10.4u
+xng2 gr_cell2 unit vss vss sg13_lv_nmos w=10u l=8u ng=20 ad=1.9p as=2.05p pd=17.6u ps=19.2u
+xng3 gr_cell3 unit vss vss sg13_lv_nmos w=20u l=8u ng=40 ad=3.8p as=3.95p pd=35.2u ps=36.8u
+xng4 gr_cell4 unit vss vss sg13_lv_nmos w=40u l=8u ng=80 ad=7.6p as=7.75p pd=70.4u ps=72u
+* switches at most 10 units a micron of width, so each keeps well out of the cell's headroom
 xsg0 b_bias gr_trim0 gr_cell0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsg1 b_bias gr_trim1 gr_cell1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsg2 b_bias gr_trim2 gr_cell2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsg3 b_bias gr_trim3 gr_cell3 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsg4 b_bias gr_trim4 gr_cell4 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpb b_bias b_bias vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u
+xsg2 b_bias gr_trim2 gr_cell2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsg3 b_bias gr_trim3 gr_cell3 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsg4 b_bias gr_trim4 gr_cell4 vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xpb b_bias b_bias vdd vdd sg13_lv_pmos w=9.9u l=0.13u ng=3 ad=2.376p as=2.376p pd=14.64u ps=14.64u
 
 * pmos unit
 * 51 nmos units into 31 pmos fingers, 1.07 ua a finger
@@ -66,18 +70,19 @@ xin3 cs_trim3_n cs_trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.
 xip3 cs_trim3_n cs_trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * cs gate
-* 21 fixed units plus cs_trim, 29 at code 8, into three fingers of the cs device (96 times fewer).
-* The cs current then moves -20 % to +16 % over the word.
-xpc0 cs_bias punit vdd vdd sg13_lv_pmos w=42u l=2u ng=21 ad=8.28p as=8.28p pd=52.28u ps=52.28u
-xpt0 cs_cell0 punit vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpt1 cs_cell1 punit vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xpt2 cs_cell2 punit vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-xpt3 cs_cell3 punit vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+* 32 fixed units plus three a code, 56 at code 8, into six fingers of the cs device (48 times
+* fewer). A code moves the cs current 5.4 %, and the word spans -43 % to +38 %, which holds the
+* optimum at every corner and crossing three codes from either end.
+xpc0 cs_bias punit vdd vdd sg13_lv_pmos w=64u l=2u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u
+xpt0 cs_cell0 punit vdd vdd sg13_lv_pmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xpt1 cs_cell1 punit vdd vdd sg13_lv_pmos w=12u l=2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xpt2 cs_cell2 punit vdd vdd sg13_lv_pmos w=24u l=2u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
+xpt3 cs_cell3 punit vdd vdd sg13_lv_pmos w=48u l=2u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u
 xps0 cs_bias cs_trim0_n cs_cell0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xps1 cs_bias cs_trim1_n cs_cell1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xps2 cs_bias cs_trim2_n cs_cell2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xps3 cs_bias cs_trim3_n cs_cell3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xncs cs_bias cs_bias vss vss sg13_lv_nmos w=7.5u l=0.3u ng=3 ad=1.8p as=1.8p pd=11.44u ps=11.44u
+xps2 cs_bias cs_trim2_n cs_cell2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xps3 cs_bias cs_trim3_n cs_cell3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xncs cs_bias cs_bias vss vss sg13_lv_nmos w=15u l=0.3u ng=6 ad=2.85p as=3.6p pd=17.28u ps=22.88u
 
 * estimated wire loads
 cw_unit unit vss 20f

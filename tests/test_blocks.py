@@ -14,18 +14,24 @@ def test_trim_bits_least_significant_first():
     assert lines[5:] == ["alter vcs0 dc = 0", "alter vcs1 dc = 0", "alter vcs2 dc = 1.2", "alter vcs3 dc = 1.2"]
 
 
-@pytest.mark.parametrize("flo", [100e6, 200e6, 300e6])
-def test_sweep_holds_the_lo_and_every_tone(flo):
+@pytest.mark.parametrize("flo", [100e6, 169.4e6, 200e6, 234.5678e6, 300e6])
+def test_sweep_lands_on_every_tone(flo):
     points, first, last = blocks.sweep(flo)
-    grid = [first + index * blocks.SWEEP_STEP for index in range(points)]
-    assert grid[-1] == pytest.approx(7 * flo + 10e6)
-    for frequency in [flo, flo + 10e6, 3 * flo + 10e6, 5 * flo + 10e6, 7 * flo + 10e6]:
-        assert min(abs(point - frequency) for point in grid) < 1e-3
+    grid = [first + index * (last - first) / (points - 1) for index in range(points)]
+    assert len(grid) == 4
+    for point, n in zip(grid, (1, 3, 5, 7)):
+        assert point == pytest.approx(n * flo + 10e6, abs=1e-3)
 
 
-def test_sweep_refuses_an_lo_off_its_grid():
-    with pytest.raises(blocks.BenchError, match="no multiple"):
-        blocks.sweep(205e6)
+@pytest.mark.parametrize("flo", [0.0, -200e6, 15e6, float("nan")])
+def test_sweep_refuses_an_lo_outside_reason(flo):
+    with pytest.raises(blocks.BenchError, match="above twice"):
+        blocks.sweep(flo)
+
+
+def test_sweep_is_written_exactly():
+    deck = blocks.front_end_deck("header.lib", "cells.spice", 1.2, {"gr0": (0, 8)}, 169.4e6)
+    assert "ac lin 4 179400000.0 1195800000.0" in deck
 
 
 def test_unset_environment_is_a_clear_error(monkeypatch):

@@ -60,3 +60,15 @@ def test_least_wherever_it_is(values, code):
 def test_least_refuses_nan():
     with pytest.raises(front_end.FrontEndError):
         front_end.least([-30, math.nan])
+
+
+def test_side_ratios_keep_each_side_apart():
+    voltages = {"a_p": 0.5, "a_n": -0.25, "b_p": 0.8, "b_n": -0.5}
+    assert front_end.side_ratios(voltages) == pytest.approx({"p": 1.6, "n": 2.0})
+    swapped = {"a_p": -0.25, "a_n": 0.5, "b_p": -0.5, "b_n": 0.8}
+    assert front_end.side_ratios(swapped) == pytest.approx({"p": 2.0, "n": 1.6})
+
+
+def test_side_ratios_fail_on_a_dead_side():
+    with pytest.raises(front_end.FrontEndError, match="no output"):
+        front_end.side_ratios({"a_p": 0.0, "a_n": -0.25, "b_p": 0.8, "b_n": -0.5})

@@ -63,3 +63,39 @@ def test_an_incomplete_parameter_set_stops_the_trim(tmp_path, monkeypatch, ideal
     monkeypatch.setattr(blocks, "BENCHES", benches)
     with pytest.raises(trim.TrimError, match="rise3"):
         trim.block_parameters(tmp_path, "header", "cells", 1.2, 200e6)
+
+
+def model_figures():
+    found = {f"gr_residue_{code}": -40.0 - code for code in range(32)}
+    found |= {f"cs_cm_{code}": -60.0 + code for code in range(16)}
+    found |= {"gr_code": 31, "cs_code": 0, "gr_end": 1, "cs_end": 1, "blocks_nominal": (16, 8)}
+    for name in ("cg", "hrr3", "hrr5", "hrr7"):
+        found[f"{name}_untrimmed_db"] = 40.0
+        found[f"{name}_trimmed_db"] = 50.0
+    return found
+
+
+def test_residue_table_holds_every_code():
+    table = trim.residue_table(model_figures()).splitlines()
+    assert table[1] == "word code residue_db"
+    assert table[2] == "gr_trim 0 -40.000" and table[33] == "gr_trim 31 -71.000"
+    assert table[34] == "cs_trim 0 -60.000" and table[-1] == "cs_trim 15 -45.000"
+    assert len(table) == 2 + 32 + 16
+
+
+def test_residue_table_fails_on_a_missing_code():
+    found = model_figures()
+    del found["cs_cm_9"]
+    with pytest.raises(trim.TrimError, match="cs_cm_9"):
+        trim.residue_table(found)
+
+
+def test_report_names_both_picks_their_margins_and_the_residue_file():
+    found = model_figures()
+    lines = {name: value for name, value in found.items()} | {"gr_margin": 0, "cs_margin": 0}
+    report = trim.procedure_report(lines, found, "tt", 169.4e6, "/tmp/residues.txt")
+    assert "f_lo 169.4 MHz" in report
+    assert "gr_trim       31       0  yes" in report
+    assert "cs_trim        0       0  yes" in report
+    assert "HRR3 (dB)                    40.00     50.00" in report
+    assert report.rstrip().endswith("every code's residue: /tmp/residues.txt")
