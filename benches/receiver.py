@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import blocks  # noqa: E402
 import trim  # noqa: E402
+from measure import codes  # noqa: E402
 import whole_circuit as circuit  # noqa: E402
 from whole_circuit import phasor  # noqa: E402
 
@@ -48,6 +49,7 @@ def main():
         sys.exit(f"{bench}: {error}")
 
     found["gr_code"], found["cs_code"] = gr_code, cs_code
+    found["gr_margin"], found["cs_margin"] = codes.margin(gr_code, trim.GR_LAST), codes.margin(cs_code, trim.CS_LAST)
     for name in ("cg", "hrr3", "hrr5", "hrr7"):
         found[f"model_{name}_untrimmed_db"] = model[f"{name}_untrimmed_db"]
         found[f"model_{name}_db"] = model[f"{name}_trimmed_db"]

@@ -116,6 +116,7 @@ def main():
     if mode == "mismatch":
         trimmed = [lines[f"hrr{n}_trimmed_db"] for n in (3, 5, 7)]
         lines["hrr_pass"] = int(all(value >= MISMATCH_FLOOR_DB for value in trimmed))
+        lines["end_code"] = int(bool(found["gr_end"] or found["cs_end"]))
     lines["minutes"] = (time.monotonic() - started) / 60
     for name, value in lines.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -301,6 +301,55 @@ Icarus limits
    parameter names go into a hashed table, the work arrays live in the module, and the run time is read
    from /proc/uptime. The ten-term sums are written out, because an inner loop ran about five times slower.
 
+Trim words
+----------
+
+gr_trim word too narrow for B/A mismatch
+   Forty fixed-seed samples of the front-end bench at ss_cold
+   (``signoff sim signoff/isehr10.toml front_end --corner ss_cold --samples 40 -j 2``, schematic) gave a
+   B/A spread of 2.27 % (one sigma) at gr_trim 16, 5.3 codes of the 0.43 % step. The word held 6.7 % either
+   side, under 3 sigma. The spread was split by comparing B/A on each output side alone. The part that
+   moves both sides alike was 1.82 %, and the part that differs between the sides 1.35 %. Only the bias
+   moves both sides alike, and each branch's gate bias came from one 3.3 x 0.13 um pmos finger (xpac for A
+   and C, xpb for B), the smallest device on the signal's gain path. The side-by-side part comes from the
+   pairs at minimum length, the loads and the coupling capacitors; the output resistance of B over A moves
+   only 0.5 % a side, so the loads are a small share and the pairs carry most of it. Both gate devices now
+   have three fingers at the same current density (288 units for A and C, 291 at code 16 for B), and B's
+   code is five units (1.7 % of its current). The same forty samples give 1.87 % (common part 1.29 %,
+   side part 1.35 %), and the step is 0.72 % (0.59 to 0.88 %, tt). The word now reaches -12.6 % and +9.6 %
+   about code 16, 6.7 and 5.1 sigma of the new spread and 3.7 sigma upward of the 2.6 % that another seed
+   would give by the same scaling. Half an LSB leaves an HRR3 floor near 56 dB.
+
+cs_trim optimum too close to the ends
+   Over the corners and crossings the cs_trim optimum spanned codes 1 to 12, more than a 16-code word holds
+   with three codes spare at each end. The CS gate now takes 32 fixed units and three units a code into six
+   fingers of the CS device (48 times fewer), so a code moves the CS current 5.4 % instead of 3.4 %, and
+   code 8 gives what code 7 gave before. The model's search (``make trim`` and
+   ``signoff sim crossings/isehr10.toml trim --corner CROSSING``, revision ccd0601 on the landed array's
+   extraction, with bus sides still without charge in the model) picks these codes, so every corner and
+   crossing keeps at least four codes from either end of the CS word.
+
+   ============== ======= ======= ========= =========
+   Corner         gr_code cs_code gr_margin cs_margin
+   ============== ======= ======= ========= =========
+   tt             16      8       15        7
+   ss_cold        16      9       15        6
+   ss_hot         16      11      15        4
+   ff_cold        16      6       15        6
+   ss_cold_high   16      6       15        6
+   ff_hot_low     17      11      14        4
+   ss_bcs         15      10      15        5
+   ff_wcs         16      4       15        4
+   ============== ======= ======= ========= =========
+
+LO off the 10 MHz grid
+   The front-end bench swept in 10 MHz steps from f_LO, so the trim refused any f_LO that was no multiple
+   of 10 MHz. The four tones n f_LO + f_IF of odd n lie 2 f_LO apart, so one four-point sweep from
+   f_LO + f_IF to 7 f_LO + f_IF now lands on each tone exactly, and the figures once read at f_LO are read
+   at f_LO + f_IF. ``make trim CORNER=tt FLO=169.4e6`` (revision ccd0601) picked gr_trim 16 and cs_trim 8,
+   both 15 and 7 codes from the ends, with a model conversion gain of 14.49 dB and HRR3, HRR5 and HRR7 of
+   54.3, 60.4 and 57.2 dB after trim.
+
 Whole circuit
 -------------
 
