@@ -103,10 +103,12 @@ covering part is not built yet says so, and the part stands in the pending list 
        requirements set HRR and gain with the array extracted. A wiring load three times the estimate would
        take HRR3 below 38 dB, and trim cannot remove a delay error.
      - major
-     - The receiver and trim benches will instantiate the extracted switch array, and the model will take its
-       array parameters from it. The run will fail if that netlist is missing.
-     - not built: the layout of the switch array is pending, and the receiver rows stand as schematic figures
-       until it lands.
+     - The receiver, trim, mismatch and linearity benches simulate the extracted switch array (its fingers
+       merged back), and the model takes the array's resistances and its extracted capacitances from block
+       benches on that netlist. The models configuration names the extracted netlist, so a run without it
+       fails.
+     - every receiver, trim_ratio, trim_cs and mismatch row in CI on the merged extraction, with the array's
+       capacitances in the model's parameter file; hrr3_core on Magic's netlist.
    * - R3
      - The start-up row measured settling to the reference's own final value, so a reference stuck in its
        zero-current state would pass.
