@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the requirements, the plan and the kit's files
 and by arithmetic, and the plan was fixed. A second reading of the fixed plan added four cases (R1 to R4), and
 a review of the trim, mismatch, core and logic work after the first circuit landed added five (T1 to T5).
+A reading of the merged extraction and of the trim procedure after the core, logic and datasheet landed
+added eight (U1 to U8).
 Each row gives the failing case, its severity, the fix, and the test or run that covers it now. A row whose
 covering part is not built yet says so, and the part stands in the pending list (``signoff/pending``).
 
@@ -168,3 +170,69 @@ covering part is not built yet says so, and the part stands in the pending list 
        which LVS catches.
      - that fault (tests/faults/switch_tap_polarity.patch) in the core's sign-off run in CI, where LVS finds
        b_p one switch short and b_n one over.
+   * - U1
+     - The p and n sides of each branch bus were wired differently (a_p 223 fF against a_n 344 fF, c_p 242
+       against c_n 329), ph4 to ph9 coupled 18 to 21 fF onto each b side against 4 to 8 fF from ph0 to ph3,
+       and the drain taps crossed every bus line, so HRR7 fell 4.4 dB from schematic to extraction at tt.
+       Padding the light sides would have broken the equal bus time constants of A and B.
+     - major
+     - The buses and taps were redrawn so that the sides of each branch match by their order and length,
+       with C_b/C_a and C_b/C_c kept near r_out,a/r_out,b (1.95) and no more cross-branch coupling than
+       before.
+     - ``make matching`` on the merged extraction before and after (design notes, Switch array layout);
+       receiver HRR rows at every corner and hrr3_core on the new extraction, in CI.
+   * - U2
+     - The model solved each bus side as a node without charge, while the extraction puts 223 to 588 fF on
+       it, so the model's gr_trim optimum sat 0.15 to 0.63 code below the transistors' at three corners, and
+       trim_ratio found a lower neighbour at tt.
+     - major
+     - The model's network has sixteen nodes (ten path plates, six bus sides) with every capacitance that
+       the extraction gives between them and to ground, read from the simulated netlist by the connections
+       bench. The front-end bench's sources carry no bus wiring, so the bus load is counted once.
+       trim_ratio prints the parabola vertices of model and transistors and fails on an end-code pick.
+     - trim_ratio at tt in CI; trim_ratio at ss_hot and ff_cold once, outside CI (design notes, Model).
+   * - U3
+     - The mismatch samples carried one connection resistance for all eighty connections, while each rppd
+       draws its own (about 0.3 % for one connection resistor, close to one old gr_trim code).
+     - major
+     - The connections bench measures all 80 connection and 10 zero-slot resistances of the sample in one
+       operating-point deck, prints their spread, and the model takes one resistance a link.
+     - mismatch_yield at ss_cold in CI, with each sample's spread printed; worst sample before and after in
+       the design notes.
+   * - U4
+     - Two tones at f_LO + 10 and + 15 MHz would need a 200 ns transient, the longest job of CI.
+     - blocker
+     - The tones sit at f_LO + 20 and + 30 MHz, so the third-order products fall at 10 and 40 MHz and one
+       120 ns transient a level holds every tone whole.
+     - linearity bench (iip3, stretch row) at tt in CI, with its minutes in the README.
+   * - U5
+     - Over the corners and crossings the cs_trim optimum spanned codes 1 to 12, more than a 16-code word
+       holds with three codes spare at each end, and no row failed on a thin margin.
+     - minor
+     - The CS step is 1.55 times coarser (5.4 % of the CS current a code), and the project's rows gr_margin
+       and cs_margin hold each pick three codes from the ends at every corner.
+     - receiver gr_margin and cs_margin at every corner in CI; the model's search at the four crossings
+       (design notes, Trim words).
+   * - U6
+     - The trim procedure refused an LO off the 10 MHz grid of the front-end sweep, so a channel such as
+       169.4 MHz could not be trimmed.
+     - major
+     - The front-end bench sweeps four points that land exactly on the tones of the given f_LO, and
+       ``make trim`` takes FLO and ends with the procedure's own report.
+     - ``make trim CORNER=tt FLO=169.4e6`` (design notes, Trim words); tests/test_blocks.py checks the
+       sweep at LOs off the grid.
+   * - U7
+     - The layout fault's context lay in the drain-tap lines that the bus redraw rewrites, so the patch
+       would no longer apply.
+     - minor
+     - The same slip (the slot 6 switch of if_p2 tapped from b_n) was cut again against the new script.
+     - that fault in the core's sign-off run in CI, caught by LVS.
+   * - U8
+     - Under mismatch the gr_trim pick spread with a standard deviation of 5.2 to 6.5 codes, so the word
+       held only about 2.5 sigma of the B/A spread, and one sample with another seed picked the end code.
+     - major
+     - Most of the common B/A spread came from the single-finger gate devices of the branch pairs, which
+       now have three fingers, and the gr_trim step was widened to 0.72 %, so the word holds more than
+       3.5 sigma of the spread either side.
+     - forty front-end samples at ss_cold before and after (design notes, Trim words); mismatch_yield at
+       ss_cold in CI with each sample's margins and the share of end-code picks (trim_end_codes).
