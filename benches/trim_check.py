@@ -1,6 +1,8 @@
 """Transistor check of the model's trim picks: whole-circuit transients at the picked code and both
 one-LSB neighbours. `trim_check.py ratio` checks gr_trim by the IF residue of a tone at 3 f_LO + IF,
 `trim_check.py cs` checks cs_trim by the common mode at the IF pins for a tone at f_LO + IF.
+The ratio check also prints where the parabola through the three residues in power has its vertex, on
+transistors and on the model, and fails on an end-code pick instead of extrapolating.
 """
 
 import math
@@ -58,13 +60,14 @@ def main():
         minutes = circuit.run_side_by_side(folder, runs)
         residues = {code: residue(kind, circuit.read(folder, f"code{code}"), flo) for code in checked}
         repeat = residue(kind, circuit.read(folder, "repeat"), flo) if kind == "cs" else None
+        model_residues = {code: trim.model_residue_db(model, kind, code) for code in checked}
     except (trim.TrimError, circuit.RunError, circuit.waves.WaveError, phasor.PhasorError) as error:
         sys.exit(f"{bench}: {error}")
 
     print(f"{word['code']} = {pick}")
     for code in checked:
         print(f"residue_db_code{code} = {phasor.db(residues[code]):.6g}")
-        print(f"model_residue_db_code{code} = {trim.model_residue_db(model, kind, code):.6g}")
+        print(f"model_residue_db_code{code} = {model_residues[code]:.6g}")
     for name, value in minutes.items():
         print(f"run_minutes_{name} = {value:.4g}")
     if repeat is not None:
@@ -76,6 +79,21 @@ def main():
             sys.exit(f"{bench}: a code-to-code difference ({min(steps):.3g}) does not exceed the change between two "
                      f"time-step settings ({change:.3g}), so the ranking is numerical noise")
     print(f"lower_neighbours = {codes.lower_neighbours(pick, word['last'], residues)}")
+    if kind == "ratio":
+        try:
+            vertices = vertex_codes(pick, word["last"], residues, model_residues)
+        except codes.CodeError as error:
+            sys.exit(f"{bench}: {error}")
+        for name, value in vertices.items():
+            print(f"{name} = {value:.4g}")
+
+
+def vertex_codes(pick, last, residues, model_residues_db):
+    """Fractional optimum of the transistors and of the model, from the residues in power, and their difference."""
+    transistors = codes.vertex(pick, last, {code: value ** 2 for code, value in residues.items()})
+    model = codes.vertex(pick, last, {code: 10 ** (value / 10) for code, value in model_residues_db.items()})
+    return {"vertex_transistors_code": transistors, "vertex_model_code": model,
+            "vertex_difference_codes": model - transistors}
 
 
 if __name__ == "__main__":

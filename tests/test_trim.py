@@ -63,3 +63,25 @@ def test_an_incomplete_parameter_set_stops_the_trim(tmp_path, monkeypatch, ideal
     monkeypatch.setattr(blocks, "BENCHES", benches)
     with pytest.raises(trim.TrimError, match="rise3"):
         trim.block_parameters(tmp_path, "header", "cells", 1.2, 200e6)
+
+
+def check_module():
+    found = importlib.util.spec_from_file_location("trim_check", BENCHES / "trim_check.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+def test_vertices_of_transistors_and_model():
+    # fast cold: transistors -45.00, -51.20, -52.28 dB, model -42.70, -44.74, -44.52 dB at codes 15 to 17
+    transistors = {15: 10 ** (-45.00 / 20), 16: 10 ** (-51.20 / 20), 17: 10 ** (-52.28 / 20)}
+    found = check_module().vertex_codes(16, 31, transistors, {15: -42.70, 16: -44.74, 17: -44.52})
+    assert found["vertex_transistors_code"] == pytest.approx(16.57, abs=0.005)
+    assert found["vertex_model_code"] == pytest.approx(16.42, abs=0.005)
+    assert found["vertex_difference_codes"] == pytest.approx(found["vertex_model_code"] - found["vertex_transistors_code"])
+
+
+def test_vertex_of_an_end_pick_fails():
+    module = check_module()
+    with pytest.raises(module.codes.CodeError, match="end code"):
+        module.vertex_codes(31, 31, {30: 2e-3, 31: 1e-3}, {30: -50.0, 31: -52.0})
