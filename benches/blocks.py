@@ -13,7 +13,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import front_end, params, phases, waves  # noqa: E402
+from measure import extraction, front_end, params, phases, waves  # noqa: E402
 
 F_LO, F_IF = 200e6, 10e6
 GR_NOMINAL, CS_NOMINAL = 16, 8
@@ -245,20 +245,8 @@ def edges_bench(folder, header, netlist, vdd, flo=F_LO, options=EDGE_OPTIONS, ma
 
 # switch array
 
+LEVEL_OF = {"a": "level_a", "b": "level_b", "c": "level_a"}
 CONNECTIONS_CONTROL = """
-.control
-set num_threads=1
-op
-let level_a = v(level_a)
-let level_b = v(level_b)
-let r_conn = (v(on_a_p) - v(on_if_p3)) / -i(von_a_p)
-let r_conn_b = (v(on_b_p) - v(on_if_p4)) / -i(von_b_p)
-let r_zero = (v(on_if_p0) - v(on_if_n0)) / -i(von_if_p0)
-print level_a
-print level_b
-print r_conn
-print r_conn_b
-print r_zero
 * 1 MHz, where the path capacitor is far below its switches' resistance
 alter vrf ac = 0
 ac lin 1 1meg 1meg
@@ -268,23 +256,107 @@ print c_path
 .end
 """
 
-CONNECTION_FIGURES = ("level_a", "level_b", "r_conn", "r_conn_b", "r_zero", "c_path")
+
+def closed_connections(phase):
+    """(plate, side) of every connection that phase closes, from the switch map's weight index (k - 2p) mod 10."""
+    found = []
+    for path in range(params.PATHS):
+        index = (phase - 2 * path) % params.PHASES
+        if index % 5 == 0:
+            continue
+        branch, crossed = {1: ("a", 0), 4: ("a", 0), 2: ("b", 0), 3: ("b", 0), 6: ("c", 1), 9: ("c", 1),
+                           7: ("b", 1), 8: ("b", 1)}[index]
+        found.append((f"if_p{path}", f"{branch}_{'n' if crossed else 'p'}"))
+        found.append((f"if_n{path}", f"{branch}_{'p' if crossed else 'n'}"))
+    return found
+
+
+def connection_name(phase, plate):
+    return f"r_conn_{phase}_{plate[4:]}{plate[3]}"
+
+
+def connection_lines():
+    """Ten arrays with one phase closed each, and the control lines that print every connection's and zero slot's resistance."""
+    lines, control = [], [".control", "set num_threads=1", "op", "let level_a = v(level_a)", "let level_b = v(level_b)",
+                          "print level_a", "print level_b"]
+    for phase in range(params.PHASES):
+        node = {name: f"k{phase}_{name}" for name in params.NODES}
+        lines.append(f"* phase {phase}")
+        for side in params.BUS_SIDES:
+            lines.append(f"v{node[side]} {node[side]} {LEVEL_OF[side[0]]} 5m")
+        connected = dict(closed_connections(phase))
+        zero = params.zero_path(phase)
+        for plate in params.PLATES:
+            if plate in connected:
+                level, offset = LEVEL_OF[connected[plate][0]], "-5m"
+            else:
+                level, offset = "level_a", "5m" if plate == f"if_p{zero}" else "-5m"
+            lines.append(f"v{node[plate]} {node[plate]} {level} {offset}")
+        gates = " ".join("vdd" if k == phase else "0" for k in range(params.PHASES))
+        pins = " ".join(node[name] for name in params.BUS_SIDES) + f" {gates} " + " ".join(node[name] for name in params.PLATES)
+        lines += [f"xk{phase} {pins} 0 switch_array", ""]
+
+        for plate, side in connected.items():
+            name = connection_name(phase, plate)
+            control += [f"let {name} = (v({node[side]}) - v({node[plate]})) / i(v{node[plate]})", f"print {name}"]
+        first, second = node[f"if_p{zero}"], node[f"if_n{zero}"]
+        control += [f"let r_zero_{phase} = (v({first}) - v({second})) / -i(v{first})", f"print r_zero_{phase}"]
+    return lines, control
+
+
+def spread(values):
+    """Least and largest value and the standard deviation in percent of the mean, to 1e-9 %."""
+    mean = sum(values) / len(values)
+    deviation = math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
+    return min(values), max(values), round(100 * deviation / mean, 9)
 
 
 def connections_bench(folder, header, netlist, vdd):
     folder = pathlib.Path(folder)
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"{netlist}: {error.strerror}") from None
+    try:
+        wiring = extraction.network(text, "switch_array", params.NODES)
+    except extraction.ExtractionError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+
+    arrays, control = connection_lines()
     deck = "\n".join([deck_head("isehr10 connections at the branch output level", header, netlist), *front_end_lines(),
-                      f'.include "{ROOT}/benches/connections_circuit.sp"', CONNECTIONS_CONTROL])
+                      f'.include "{ROOT}/benches/connections_circuit.sp"', *arrays, *control, CONNECTIONS_CONTROL])
     seconds = simulate(folder, "connections", deck)
-    found = waves.printed((folder / "connections.log").read_text(errors="replace"), CONNECTION_FIGURES)
-    for name in ("r_conn", "r_conn_b", "r_zero", "c_path"):
+    links = params.connection_names() + params.zero_slot_names()
+    found = waves.printed((folder / "connections.log").read_text(errors="replace"), ["level_a", "level_b", "c_path", *links])
+    for name in ["c_path", *links]:
         if not (math.isfinite(found[name]) and found[name] > 0):
             raise BenchError(f"{name} is {found[name]:g}")
 
-    values = {"r_conn": found["r_conn"], "r_zero": found["r_zero"], "c_path": found["c_path"], "c_pin": 1e-12, "r_pair": 1e4}
+    # The bench's plate sees its own wiring, which the model adds from the extraction, so only the devices stay in c_path.
+    plate_wiring = sum(farads for pair, farads in wiring.items() if "if_p0" in pair)
+    c_path = found["c_path"] - plate_wiring
+    if not c_path > 0:
+        raise BenchError(f"if_p0 has {found['c_path']:g} F, less than its {plate_wiring:g} F of wiring")
+
+    connections = [found[name] for name in params.connection_names()]
+    on_b = [found[connection_name(phase, plate)] for phase in range(params.PHASES)
+            for plate, side in closed_connections(phase) if side[0] == "b"]
+    zeros = [found[name] for name in params.zero_slot_names()]
+    values = {"r_conn": sum(connections) / len(connections), "c_path": c_path, "c_pin": 1e-12, "r_pair": 1e4}
+    values |= {name: found[name] for name in links}
+    values |= {params.wiring_name(*pair): farads for pair, farads in wiring.items()}
     write_params(folder / "connections.params", values, params.array_names(), "switch array")
-    return {"level_a_v": found["level_a"], "level_b_v": found["level_b"], "r_conn_ohm": found["r_conn"],
-            "r_conn_at_level_b_ohm": found["r_conn_b"], "r_zero_ohm": found["r_zero"], "c_path_pf": found["c_path"] * 1e12,
+
+    side_wiring = [sum(farads for pair, farads in wiring.items() if side in pair) for side in params.BUS_SIDES]
+    plate_totals = [sum(farads for pair, farads in wiring.items() if plate in pair) for plate in params.PLATES]
+    least, most, sigma = spread(connections)
+    zero_least, zero_most, zero_sigma = spread(zeros)
+    return {"level_a_v": found["level_a"], "level_b_v": found["level_b"], "r_conn_ohm": values["r_conn"],
+            "r_conn_at_level_b_ohm": sum(on_b) / len(on_b), "r_zero_ohm": sum(zeros) / len(zeros),
+            "r_conn_min_ohm": least, "r_conn_max_ohm": most, "r_conn_sigma_pct": sigma,
+            "r_zero_min_ohm": zero_least, "r_zero_max_ohm": zero_most, "r_zero_sigma_pct": zero_sigma,
+            "c_path_pf": c_path * 1e12, "c_plate_wiring_max_ff": max(plate_totals) * 1e15,
+            "c_side_wiring_min_ff": min(side_wiring) * 1e15, "c_side_wiring_max_ff": max(side_wiring) * 1e15,
             "run_seconds": seconds}
 
 

@@ -67,13 +67,16 @@ def model_residue_db(found, kind, code):
 
 
 def report(found):
-    """The model's figures, the code margins, and the edge figures of the block bench."""
+    """The model's figures, the code margins, the edge figures and the connections' spread from the block benches."""
     lines = {name: value for name, value in found.items() if name != "blocks"}
     lines["gr_margin"] = codes.margin(found["gr_code"], GR_LAST)
     lines["cs_margin"] = codes.margin(found["cs_code"], CS_LAST)
     edges = found["blocks"]["edges"]
     for name in ("spread_ps", "dead_min_ps", "slot_min_ps", "slot_max_ps", "level_a_v", "level_b_v"):
         lines[f"edge_{name}" if name.endswith("_ps") else name] = edges[name]
+    connections = found["blocks"]["connections"]
+    for name in ("r_conn_ohm", "r_conn_min_ohm", "r_conn_max_ohm", "r_conn_sigma_pct", "r_zero_sigma_pct"):
+        lines[name] = connections[name]
     return lines
 
 

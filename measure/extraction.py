@@ -59,6 +59,39 @@ def capacitances(text, cell):
     return found
 
 
+def ports(text, cell):
+    """Port names of .subckt cell, in lower case."""
+    try:
+        logical = netlist.lines(text)
+    except netlist.NetlistError as error:
+        raise ExtractionError(str(error)) from None
+    for line in logical:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise ExtractionError(f"no .subckt {cell}")
+
+
+def network(text, cell, nodes):
+    """{(node, "vss"): farads, (first, second): farads} among the given ports of cell, each pair once in the order given.
+
+    A node's capacitance to every net outside nodes counts as to ground (vss).
+    """
+    found = capacitances(text, cell)
+    named = set(ports(text, cell))
+    missing = [node for node in nodes if node not in named]
+    if missing:
+        raise ExtractionError(f".subckt {cell} has no port {', '.join(missing)}")
+    result = {}
+    for node in nodes:
+        inside = sum(between(found, node, other) for other in nodes if other != node)
+        result[(node, "vss")] = total(found, node) - inside
+    for index, first in enumerate(nodes):
+        for second in nodes[index + 1:]:
+            result[(first, second)] = between(found, first, second)
+    return result
+
+
 def total(found, net):
     """Every capacitance on one net, to ground and to every other net."""
     return sum(farads for pair, farads in found.items() if net in pair)

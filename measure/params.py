@@ -18,8 +18,46 @@ class ParamError(ValueError):
     pass
 
 
+# the model's sixteen nodes, ten path plates then six branch sides
+PLATES = tuple(f"if_{side}{path}" for path in range(PATHS) for side in SIDES)
+BUS_SIDES = tuple(f"{branch}_{side}" for branch in BRANCHES for side in SIDES)
+NODES = PLATES + BUS_SIDES
+
+
+def zero_path(phase):
+    """The path whose zero slot the phase closes."""
+    return next(path for path in range(PATHS) if (phase - 2 * path) % PHASES in (0, 5))
+
+
+def connection_names():
+    """One resistance for each closed connection, r_conn_K_PS for slot K, path P and plate side S."""
+    return [f"r_conn_{phase}_{path}{side}" for phase in range(PHASES) for path in range(PATHS) if path != zero_path(phase)
+            for side in SIDES]
+
+
+def zero_slot_names():
+    """One resistance for each phase's zero slot, plate to plate."""
+    return [f"r_zero_{phase}" for phase in range(PHASES)]
+
+
+def wiring_pairs():
+    """Node pairs of the wiring capacitance, each node to ground (vss) and every pair once, in node order."""
+    pairs = [(node, "vss") for node in NODES]
+    pairs += [(first, second) for index, first in enumerate(NODES) for second in NODES[index + 1:]]
+    return pairs
+
+
+def wiring_name(first, second):
+    return f"c_wire_{first}_{second}"
+
+
+def wiring_names():
+    return [wiring_name(first, second) for first, second in wiring_pairs()]
+
+
 def array_names():
-    return ["r_conn", "r_zero", "c_path", "c_pin", "r_pair"]
+    names = ["r_conn", "c_path", "c_pin", "r_pair"]
+    return names + connection_names() + zero_slot_names() + wiring_names()
 
 
 def edge_names():

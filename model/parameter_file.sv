@@ -1,5 +1,5 @@
 module parameter_file;
-  localparam int MOST = 1400, SLOTS = 4096;
+  localparam int MOST = 1600, SLOTS = 4096;
 
   string names [0:MOST-1];
   real values [0:MOST-1];
@@ -41,12 +41,13 @@ module parameter_file;
     string branches = "abc";
     string sides = "pn";
     int tones [0:3] = '{1, 3, 5, 7};
+    string nodes [0:15] = '{"if_p0", "if_n0", "if_p1", "if_n1", "if_p2", "if_n2", "if_p3", "if_n3", "if_p4", "if_n4",
+                            "a_p", "a_n", "b_p", "b_n", "c_p", "c_n"};
     count = 0;
     for (int i = 0; i < SLOTS; i++)
       entry_at[i] = -1;
 
     add_name("r_conn");
-    add_name("r_zero");
     add_name("c_path");
     add_name("c_pin");
     add_name("r_pair");
@@ -61,6 +62,22 @@ module parameter_file;
     for (int x = 0; x < 3; x++)
       for (int s = 0; s < 2; s++)
         add_name($sformatf("r_out_%s%s", branches.substr(x, x), sides.substr(s, s)));
+
+    // one resistance a connection and a zero slot, the zero slot's path having no connection in that phase
+    for (int k = 0; k < 10; k++) begin
+      add_name($sformatf("r_zero_%0d", k));
+      for (int p = 0; p < 5; p++)
+        if ((k - 2 * p + 10) % 10 % 5 != 0)
+          for (int s = 0; s < 2; s++)
+            add_name($sformatf("r_conn_%0d_%0d%s", k, p, sides.substr(s, s)));
+    end
+
+    // wiring of the sixteen nodes, to ground and between each pair
+    for (int i = 0; i < 16; i++) begin
+      add_name({"c_wire_", nodes[i], "_vss"});
+      for (int j = i + 1; j < 16; j++)
+        add_name({"c_wire_", nodes[i], "_", nodes[j]});
+    end
 
     // branch voltages against the cs word
     for (int x = 0; x < 3; x++)

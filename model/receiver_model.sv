@@ -1,11 +1,12 @@
 module receiver_model;
-  localparam int PATHS = 5, SIDES = 6, TONES = 4, GR_CODES = 32, CS_CODES = 16;
+  localparam int PATHS = 5, PHASES = 10, SIDES = 6, NODES = 16, TONES = 4, GR_CODES = 32, CS_CODES = 16;
 
   parameter_file parameters();
   switch_network network();
 
   int tone_of [0:TONES-1];
   string side_name [0:SIDES-1];
+  string node_name [0:NODES-1];
   real f_lo, f_if;
   int gr_nominal, cs_nominal;
   real if_magnitude [0:TONES*PATHS-1];
@@ -200,6 +201,33 @@ module receiver_model;
     end
   endtask
 
+  // switch array from the connections bench
+  task automatic load_network();
+    string plate_side;
+    network.set_network(parameters.get("r_conn"), parameters.get("r_pair"), f_lo, f_if, step_argument());
+    for (int s = 0; s < SIDES; s++)
+      network.set_output_resistance(s, parameters.get({"r_out_", side_name[s]}));
+    for (int k = 0; k < PHASES; k++) begin
+      network.set_edges(k, parameters.get($sformatf("rise%0d", k)), parameters.get($sformatf("fall%0d", k)));
+      network.set_zero_slot(k, parameters.get($sformatf("r_zero_%0d", k)));
+      for (int plate = 0; plate < 2 * PATHS; plate++)
+        if (network.weight_index(k, plate / 2) % 5 != 0) begin
+          plate_side = plate % 2 ? "n" : "p";
+          network.set_connection(k, plate, parameters.get($sformatf("r_conn_%0d_%0d%s", k, plate / 2, plate_side)));
+        end
+    end
+
+    // The front-end bench loads the branch sides with switches but no wiring, so the sides' wiring enters here.
+    // Phase lines, vss and the switches' inner nets carry no signal at the tone, so wiring to them is to ground.
+    for (int plate = 0; plate < 2 * PATHS; plate++)
+      network.add_capacitance(plate, plate, parameters.get("c_path") + parameters.get("c_pin"));
+    for (int i = 0; i < NODES; i++) begin
+      network.add_capacitance(i, i, parameters.get({"c_wire_", node_name[i], "_vss"}));
+      for (int j = i + 1; j < NODES; j++)
+        network.add_capacitance(i, j, parameters.get({"c_wire_", node_name[i], "_", node_name[j]}));
+    end
+  endtask
+
   initial begin
     string path;
     real started;
@@ -208,6 +236,8 @@ module receiver_model;
     started = uptime();
     tone_of = '{1, 3, 5, 7};
     side_name = '{"ap", "an", "bp", "bn", "cp", "cn"};
+    node_name = '{"if_p0", "if_n0", "if_p1", "if_n1", "if_p2", "if_n2", "if_p3", "if_n3", "if_p4", "if_n4",
+                  "a_p", "a_n", "b_p", "b_n", "c_p", "c_n"};
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "receiver_model: give the block parameter file as +params=PATH");
     gr_given = code_argument("gr", GR_CODES - 1);
@@ -219,12 +249,7 @@ module receiver_model;
     f_if = parameters.get("f_if");
     gr_nominal = parameters.get_code("gr_nominal", GR_CODES - 1);
     cs_nominal = parameters.get_code("cs_nominal", CS_CODES - 1);
-    network.set_network(parameters.get("r_conn"), parameters.get("r_zero"), parameters.get("r_pair"),
-                        parameters.get("c_path") + parameters.get("c_pin"), f_lo, f_if, step_argument());
-    for (int s = 0; s < SIDES; s++)
-      network.set_output_resistance(s, parameters.get({"r_out_", side_name[s]}));
-    for (int k = 0; k < 10; k++)
-      network.set_edges(k, parameters.get($sformatf("rise%0d", k)), parameters.get($sformatf("fall%0d", k)));
+    load_network();
     network.prepare();
     measure_transfers();
 

@@ -1,12 +1,14 @@
 module switch_network;
-  localparam int PATHS = 5, PHASES = 10, NODES = 10, SIDES = 6, MOST_SEGMENTS = 24;
+  localparam int PATHS = 5, PHASES = 10, PLATES = 10, SIDES = 6, NODES = PLATES + SIDES, MOST_SEGMENTS = 24;
   localparam int WIDTH = 2 * NODES + SIDES;
   localparam real PI = 3.14159265358979323846;
 
-  // circuit
-  real r_conn, r_zero, r_pair, c_node;
+  // circuit, plates 2p and 2p + 1 of path p, then branch sides ap an bp bn cp cn
+  real r_conn, r_pair;
   real period, if_frequency, step_limit;
   real r_out [0:SIDES-1];
+  real r_link [0:PHASES*PLATES-1], r_zero_slot [0:PHASES-1];
+  real capacitance [0:NODES*NODES-1];
   real rise [0:PHASES-1], fall [0:PHASES-1];
 
   // one segment between two edges
@@ -23,8 +25,6 @@ module switch_network;
   real common_re [0:PATHS-1], common_im [0:PATHS-1];
 
   // work
-  int links [0:SIDES*NODES-1];
-  bit zero_link [0:PATHS-1];
   real conductance [0:NODES*NODES-1], drive [0:NODES*SIDES-1], augmented [0:NODES*WIDTH-1];
   real x_re [0:NODES-1], x_im [0:NODES-1], next_re [0:NODES-1], next_im [0:NODES-1];
   real load_re [0:NODES-1], load_im [0:NODES-1], start_re [0:NODES-1], start_im [0:NODES-1];
@@ -32,15 +32,40 @@ module switch_network;
   real if_sum_re [0:PATHS-1], if_sum_im [0:PATHS-1], common_sum_re [0:PATHS-1], common_sum_im [0:PATHS-1];
   real if_point_re [0:PATHS-1], if_point_im [0:PATHS-1], common_point_re [0:PATHS-1], common_point_im [0:PATHS-1];
 
-  task automatic set_network(input real connection, input real zero, input real pair, input real capacitance,
-                             input real lo_frequency, input real intermediate_frequency, input real step);
-    r_conn = connection;
-    r_zero = zero;
+  task automatic set_network(input real mean_connection, input real pair, input real lo_frequency,
+                             input real intermediate_frequency, input real step);
+    r_conn = mean_connection;
     r_pair = pair;
-    c_node = capacitance;
     period = 1.0 / lo_frequency;
     if_frequency = intermediate_frequency;
     step_limit = step;
+    for (int i = 0; i < NODES * NODES; i++)
+      capacitance[i] = 0;
+    for (int i = 0; i < PHASES * PLATES; i++)
+      r_link[i] = 0;
+    for (int k = 0; k < PHASES; k++)
+      r_zero_slot[k] = 0;
+  endtask
+
+  // the connection that phase closes to plate
+  task automatic set_connection(input int phase, input int plate, input real resistance);
+    r_link[phase * PLATES + plate] = resistance;
+  endtask
+
+  task automatic set_zero_slot(input int phase, input real resistance);
+    r_zero_slot[phase] = resistance;
+  endtask
+
+  // one capacitor, to ground when both nodes are the same
+  task automatic add_capacitance(input int first, input int second, input real farads);
+    if (!(farads >= 0 && farads - farads == 0.0))
+      $fatal(1, "switch_network: a capacitance of %g F between nodes %0d and %0d", farads, first, second);
+    capacitance[first * NODES + first] += farads;
+    if (first != second) begin
+      capacitance[second * NODES + second] += farads;
+      capacitance[first * NODES + second] -= farads;
+      capacitance[second * NODES + first] -= farads;
+    end
   endtask
 
   task automatic set_output_resistance(input int side, input real resistance);
@@ -58,6 +83,7 @@ module switch_network;
   endtask
 
   // open-circuit over loaded voltage, B serving two paths and so seeing half a connection
+  // The front-end bench loads each side with copies of one connection, so the load is the mean connection.
   function automatic real thevenin_factor(input int side);
     real load = (side == 2 || side == 3) ? r_conn / 2.0 : r_conn;
     return 1.0 + r_out[side] / load;
@@ -71,17 +97,32 @@ module switch_network;
     return time_value - period * $floor(time_value / period);
   endfunction
 
+  // the switch map's weight index (k - 2p) mod 10, 0 and 5 for the zero slot
+  function automatic int weight_index(input int phase, input int path);
+    return (phase - 2 * path + PHASES) % PHASES;
+  endfunction
+
   task automatic check_circuit();
-    if (!(r_conn > 0 && r_zero > 0 && r_pair > 0 && c_node > 0))
-      $fatal(1, "switch_network: r_conn %g, r_zero %g, r_pair %g and c_path + c_pin %g must be positive",
-             r_conn, r_zero, r_pair, c_node);
+    if (!(r_conn > 0 && r_pair > 0))
+      $fatal(1, "switch_network: r_conn %g and r_pair %g must be positive", r_conn, r_pair);
+    for (int k = 0; k < PHASES; k++) begin
+      if (!(r_zero_slot[k] > 0))
+        $fatal(1, "switch_network: the zero slot of phase %0d has %g ohm", k, r_zero_slot[k]);
+      for (int plate = 0; plate < PLATES; plate++)
+        if (weight_index(k, plate / 2) % 5 != 0 && !(r_link[k * PLATES + plate] > 0))
+          $fatal(1, "switch_network: the connection of phase %0d to plate %0d has %g ohm", k, plate,
+                 r_link[k * PLATES + plate]);
+    end
+    for (int plate = 0; plate < PLATES; plate++)
+      if (!(capacitance[plate * NODES + plate] > 0))
+        $fatal(1, "switch_network: plate %0d has no capacitance", plate);
     if (!(period > 0 && if_frequency > 0 && if_frequency < 0.5 / period))
       $fatal(1, "switch_network: f_if %g must lie between 0 and half of f_lo %g", if_frequency, 1.0 / period);
     if (!(step_limit > 0))
       $fatal(1, "switch_network: the step %g must be positive", step_limit);
     for (int side = 0; side < SIDES; side++)
-      if (!(r_out[side] >= 0))
-        $fatal(1, "switch_network: output resistance %0d is %g, below zero", side, r_out[side]);
+      if (!(r_out[side] > 0))
+        $fatal(1, "switch_network: output resistance %0d is %g, not positive", side, r_out[side]);
     for (int k = 0; k < PHASES; k++)
       if (!(fall[k] > rise[k] && fall[k] - rise[k] < period))
         $fatal(1, "switch_network: phase %0d rises at %g s and falls at %g s, not within one LO period after",
@@ -122,76 +163,62 @@ module switch_network;
       end
   endtask
 
-  task automatic connect(input int branch, input int path, input bit crossed);
-    int plus = 2 * branch + (crossed ? 1 : 0);
-    int minus = 2 * branch + (crossed ? 0 : 1);
-    links[plus * NODES + 2 * path]++;
-    links[minus * NODES + 2 * path + 1]++;
+  task automatic resistor(input int first, input int second, input real resistance);
+    real g = 1.0 / resistance;
+    conductance[first * NODES + first] += g;
+    conductance[second * NODES + second] += g;
+    conductance[first * NODES + second] -= g;
+    conductance[second * NODES + first] -= g;
+  endtask
+
+  task automatic connect(input int phase, input int branch, input int path, input bit crossed);
+    int plus = PLATES + 2 * branch + (crossed ? 1 : 0);
+    int minus = PLATES + 2 * branch + (crossed ? 0 : 1);
+    resistor(plus, 2 * path, r_link[phase * PLATES + 2 * path]);
+    resistor(minus, 2 * path + 1, r_link[phase * PLATES + 2 * path + 1]);
   endtask
 
   // node equations c dx/dt = -conductance x + drive v for one set of closed switches
+  // Phases k and k + 5 never overlap, so a path's two zero slots are never closed together.
   task automatic build_network(input int mask);
-    real link, total, share, g_i, g_l;
     for (int i = 0; i < NODES * NODES; i++)
       conductance[i] = 0;
     for (int i = 0; i < NODES * SIDES; i++)
       drive[i] = 0;
-    for (int i = 0; i < SIDES * NODES; i++)
-      links[i] = 0;
-    for (int p = 0; p < PATHS; p++)
-      zero_link[p] = 0;
 
-    // switch map, weight index (k - 2p) mod 10
+    for (int p = 0; p < PATHS; p++)
+      resistor(2 * p, 2 * p + 1, r_pair);
     for (int k = 0; k < PHASES; k++)
       if (mask & (1 << k))
         for (int p = 0; p < PATHS; p++)
-          case ((k - 2 * p + PHASES) % PHASES)
-            0, 5: zero_link[p] = 1;
-            1, 4: connect(0, p, 0);
-            2, 3: connect(1, p, 0);
-            6, 9: connect(2, p, 1);
-            7, 8: connect(1, p, 1);
+          case (weight_index(k, p))
+            0, 5: resistor(2 * p, 2 * p + 1, r_zero_slot[k]);
+            1, 4: connect(k, 0, p, 0);
+            2, 3: connect(k, 1, p, 0);
+            6, 9: connect(k, 2, p, 1);
+            7, 8: connect(k, 1, p, 1);
           endcase
 
-    // pair load and zero-slot link
-    for (int p = 0; p < PATHS; p++) begin
-      link = 1.0 / r_pair + (zero_link[p] ? 1.0 / r_zero : 0.0);
-      conductance[(2 * p) * NODES + 2 * p] += link;
-      conductance[(2 * p + 1) * NODES + 2 * p + 1] += link;
-      conductance[(2 * p) * NODES + 2 * p + 1] -= link;
-      conductance[(2 * p + 1) * NODES + 2 * p] -= link;
-    end
-
-    // branch side node eliminated, v = (v_th + r_out sum g x) / (1 + r_out sum g)
+    // each side behind its thevenin source
     for (int side = 0; side < SIDES; side++) begin
-      total = 0;
-      for (int i = 0; i < NODES; i++)
-        total += links[side * NODES + i] / r_conn;
-      share = 1.0 + r_out[side] * total;
-      for (int i = 0; i < NODES; i++)
-        if (links[side * NODES + i] > 0) begin
-          g_i = links[side * NODES + i] / r_conn;
-          conductance[i * NODES + i] += g_i;
-          drive[i * SIDES + side] += g_i / share;
-          for (int l = 0; l < NODES; l++)
-            if (links[side * NODES + l] > 0) begin
-              g_l = links[side * NODES + l] / r_conn;
-              conductance[i * NODES + l] -= g_i * g_l * r_out[side] / share;
-            end
-        end
+      conductance[(PLATES + side) * NODES + PLATES + side] += 1.0 / r_out[side];
+      drive[(PLATES + side) * SIDES + side] = 1.0 / r_out[side];
     end
   endtask
 
   // trapezoidal step (c/h + G/2) x1 = (c/h - G/2) x0 + drive (v0 + v1) / 2, solved once a segment
+  // A side without wiring (a schematic array) holds no charge and its row is algebraic. The step then keeps
+  // the side's mean over each step right, which is all that the plates see, though the side itself may ring.
   task automatic build_step(input int segment);
     real h = segment_length[segment] / substeps[segment];
-    real pivot, factor, swap;
+    real pivot, factor, swap, charge;
     int best;
     build_network(conducting[segment]);
     for (int i = 0; i < NODES; i++) begin
       for (int j = 0; j < NODES; j++) begin
-        augmented[i * WIDTH + j] = conductance[i * NODES + j] / 2.0 + (i == j ? c_node / h : 0.0);
-        augmented[i * WIDTH + NODES + j] = -conductance[i * NODES + j] / 2.0 + (i == j ? c_node / h : 0.0);
+        charge = capacitance[i * NODES + j] / h;
+        augmented[i * WIDTH + j] = conductance[i * NODES + j] / 2.0 + charge;
+        augmented[i * WIDTH + NODES + j] = -conductance[i * NODES + j] / 2.0 + charge;
       end
       for (int side = 0; side < SIDES; side++)
         augmented[i * WIDTH + 2 * NODES + side] = drive[i * SIDES + side];
@@ -315,14 +342,16 @@ module switch_network;
         // written out because the simulator runs an inner loop about five times slower
         for (int i = 0; i < NODES; i++) begin
           row = base + i * NODES;
-          next_re[i] = step_matrix[row] * x_re[0] + step_matrix[row+1] * x_re[1] + step_matrix[row+2] * x_re[2]
-                     + step_matrix[row+3] * x_re[3] + step_matrix[row+4] * x_re[4] + step_matrix[row+5] * x_re[5]
-                     + step_matrix[row+6] * x_re[6] + step_matrix[row+7] * x_re[7] + step_matrix[row+8] * x_re[8]
-                     + step_matrix[row+9] * x_re[9] + load_re[i] * mean_re - load_im[i] * mean_im;
-          next_im[i] = step_matrix[row] * x_im[0] + step_matrix[row+1] * x_im[1] + step_matrix[row+2] * x_im[2]
-                     + step_matrix[row+3] * x_im[3] + step_matrix[row+4] * x_im[4] + step_matrix[row+5] * x_im[5]
-                     + step_matrix[row+6] * x_im[6] + step_matrix[row+7] * x_im[7] + step_matrix[row+8] * x_im[8]
-                     + step_matrix[row+9] * x_im[9] + load_re[i] * mean_im + load_im[i] * mean_re;
+          next_re[i] = step_matrix[row] * x_re[0] + step_matrix[row+1] * x_re[1] + step_matrix[row+2] * x_re[2] + step_matrix[row+3] * x_re[3]
+                     + step_matrix[row+4] * x_re[4] + step_matrix[row+5] * x_re[5] + step_matrix[row+6] * x_re[6] + step_matrix[row+7] * x_re[7]
+                     + step_matrix[row+8] * x_re[8] + step_matrix[row+9] * x_re[9] + step_matrix[row+10] * x_re[10] + step_matrix[row+11] * x_re[11]
+                     + step_matrix[row+12] * x_re[12] + step_matrix[row+13] * x_re[13] + step_matrix[row+14] * x_re[14] + step_matrix[row+15] * x_re[15]
+                     + load_re[i] * mean_re - load_im[i] * mean_im;
+          next_im[i] = step_matrix[row] * x_im[0] + step_matrix[row+1] * x_im[1] + step_matrix[row+2] * x_im[2] + step_matrix[row+3] * x_im[3]
+                     + step_matrix[row+4] * x_im[4] + step_matrix[row+5] * x_im[5] + step_matrix[row+6] * x_im[6] + step_matrix[row+7] * x_im[7]
+                     + step_matrix[row+8] * x_im[8] + step_matrix[row+9] * x_im[9] + step_matrix[row+10] * x_im[10] + step_matrix[row+11] * x_im[11]
+                     + step_matrix[row+12] * x_im[12] + step_matrix[row+13] * x_im[13] + step_matrix[row+14] * x_im[14] + step_matrix[row+15] * x_im[15]
+                     + load_re[i] * mean_im + load_im[i] * mean_re;
         end
         for (int i = 0; i < NODES; i++) begin
           x_re[i] = next_re[i];

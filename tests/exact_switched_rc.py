@@ -1,6 +1,7 @@
 """Exact periodic steady state of the switched path network, from the eigenvectors of each segment, with no time step.
 
-The branch nodes stay in a full nodal matrix and are removed numerically, apart from the model's own elimination.
+All sixteen nodes stay in a full nodal matrix. A node without capacitance is removed numerically, the rest are
+turned into independent modes by the Cholesky factor of their capacitance matrix.
 """
 
 import math
@@ -9,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 SIDES = ("ap", "an", "bp", "bn", "cp", "cn")
+NODES = tuple(f"if_{side}{path}" for path in range(5) for side in "pn") + ("a_p", "a_n", "b_p", "b_n", "c_p", "c_n")
 # weight index -> branch (0 a, 1 b, 2 c) and whether it is connected crossed
 CONNECTION = {1: (0, False), 4: (0, False), 2: (1, False), 3: (1, False), 6: (2, True), 9: (2, True), 7: (1, True), 8: (1, True)}
 
@@ -23,52 +25,65 @@ def read(path):
     return values
 
 
+def capacitance_matrix(values):
+    """Maxwell matrix of the sixteen nodes: path capacitors on the plates, wiring from the c_wire entries."""
+    matrix = np.zeros((16, 16))
+    for index in range(10):
+        matrix[index, index] += values["c_path"] + values["c_pin"]
+    for first, name in enumerate(NODES):
+        matrix[first, first] += values[f"c_wire_{name}_vss"]
+        for second in range(first + 1, 16):
+            farads = values[f"c_wire_{name}_{NODES[second]}"]
+            matrix[first, first] += farads
+            matrix[second, second] += farads
+            matrix[first, second] -= farads
+            matrix[second, first] -= farads
+    return matrix
+
+
 def node_equations(values, mask):
-    """conductance and drive of c dx/dt = -conductance x + drive v for the ten capacitors, with phases mask closed."""
+    """conductance and drive of the sixteen nodes, G x = drive v at rest, with phases mask closed."""
     matrix = np.zeros((16, 16))
     sources = np.zeros((16, 6))
 
-    def resistor(first, second, conductance):
+    def resistor(first, second, resistance):
+        conductance = 1 / resistance
         matrix[first, first] += conductance
         matrix[second, second] += conductance
         matrix[first, second] -= conductance
         matrix[second, first] -= conductance
 
     for p in range(5):
-        resistor(2 * p, 2 * p + 1, 1 / values["r_pair"])
-    zero = set()
+        resistor(2 * p, 2 * p + 1, values["r_pair"])
     for k in range(10):
         if mask >> k & 1:
             for p in range(5):
                 index = (k - 2 * p) % 10
                 if index in (0, 5):
-                    zero.add(p)
+                    resistor(2 * p, 2 * p + 1, values[f"r_zero_{k}"])
                     continue
                 branch, crossed = CONNECTION[index]
-                resistor(10 + 2 * branch + crossed, 2 * p, 1 / values["r_conn"])
-                resistor(10 + 2 * branch + (not crossed), 2 * p + 1, 1 / values["r_conn"])
-    for p in zero:
-        resistor(2 * p, 2 * p + 1, 1 / values["r_zero"])
+                resistor(10 + 2 * branch + crossed, 2 * p, values[f"r_conn_{k}_{p}p"])
+                resistor(10 + 2 * branch + (not crossed), 2 * p + 1, values[f"r_conn_{k}_{p}n"])
+    for side, name in enumerate(SIDES):
+        conductance = 1 / values[f"r_out_{name}"]
+        matrix[10 + side, 10 + side] += conductance
+        sources[10 + side, side] = conductance
+    return matrix, sources
 
-    capacitors = list(range(10))
-    driven = [10 + side for side in range(6) if values[f"r_out_{SIDES[side]}"] > 0]
-    ideal = [side for side in range(6) if values[f"r_out_{SIDES[side]}"] == 0]
-    for node in driven:
-        conductance = 1 / values[f"r_out_{SIDES[node - 10]}"]
-        matrix[node, node] += conductance
-        sources[node, node - 10] = conductance
-    for side in ideal:
-        sources[:, side] -= matrix[:, 10 + side]
 
-    inner = np.ix_(capacitors, capacitors)
-    conductance, drive = matrix[inner], sources[capacitors]
-    if driven:
-        to_branch = np.ix_(capacitors, driven)
-        solved = np.linalg.solve(matrix[np.ix_(driven, driven)],
-                                 np.hstack([matrix[np.ix_(driven, capacitors)], sources[driven]]))
-        conductance = conductance - matrix[to_branch] @ solved[:, :10]
-        drive = drive - matrix[to_branch] @ solved[:, 10:]
-    return conductance, drive
+def reduced(values, mask):
+    """conductance, drive and capacitance of the nodes that hold charge, the others solved away."""
+    capacitance = capacitance_matrix(values)
+    matrix, sources = node_equations(values, mask)
+    kept = [node for node in range(16) if np.any(capacitance[node] != 0)]
+    gone = [node for node in range(16) if node not in kept]
+    conductance, drive = matrix[np.ix_(kept, kept)], sources[kept]
+    if gone:
+        solved = np.linalg.solve(matrix[np.ix_(gone, gone)], np.hstack([matrix[np.ix_(gone, kept)], sources[gone]]))
+        conductance = conductance - matrix[np.ix_(kept, gone)] @ solved[:, :len(kept)]
+        drive = drive - matrix[np.ix_(kept, gone)] @ solved[:, len(kept):]
+    return conductance, drive, capacitance[np.ix_(kept, kept)], kept
 
 
 def segments(values):
@@ -102,16 +117,22 @@ def tone_response(values, tone, gr, cs):
     period = 1 / values["f_lo"]
     omega = 2 * math.pi * (tone * values["f_lo"] + values["f_if"])
     omega_if = 2 * math.pi * values["f_if"]
-    capacitance = values["c_path"] + values["c_pin"]
     sources = thevenin(values, tone, gr, cs)
 
-    # x(t) = forced e^(j w t) + Q e^(lambda (t - start)) Q' (x(start) - forced e^(j w start))
+    # modes y = L' x of c = L L', so L^-1 G L'^-1 is symmetric
+    # y(t) = forced e^(j w t) + Q e^(lambda (t - start)) Q' (y(start) - forced e^(j w start))
     pieces = []
     for start, length, mask in segments(values):
-        conductance, drive = node_equations(values, mask)
-        rates, vectors = np.linalg.eigh(-conductance / capacitance)
-        forced = np.linalg.solve(1j * omega * np.eye(10) + conductance / capacitance, drive @ sources / capacitance)
+        conductance, drive, capacitance, kept = reduced(values, mask)
+        factor = np.linalg.cholesky(capacitance)
+        inverse = np.linalg.inv(factor)
+        rates, vectors = np.linalg.eigh(-inverse @ conductance @ inverse.T)
+        size = len(kept)
+        forced = np.linalg.solve(1j * omega * np.eye(size) - inverse @ -conductance @ inverse.T, inverse @ drive @ sources)
         pieces.append((start, length, rates, vectors, forced))
+    plates = np.linalg.inv(factor.T)[:10]
+    if kept[:10] != list(range(10)):
+        raise ValueError("a path plate has no capacitance")
 
     def propagate(state, piece, with_source=True):
         start, length, rates, vectors, forced = piece
@@ -120,15 +141,15 @@ def tone_response(values, tone, gr, cs):
         free = state - forced * np.exp(1j * omega * start)
         return vectors @ (np.exp(rates * length) * (vectors.T @ free)) + forced * np.exp(1j * omega * (start + length))
 
-    monodromy = np.eye(10, dtype=complex)
+    monodromy = np.eye(size, dtype=complex)
     for piece in pieces:
         monodromy = np.column_stack([propagate(column, piece, False) for column in monodromy.T])
-    state = np.zeros(10, complex)
+    state = np.zeros(size, complex)
     for piece in pieces:
         state = propagate(state, piece)
-    state = np.linalg.solve(np.exp(1j * omega * period) * np.eye(10) - monodromy, state)
+    state = np.linalg.solve(np.exp(1j * omega * period) * np.eye(size) - monodromy, state)
 
-    integrals = {omega_if: np.zeros(10, complex), omega: np.zeros(10, complex)}
+    integrals = {omega_if: np.zeros(size, complex), omega: np.zeros(size, complex)}
     for piece in pieces:
         start, length, rates, vectors, forced = piece
         free = state - forced * np.exp(1j * omega * start)
@@ -139,6 +160,7 @@ def tone_response(values, tone, gr, cs):
             total += forced * (length if beat == 0 else (np.exp(1j * beat * (start + length)) - np.exp(1j * beat * start)) / (1j * beat))
         state = propagate(state, piece)
 
-    if_phasors = (integrals[omega_if][0::2] - integrals[omega_if][1::2]) / period
-    common_phasors = (integrals[omega][0::2] + integrals[omega][1::2]) / 2 / period
+    at_if, at_tone = plates @ integrals[omega_if], plates @ integrals[omega]
+    if_phasors = (at_if[0::2] - at_if[1::2]) / period
+    common_phasors = (at_tone[0::2] + at_tone[1::2]) / 2 / period
     return if_phasors, common_phasors

@@ -59,3 +59,39 @@ def test_log_failures_finds_errors_collapsed_steps_and_aborts():
     assert blocks.log_failures(log) == ["Error: no such vector", "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
                                         "simulation(s) aborted"]
     assert blocks.log_failures("Note: no errors\nrun time 3 s\n") == []
+
+
+def test_closed_connections_follow_the_array():
+    drawn = {}
+    for line in (pathlib.Path(__file__).resolve().parent.parent / "spice" / "switch_array.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("xs") and words[-1] == "switch_connection":
+            drawn.setdefault(int(words[3][2:]), set()).add((words[2], words[1]))
+    assert len(drawn) == 10
+    for phase in range(10):
+        assert set(blocks.closed_connections(phase)) == drawn[phase]
+    assert blocks.connection_name(7, "if_n3") == "r_conn_7_3n"
+
+
+def test_each_plate_source_sits_below_its_side():
+    lines, control = blocks.connection_lines()
+    sources = {words[0]: words[2:] for words in map(str.split, lines) if words and words[0].startswith("v")}
+    assert sources["vk0_b_n"] == ["level_b", "5m"]
+    assert sources["vk0_if_p1"] == ["level_b", "-5m"]
+    assert sources["vk0_if_p3"] == ["level_a", "-5m"]
+    assert sources["vk0_if_p0"] == ["level_a", "5m"] and sources["vk0_if_n0"] == ["level_a", "-5m"]
+    assert sources["vk6_if_p3"] == ["level_a", "5m"] and sources["vk6_if_p4"] == ["level_b", "-5m"]
+    assert len(sources) == 160
+    assert "let r_conn_0_1p = (v(k0_b_n) - v(k0_if_p1)) / i(vk0_if_p1)" in control
+    assert "let r_zero_6 = (v(k6_if_p3) - v(k6_if_n3)) / -i(vk6_if_p3)" in control
+    assert sum(line.startswith("print r_") for line in control) == 90
+    assert sum(line.startswith("xk") for line in lines) == 10
+
+
+def test_spread_in_both_orders():
+    assert blocks.spread([240.0, 250.0, 260.0]) == pytest.approx((240.0, 260.0, 100 * (200 / 3) ** 0.5 / 250))
+    assert blocks.spread([260.0, 250.0, 240.0]) == blocks.spread([240.0, 250.0, 260.0])
+
+
+def test_spread_of_equal_values_is_zero():
+    assert blocks.spread([699.4412345678] * 10) == (699.4412345678, 699.4412345678, 0)

@@ -50,3 +50,40 @@ def test_garbled_capacitor_fails():
         extraction.capacitances(NETLIST.replace("4f", "four"), "switch_array")
     with pytest.raises(extraction.ExtractionError, match="net net value"):
         extraction.capacitances(NETLIST.replace("Cw2 a_p ph0 4f", "Cw2 a_p 4f"), "switch_array")
+
+
+ARRAY = """.subckt switch_array a_p a_n if_p0
++ vss
+Cw0 a_p if_p0 2f
+Cw1 if_p0 a_p 1f
+Cw2 a_p a_n 0.5f
+Cw3 a_p vss 7f
+Cw4 a_p ph0 3f
+Cw5 if_p0 x_mid 4f
+Cw6 a_n 0 1f
+.ends
+"""
+
+
+def test_network_counts_every_other_net_as_ground():
+    found = extraction.network(ARRAY, "switch_array", ["if_p0", "a_p", "a_n"])
+    assert list(found) == [("if_p0", "vss"), ("a_p", "vss"), ("a_n", "vss"), ("if_p0", "a_p"), ("if_p0", "a_n"),
+                           ("a_p", "a_n")]
+    assert found[("if_p0", "a_p")] == pytest.approx(3e-15)
+    assert found[("a_p", "a_n")] == pytest.approx(0.5e-15)
+    assert found[("if_p0", "a_n")] == 0
+    assert found[("a_p", "vss")] == pytest.approx(10e-15)
+    assert found[("if_p0", "vss")] == pytest.approx(4e-15)
+    assert found[("a_n", "vss")] == pytest.approx(1e-15)
+
+
+def test_network_of_a_cell_without_capacitors_is_zero():
+    found = extraction.network(".subckt switch_array a_p if_p0 vss\nR1 a_p if_p0 1k\n.ends\n", "switch_array", ["a_p", "if_p0"])
+    assert found == {("a_p", "vss"): 0, ("if_p0", "vss"): 0, ("a_p", "if_p0"): 0}
+
+
+def test_network_without_the_cell_or_a_node_fails():
+    with pytest.raises(extraction.ExtractionError, match="no .subckt switch_array"):
+        extraction.network(NETLIST.replace("switch_array", "nokit_array"), "switch_array", ["a_p"])
+    with pytest.raises(extraction.ExtractionError, match="has no port if_n0"):
+        extraction.network(ARRAY, "switch_array", ["if_p0", "if_n0", "a_p"])

@@ -16,13 +16,49 @@ GR_STEP = 0.0045
 CS_STEP = 0.01
 
 
-def entries(r_out=(0.0, 0.0, 0.0), r_zero=500.0, gr_ideal=16, cs_zero=8, b_scale=1.0, swap=None, late_falls=None,
-            offset=1.7e-9):
-    """Name -> value of one receiver: the weights 1, 1.618 and 1 at gr_ideal, the LNA common mode crossing zero at cs_zero."""
+PLATES = tuple(f"if_{side}{path}" for path in range(5) for side in "pn")
+NODES = PLATES + ("a_p", "a_n", "b_p", "b_n", "c_p", "c_n")
+
+# the sides' outputs of an ideal receiver, small enough to leave every figure as with ideal sources
+IDEAL_R_OUT = 1e-3
+
+
+def spread(index, fraction):
+    """A fixed pattern of relative deviations within +-fraction, unequal from one index to the next."""
+    return 1 + fraction * ((index * 37 + 11) % 21 - 10) / 10
+
+
+def wiring(bus=0.0):
+    """Wiring near the extracted array's: plates to ground and to their neighbours, sides to ground and to each other."""
+    values = {}
+    for index, first in enumerate(NODES):
+        on_bus = first in NODES[10:]
+        values[f"c_wire_{first}_vss"] = bus * (0.4 if on_bus else 0.15) * spread(index, 0.5)
+        for second in NODES[index + 1:]:
+            both = on_bus and second in NODES[10:]
+            near = not on_bus and second in NODES[index + 1:index + 3]
+            values[f"c_wire_{first}_{second}"] = bus * (0.03 if both else 0.04 if near else 0.002) * spread(len(values), 0.5)
+    return values
+
+
+def entries(r_out=(IDEAL_R_OUT,) * 3, r_zero=500.0, gr_ideal=16, cs_zero=8, b_scale=1.0, swap=None, late_falls=None,
+            offset=1.7e-9, link_spread=0.0, bus=0.0):
+    """Name -> value of one receiver: the weights 1, 1.618 and 1 at gr_ideal, the LNA common mode crossing zero at cs_zero.
+
+    link_spread varies the connections and zero slots about r_conn and r_zero, bus scales the wiring (1 for about
+    half a picofarad on a side of B).
+    """
     f_lo, f_if, r_conn = 200e6, 10e6, 250.0
     period = 1 / f_lo
-    values = {"r_conn": r_conn, "r_zero": r_zero, "c_path": 10e-12, "c_pin": 1e-12, "r_pair": 1e4, "f_lo": f_lo,
-              "f_if": f_if, "gr_nominal": 16, "cs_nominal": 8}
+    values = {"r_conn": r_conn, "c_path": 10e-12, "c_pin": 1e-12, "r_pair": 1e4, "f_lo": f_lo, "f_if": f_if,
+              "gr_nominal": 16, "cs_nominal": 8}
+    for k in range(10):
+        values[f"r_zero_{k}"] = r_zero * spread(100 + k, link_spread)
+        for path in range(5):
+            if (k - 2 * path) % 5:
+                for side in "pn":
+                    values[f"r_conn_{k}_{path}{side}"] = r_conn * spread(len(values), link_spread)
+    values |= wiring(bus * 1e-12)
 
     edges = {k: (offset + k * period / 10, offset + (k + 1) * period / 10) for k in range(10)}
     if swap:
@@ -65,6 +101,11 @@ CASES = {
     "model_realistic": ({"r_out": (100.0, 50.0, 100.0), "r_zero": 700.0}, "branch outputs of 100, 50 and 100 ohm"),
     "model_edges": ({"r_out": (100.0, 50.0, 100.0), "r_zero": 700.0, "late_falls": {0: 30e-12, 4: -50e-12}},
                     "branch outputs of 100, 50 and 100 ohm, phase 0 overlapping phase 1 by 30 ps, 50 ps dead after phase 4"),
+    "model_wiring": ({"r_out": (100.0, 50.0, 100.0), "r_zero": 700.0, "late_falls": {0: 30e-12, 4: -50e-12},
+                      "link_spread": 0.01, "bus": 1.0},
+                     "as model_edges, connections within 1 % of 250 ohm and 0.4 to 0.8 pF on each side"),
+    "model_links": ({"r_out": (100.0, 50.0, 100.0), "r_zero": 700.0, "link_spread": 0.01},
+                    "branch outputs of 100, 50 and 100 ohm, connections within 1 % of 250 ohm, no wiring"),
     "model_ba_error": ({"b_scale": 1.01}, "B's voltages 1.01 times the ideal"),
     "model_swap_0_1": ({"swap": (0, 1)}, "edge times of phases 0 and 1 swapped"),
     "model_swap_2_7": ({"swap": (2, 7)}, "edge times of phases 2 and 7 swapped"),
