@@ -534,3 +534,62 @@ Phase edges with mismatch (edges)
    No sample overlaps, and none has less than 5 ps of dead time, so the row is met. Mismatch takes up to
    9.5 ps from the nominal dead time, and 13 of the 40 samples fall below the plan's 15 ps window dead
    time at ff_cold.
+
+Model switch network on the extracted array
+-------------------------------------------
+
+The model's network has sixteen nodes, the ten path plates and the six branch sides. Each side is driven by
+its Thevenin source through the branch's output resistance, so every r_out must be positive. The plates
+carry c_path and c_pin, and every node carries the wiring that the extraction puts on it, both to the other
+fifteen nodes and to ground. Phase lines, vss and the switches' inner nets carry no signal at the tone, so
+wiring to them counts as to ground. The connections bench reads the capacitors of switch_array from the
+simulated netlist, which in this configuration is the merged extraction, and writes them as the c_wire
+entries. The front-end bench loads the branches with copies of the switches and no wiring, so its sources
+exclude the bus wiring and the model adds it. The bench's c_path is measured on a plate whose wiring is in
+the extraction as well, so that wiring is taken off again (10.649 pF measured, 10.490 pF written at tt).
+
+Every connection and zero slot has its own resistance. The connections bench builds ten arrays in one
+operating point, array k with only ph_k high. Each side sits 5 mV above its branch's output level and each
+plate 5 mV below the side it is connected to, so each plate's source carries one switch's current. The
+mean of the eighty connections sets the sides' Thevenin factor, because the front-end bench loads each side
+with copies of one connection. The model agrees with the exact calculation of the same network within
+0.02 dB on test cases with wiring and a 1 % spread of connections.
+
+All runs below are on the landed layout's extraction (``make extracted``) at revision 43a3130 of the model
+branch.
+
+Gain-ratio bias not removed by the bus wiring
+   Command ``signoff sim signoff/isehr10.toml trim_ratio --corner tt -j 3``, three transients of 7.1 minutes
+   side by side. The model picks gr_trim 16 and code 17 is a lower neighbour on transistors, as before.
+
+   ============================= ========= ========= ========= ========
+   Residue (dB)                  code 15   code 16   code 17   vertex
+   ============================= ========= ========= ========= ========
+   transistors, extracted array  -45.23    -51.09    -52.97    16.64
+   model, sixteen nodes          -43.72    -46.13    -45.46    16.32
+   model, ten nodes              -44.55    -47.89    -46.86    16.31
+   ============================= ========= ========= ========= ========
+
+   The ten-node row is the earlier model run on the same block parameters, with the zero slots' mean
+   resistance and the plate wiring put back into c_path, and it comes within 0.01 dB of the earlier
+   sign-off run. The wiring moves the model's vertex by only 0.01 code and lifts its floor by 1.8 dB, away from the
+   transistors, so the bias of 0.32 code (vertex_difference_codes -0.324) has another cause. Without
+   mismatch the ninety resistances spread by 0.008 % and change nothing. The model's whole search at tt
+   takes 11.6 s against 5.8 s for ten nodes on the same parameters and machine.
+
+Connection mismatch after trim
+   Command ``signoff sim signoff/isehr10.toml mismatch --corner ss_cold --samples 3 -j 3``, model on the
+   samples' block benches. The earlier model, run on the same samples' block parameters as above, gives the
+   "before" column. Every sample passes the 35 dB floor.
+
+   ====== ============ ============ ===================== ===================== =========
+   Sample r_conn sigma r_zero sigma worst HRR, untrimmed  worst HRR, trimmed    gr / cs
+          (%)          (%)          before / after (dB)   before / after (dB)
+   ====== ============ ============ ===================== ===================== =========
+   1      0.28         0.15         41.55 / 41.95         41.56 / 41.96         19 / 9
+   2      0.36         0.23         38.13 / 38.66         46.30 / 45.57         24 / 6
+   3      0.28         0.15         39.24 / 39.73         41.16 / 40.90         19 / 7
+   ====== ============ ============ ===================== ===================== =========
+
+   Connections lie between 272.1 and 276.9 ohm around a mean of 274.4 to 275.0 ohm. Sample 3 is the worst
+   trimmed sample (HRR3 40.90 dB) and sample 2 the worst untrimmed one (HRR3 38.66 dB).
