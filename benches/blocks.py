@@ -311,16 +311,21 @@ def spread(values):
     return min(values), max(values), round(100 * deviation / mean, 9)
 
 
-def connections_bench(folder, header, netlist, vdd):
-    folder = pathlib.Path(folder)
+def array_wiring(netlist):
+    """Capacitance among the model's sixteen nodes and to ground, by node pair, from switch_array in netlist."""
     try:
         text = pathlib.Path(netlist).read_text()
     except OSError as error:
         raise BenchError(f"{netlist}: {error.strerror}") from None
     try:
-        wiring = extraction.network(text, "switch_array", params.NODES)
+        return extraction.network(text, "switch_array", params.NODES)
     except extraction.ExtractionError as error:
         raise BenchError(f"{netlist}: {error}") from None
+
+
+def connections_bench(folder, header, netlist, vdd):
+    folder = pathlib.Path(folder)
+    wiring = array_wiring(netlist)
 
     arrays, control = connection_lines()
     deck = "\n".join([deck_head("isehr10 connections at the branch output level", header, netlist), *front_end_lines(),

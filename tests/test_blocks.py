@@ -95,3 +95,33 @@ def test_spread_in_both_orders():
 
 def test_spread_of_equal_values_is_zero():
     assert blocks.spread([699.4412345678] * 10) == (699.4412345678, 699.4412345678, 0)
+
+
+ARRAY_PORTS = "a_p a_n b_p b_n c_p c_n " + " ".join(f"ph{k}" for k in range(10)) + " " + \
+    " ".join(f"if_p{p} if_n{p}" for p in range(5)) + " vss"
+
+
+def test_array_wiring_of_a_known_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt switch_array {ARRAY_PORTS}\nC0 b_p vss 200f\nC1 b_p ph4 21f\nC2 b_p if_n3 2f\n"
+                       "C3 if_n3 if_p3 23f\nC4 if_p0 xs1_0p_mid 1f\n.ends\n")
+    wiring = blocks.array_wiring(netlist)
+    assert len(wiring) == 136
+    assert wiring[("b_p", "vss")] == pytest.approx(221e-15)
+    assert wiring[("if_n3", "b_p")] == pytest.approx(2e-15)
+    assert wiring[("if_p3", "if_n3")] == pytest.approx(23e-15)
+    assert wiring[("if_p0", "vss")] == pytest.approx(1e-15)
+    assert wiring[("if_n3", "vss")] == 0 and wiring[("a_p", "c_n")] == 0
+    assert [blocks.params.wiring_name(*pair) for pair in wiring] == blocks.params.wiring_names()
+
+
+def test_array_wiring_without_the_cell_a_node_or_the_file_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt nokit_array {ARRAY_PORTS}\n.ends\n")
+    with pytest.raises(blocks.BenchError, match="no .subckt switch_array"):
+        blocks.array_wiring(netlist)
+    netlist.write_text(f".subckt switch_array {ARRAY_PORTS.replace(' if_n4', '')}\n.ends\n")
+    with pytest.raises(blocks.BenchError, match="has no port if_n4"):
+        blocks.array_wiring(netlist)
+    with pytest.raises(blocks.BenchError, match="absent.spice"):
+        blocks.array_wiring(tmp_path / "absent.spice")
