@@ -86,18 +86,18 @@ outside the word. The three block benches and the search take about a minute at 
 
 ## Model
 
-model/ holds a real-number SystemVerilog model of the receiver, run in Icarus Verilog. Each branch side is a
-Thevenin source V (1 + r_out / r_load) behind its output resistance r_out, where V is the loaded voltage from
-the front-end bench and r_load the connection resistance (half of it for B, which serves two paths). A side
-node with closed conductances g_i to capacitors i sits at (V_th + r_out sum g_i x_i) / (1 + r_out sum g_i),
-which solves B's shared outputs with both of their paths. Each capacitor follows
-(c_path + c_pin) dx/dt = sum g_i (v - x) + (x_pair - x) (1 / r_pair + z / r_zero), where z is 1 while one of the
-path's zero-slot phases is high, and phase k closes weight (k - 2p) mod 10 on path p. The network is stepped
-by the trapezoidal rule at no more than 5 ps, split exactly at the twenty measured edges, and the periodic
-steady state in the LO period comes from the period's transition matrix, so nothing settles. The IF phasor
-and the common mode at the tone frequency are Fourier integrals over one LO period. The model's tests
-compare it with an independent calculation of the same network (tests/exact_switched_rc.py) and with the
-harmonic-rejection formula for a 1 % B/A error.
+model/ holds a real-number SystemVerilog model of the receiver, run in Icarus Verilog. Its switch network has
+sixteen nodes, the ten path plates and the six branch sides. Each side is a Thevenin source V (1 + r_out / r_load)
+behind its output resistance r_out, where V is the loaded voltage from the front-end bench and r_load the mean
+connection resistance (half of it for B, which serves two paths). Phase k closes weight (k - 2p) mod 10 on path p
+through that connection's own resistance, and the zero slot through its own. The nodes follow
+C dx/dt = -G x + drive v, where C holds c_path + c_pin on the plates and every capacitance that the array's
+netlist puts among the sixteen nodes and to ground, read by the connections bench. The network is stepped by
+the trapezoidal rule at no more than 5 ps, split exactly at the twenty measured edges, and the periodic steady
+state in the LO period comes from the period's transition matrix, so nothing settles. The IF phasor and the
+common mode at the tone frequency are Fourier integrals over one LO period. The model's tests compare it with an
+independent calculation of the same network (tests/exact_switched_rc.py) and with the harmonic-rejection
+formula for a 1 % B/A error.
 
 ## Design files
 
