@@ -5,7 +5,7 @@ CORNER ?= tt
 # the kit's PCells need KLayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all test unit signoff layout layout_png extracted sim trim plots flow flow_image phases logic branches switch_ron array front_end edges connections crossings clean
+.PHONY: all test unit signoff layout layout_png extracted matching sim trim plots flow flow_image phases logic branches switch_ron array front_end edges connections crossings clean
 
 all: test
 
@@ -29,6 +29,10 @@ layout:
 extracted: layout
 	signoff extract signoff/switch_array.toml switch_array
 	$(PYTHON) layout/merge_fingers.py build/extracted/switch_array.spice build/merged/switch_array.spice
+
+# p and n sides of each branch bus from the merged extraction, a design bench with no row
+matching: extracted
+	$(PYTHON) benches/matching.py build/merged/switch_array.spice
 
 layout_png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/switch_array.gds doc/switch_array.png
