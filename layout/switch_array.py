@@ -22,9 +22,18 @@ VIA_RULE = [(0.19, 0.29, 0.06)] * 4 + [(0.42, 0.42, 0.42), (0.9, 1.06, 0.5)]
 
 # connection weights: phase k closes weight (k - 2 p) mod 10 on path p, weight 0 and 5 are the zero slots
 WEIGHT_BRANCH = {1: "a_p", 2: "b_p", 3: "b_p", 4: "a_p", 6: "c_n", 7: "b_n", 8: "b_n", 9: "c_n"}
-# TopMetal2 lines from the bottom, ground shields between all bus lines and one phase line under each shield
-LINES = ["vss", "vss", "a_n", "vss", "c_n", "vss", "b_n", "vss", "b_p", "vss", "b_n", "vss", "b_p", "vss", "c_p",
-         "vss", "a_p", "vss"]
+# TopMetal2 lines from the bottom, as they run past the first group. The p and n lines of a branch lie side
+# by side and swap places in the middle of every path, so each path's n group is the mirror of its p group.
+# A phase line runs under every ground shield but the one between c and a, because its crossing would make
+# a's taps heavier than c's and pull C_b/C_a and C_b/C_c apart.
+LINES = ["vss"] * 8 + ["b_n", "b_p", "vss", "a_n", "a_p", "vss", "c_n", "c_p", "vss", "b_n", "b_p"]
+BARE_SHIELD = 13
+# b taps that reach the lower b pair, by path and weight. The others stop at the upper pair, and their count
+# sets C_b near 1.95 times C_a and C_c (r_out,a / r_out,b). Most are weights 7 and 8, which sit beside c's
+# taps, because a long tap beside an a tap raises a-b coupling more than b-c.
+LONG_B = {(path, weight) for path in range(5) for weight in (7, 8)} | {(0, 2), (3, 3), (4, 2)}
+# drain tap width on TopMetal1, narrower than its stack to cut the capacitance of its crossings
+TAP = 2.0
 
 # plan (um)
 PHASE_H = 2.6
@@ -89,10 +98,24 @@ def label(level, text, x, y, half=1.0):
 # heights, from the bottom capacitor row up
 BOTTOM_TAB = (PLATE + 0.8, PLATE + 3.2)
 LINE_Y = [BOTTOM_TAB[1] + 2.0 + 4.0 * i for i in range(len(LINES))]
-bus_lines = {}
-for name, low in zip(LINES, LINE_Y):
-    bus_lines.setdefault(name, []).append((low, low + 2.0))
-PHASE_Y = [low - 0.3 for low, high in bus_lines["vss"]]
+# (lower, upper) heights of each p and n pair
+PAIRS = [(LINE_Y[i], LINE_Y[i + 1]) for i in range(1, len(LINES) - 1) if LINES[i - 1] == "vss" != LINES[i]]
+TWISTS = [(2 * path + 1) * PITCH for path in range(5)]
+
+
+def swap(name):
+    return name if name == "vss" else name[0] + ("_n" if name.endswith("_p") else "_p")
+
+
+def lines_under(swapped):
+    found = {}
+    for name, low in zip(LINES, LINE_Y):
+        found.setdefault(swap(name) if swapped else name, []).append((low, low + 2.0))
+    return found
+
+
+bus_lines = lines_under(False)
+PHASE_Y = [low - 0.3 for index, (name, low) in enumerate(zip(LINES, LINE_Y)) if name == "vss" and index != BARE_SHIELD]
 y = LINE_Y[-1] + 2.0
 DRAIN_STACK = (y + 2.0, y + 4.4)
 PTAP_Y = DRAIN_STACK[1] + 0.8
@@ -113,6 +136,7 @@ class Group:
         self.node = f"if_{'pn'[self.side]}{self.path}"
         self.x0 = k * PITCH
         self.mirror = self.side == 1
+        self.lines = lines_under((k + 1) // 2 % 2 == 1)
 
     def x(self, local):
         return self.x0 + PITCH - local if self.mirror else self.x0 + local
@@ -192,9 +216,12 @@ for group in groups:
         gate_drop(group, cx, slot)
         group.rect(METAL[M2], cx + 2.0, DRAIN_STACK[0], cx + 5.0, NMOS_Y + 0.3)
         group.stack(cx + 2.3, DRAIN_STACK[0], cx + 4.7, DRAIN_STACK[1], M2, TM1)
-        group.rect(METAL[TM1], cx + 2.3, bus_lines[branch][0][0], cx + 4.7, DRAIN_STACK[1])
-        for low, high in bus_lines[branch]:
-            via_array(5, group.x(cx + 2.3), low, group.x(cx + 4.7), high)
+        lines = group.lines[branch]
+        if branch[0] == "b" and (group.path, (slot - 2 * group.path) % 10) not in LONG_B:
+            lines = lines[-1:]
+        group.rect(METAL[TM1], cx + 3.5 - TAP / 2, lines[0][0], cx + 3.5 + TAP / 2, DRAIN_STACK[0])
+        for low, high in lines:
+            via_array(5, group.x(cx + 3.5 - TAP / 2), low, group.x(cx + 3.5 + TAP / 2), high)
 
     # half of the zero slot: resistor to the node, switch to the other side's mid plate
     zero_phase = (2 * group.path + 5 * group.side) % 10
@@ -250,16 +277,28 @@ for column in range(10):
 # TopMetal2 keeps a bus line near 4 ohm end to end, small beside a 40 ohm switch. Each b bus is two lines,
 # because b has twenty taps and half the source resistance, and so keeps the time constant of a and c.
 # The ground shields stop one branch coupling into another.
+for low, high in bus_lines["vss"]:
+    rect(METAL[TM2], LEFT + 4.0, low, RIGHT, high)
+    for x in (LEFT + 4.0, RIGHT - STRAP):
+        stack(x, low, x + STRAP, high, M5, TM2)
 for name, lines in bus_lines.items():
-    for low, high in lines:
-        if name == "vss":
-            rect(METAL[TM2], LEFT + 4.0, low, RIGHT, high)
-            for x in (LEFT + 4.0, RIGHT - STRAP):
-                stack(x, low, x + STRAP, high, M5, TM2)
-        else:
-            rect(METAL[TM2], LEFT, low, 10 * PITCH, high)
     if name != "vss":
         label(TM2, name, LEFT + 1.2, (lines[0][0] + lines[0][1]) / 2, 0.9)
+
+# at every twist the upper line jogs down on TopMetal2 and the lower one passes under it on TopMetal1,
+# in the gap between a path's two groups
+ENDS = [LEFT, *TWISTS, 10 * PITCH]
+for lower, upper in PAIRS:
+    for segment, (start, stop) in enumerate(zip(ENDS, ENDS[1:])):
+        first, last = segment == 0, segment == len(TWISTS)
+        rect(METAL[TM2], start if first else start + 3.0, upper, stop if last else stop + 1.0, upper + 2.0)
+        rect(METAL[TM2], start if first else start - 1.0, lower, stop if last else stop - 3.0, lower + 2.0)
+    for x in TWISTS:
+        rect(METAL[TM2], x - 1.0, lower, x + 1.0, upper + 2.0)
+        rect(METAL[TM1], x - 5.0, lower, x - 3.0, upper + 2.0)
+        rect(METAL[TM1], x - 5.0, upper, x + 5.0, upper + 2.0)
+        via_array(5, x - 5.0, lower, x - 3.0, lower + 2.0)
+        via_array(5, x + 3.0, upper, x + 5.0, upper + 2.0)
 for phase, low in enumerate(PHASE_Y):
     rect(METAL[M3], LEFT, low, 10 * PITCH, low + PHASE_H)
     rect(METAL[M5], 0.0, low, 10 * PITCH, low + PHASE_H)
