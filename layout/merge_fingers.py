@@ -13,11 +13,12 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from measure import extraction, netlist  # noqa: E402
+
 MOS = re.compile(r"(?i)sg13_(lv|hv)_(nmos|pmos)")
 SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$")
 
 
 GROUND = "vss"
@@ -26,26 +27,6 @@ FLOATING_TIE_OHM = 1e12
 
 class MergeError(ValueError):
     pass
-
-
-def value(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise MergeError(f"{text!r} is not a number")
-    return float(match.group(1)) * UNITS.get((match.group(2) or "").lower(), 1.0)
-
-
-def logical_lines(text):
-    """(first physical line index, joined text) of every line, continuations joined, comments kept."""
-    joined = []
-    for index, line in enumerate(text.splitlines()):
-        if line.startswith("+"):
-            if not joined:
-                raise MergeError("a continuation line has nothing to continue")
-            joined[-1][1].append(line[1:].strip())
-        else:
-            joined.append((index, [line.rstrip()]))
-    return [(index, " ".join(parts)) for index, parts in joined]
 
 
 def device(line):
@@ -68,9 +49,16 @@ def device(line):
 
 def merge(text):
     """The netlist with parallel fingers merged, and the device counts before and after."""
+    try:
+        return merge_lines(netlist.lines(text, keep_comments=True))
+    except (netlist.NetlistError, extraction.ExtractionError) as error:
+        raise MergeError(str(error)) from None
+
+
+def merge_lines(lines):
     out, groups, before = [], {}, 0
     scope = None
-    for _, line in logical_lines(text):
+    for line in lines:
         words = line.split()
         if words and words[0].lower() == ".subckt":
             scope = words[1]
@@ -80,12 +68,12 @@ def merge(text):
             continue
         before += 1
         name, (drain, gate, source, bulk), model, parameters = found
-        if value(parameters.get("m", "1")) != 1:
+        if extraction.number(parameters.get("m", "1")) != 1:
             raise MergeError(f"{name} has m={parameters['m']}; only separate fingers are merged")
         if "w" not in parameters or "l" not in parameters:
             raise MergeError(f"{name} has no w or no l")
-        key = (scope, model.lower(), gate, bulk, frozenset((drain, source)), round(value(parameters["l"]) * 1e12))
-        numbers = {name: value(parameters.get(name, "1" if name == "ng" else "0")) for name in SUMMED}
+        key = (scope, model.lower(), gate, bulk, frozenset((drain, source)), round(extraction.number(parameters["l"]) * 1e12))
+        numbers = {name: extraction.number(parameters.get(name, "1" if name == "ng" else "0")) for name in SUMMED}
         rest = {key_: text_ for key_, text_ in parameters.items() if key_ not in (*SUMMED, "l", "m")}
         if key not in groups:
             groups[key] = {"name": name, "nodes": (drain, gate, source, bulk), "model": model, "l": parameters["l"],
@@ -116,9 +104,9 @@ def floating_nets(lines):
         words = line.split()
         if len(words) == 4 and words[0][0].lower() == "r" and words[2] == "0":
             try:
-                if value(words[3]) >= FLOATING_TIE_OHM:
+                if extraction.number(words[3]) >= FLOATING_TIE_OHM:
                     found.add(words[1])
-            except MergeError:
+            except extraction.ExtractionError:
                 continue
     return found
 
@@ -145,7 +133,7 @@ def drop_floating(text):
             continue
         for net in words[1:3]:
             if net not in floating and net not in (GROUND, "0"):
-                moved[net] = moved.get(net, 0.0) + value(words[3])
+                moved[net] = moved.get(net, 0.0) + extraction.number(words[3])
     if moved:
         raise MergeError("floating nets outside a subcircuit")
     for line in out:
@@ -162,7 +150,7 @@ def main(arguments):
     try:
         merged, before, after = merge(source.read_text())
         merged, floating = drop_floating(merged)
-    except (OSError, MergeError) as error:
+    except (OSError, MergeError, extraction.ExtractionError) as error:
         sys.exit(f"merge_fingers: {error}")
     if not before:
         sys.exit(f"merge_fingers: {source} holds no MOS device")

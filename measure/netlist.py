@@ -12,20 +12,33 @@ class NetlistError(ValueError):
     pass
 
 
-def lines(text):
-    """Logical lines, with continuations joined and comments dropped."""
-    joined = []
+def lines(text, keep_comments=False):
+    """Logical lines, with continuations joined and blank lines and comments dropped.
+
+    With keep_comments, comment lines stay in place and a comment after an element moves to the end of its
+    logical line.
+    """
+    joined, element = [], None
     for line in text.splitlines():
-        line = re.sub(r"\s(\$|;).*", "", line).strip()
-        if not line or line.startswith("*"):
+        found = re.search(r"\s(\$|;).*", line)
+        body, comment = (line[:found.start()], found.group(0).strip()) if found else (line, "")
+        body = body.strip()
+        if body.startswith("*"):
+            if keep_comments:
+                joined.append([line.strip(), []])
             continue
-        if line.startswith("+"):
-            if not joined:
+        if not body:
+            continue
+        if body.startswith("+"):
+            if element is None:
                 raise NetlistError("a continuation line has nothing to continue")
-            joined[-1] += " " + line[1:].strip()
+            element[0] += " " + body[1:].strip()
         else:
-            joined.append(line)
-    return joined
+            element = [body, []]
+            joined.append(element)
+        if comment and keep_comments:
+            element[1].append(comment)
+    return [" ".join([body, *comments]) for body, comments in joined]
 
 
 def subcircuits(text):

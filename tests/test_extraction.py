@@ -40,6 +40,12 @@ def test_numbers(text, unit):
     assert extraction.number(text) == pytest.approx(unit)
 
 
+@pytest.mark.parametrize("text", ["1x", "f", "2.5.1f", ""])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(extraction.ExtractionError, match="not a number"):
+        extraction.number(text)
+
+
 def test_missing_cell_fails():
     with pytest.raises(extraction.ExtractionError, match="no .subckt"):
         extraction.capacitances(NETLIST, "nokit_array")

@@ -44,3 +44,12 @@ def test_broken_netlists_fail():
         netlist.check_transistor_circuit("+ w=1u\n" + CELLS, ["inv"])
     with pytest.raises(netlist.NetlistError):
         netlist.check_transistor_circuit("", ["inv"])
+
+
+def test_lines_join_continuations_and_keep_comments_on_request():
+    text = "* title\nx1 a b\n* between\n+ c ; wire\n\n+ d\nc1 a 0 1f $ load\n"
+    assert netlist.lines(text) == ["x1 a b c d", "c1 a 0 1f"]
+    assert netlist.lines(text, keep_comments=True) == ["* title", "x1 a b c d ; wire", "* between",
+                                                       "c1 a 0 1f $ load"]
+    with pytest.raises(netlist.NetlistError, match="nothing to continue"):
+        netlist.lines("* title\n+ c\n", keep_comments=True)
