@@ -72,7 +72,8 @@ def merge_lines(lines):
             raise MergeError(f"{name} has m={parameters['m']}; only separate fingers are merged")
         if "w" not in parameters or "l" not in parameters:
             raise MergeError(f"{name} has no w or no l")
-        key = (scope, model.lower(), gate, bulk, frozenset((drain, source)), round(extraction.number(parameters["l"]) * 1e12))
+        length = round(extraction.number(parameters["l"]) * 1e12)
+        key = (scope, model.lower(), gate, bulk, frozenset((drain, source)), length)
         numbers = {name: extraction.number(parameters.get(name, "1" if name == "ng" else "0")) for name in SUMMED}
         rest = {key_: text_ for key_, text_ in parameters.items() if key_ not in (*SUMMED, "l", "m")}
         if key not in groups:
