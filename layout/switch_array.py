@@ -115,7 +115,12 @@ def lines_under(swapped):
 
 
 bus_lines = lines_under(False)
-PHASE_Y = [low - 0.3 for index, (name, low) in enumerate(zip(LINES, LINE_Y)) if name == "vss" and index != BARE_SHIELD]
+# phase line heights, one under every ground shield but the bare one
+SHIELD_Y = [low - 0.3 for index, (name, low) in enumerate(zip(LINES, LINE_Y)) if name == "vss" and index != BARE_SHIELD]
+# phase under each of those shields. Side by side lines carry phases three slots apart, so no edge meets a
+# neighbour's opposite edge and a neighbour's edges kick only a gate that is off.
+PHASE_ORDER = [0, 3, 6, 9, 2, 5, 8, 1, 4, 7]
+PHASE_Y = [SHIELD_Y[PHASE_ORDER.index(phase)] for phase in range(10)]
 y = LINE_Y[-1] + 2.0
 DRAIN_STACK = (y + 2.0, y + 4.4)
 PTAP_Y = DRAIN_STACK[1] + 0.8
