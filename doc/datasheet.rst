@@ -368,7 +368,7 @@ Layout
    :width: 90%
 
 The switch array and its twenty path capacitors are drawn (``make layout``, a klayout.db script on the
-kit's PCells) in 619.0 x 218.5 um (0.135 mm2). Each if node has one 58 um capacitor in the top row and one in the bottom row,
+kit's PCells) in 619.0 x 222.5 um (0.138 mm2). Each if node has one 58 um capacitor in the top row and one in the bottom row,
 mirrored about the centre of the array, and its switches sit under its top capacitor. The branch buses run
 on TopMetal2 between ground shields and the phase lines on Metal3 and Metal5 under the shields. The LNA,
 amplifiers, bias and phase generator are not drawn yet, and their figures come from schematics with

@@ -534,3 +534,95 @@ Phase edges with mismatch (edges)
    No sample overlaps, and none has less than 5 ps of dead time, so the row is met. Mismatch takes up to
    9.5 ps from the nominal dead time, and 13 of the 40 samples fall below the plan's 15 ps window dead
    time at ff_cold.
+
+Matched branch buses
+--------------------
+
+The core's buses now run as side-by-side p and n pairs on TopMetal2 that swap tracks in the middle of
+every path, in the 17 um gap between its two groups. The line that moves down jogs on TopMetal2 and the
+other passes under it on TopMetal1. Each n group is the mirror image of its p group with p and n
+exchanged, so a drain tap of a_n meets exactly the lines, shields and phase lines that the matching tap of
+a_p meets, and each side runs half the array on either track. From the switches down the pairs are b, c,
+a and b, with a ground shield between pairs and eight shields at the bottom. A phase line runs under
+every shield except the one between c and a, and lines side by side carry phases three slots apart
+(ph0, ph3, ph6, ph9, ph2, ph5, ph8 and ph1 from the bottom, ph4 below a and ph7 above c). The drawn core grows to 619 x 222.5 um, and this order and
+size replace those given under Switch array layout. Figures in this section come from the merged
+extraction (``make matching``, capacitance only).
+
+The first layout's p and n sides differed by 6 to 54 %. Its drain taps ran down from the switch row
+across every line above their own bus, so the lowest lines carried the longest taps and the phase lines
+they crossed. Padding the light sides would have matched them but moved C_b/C_a away from r_out,a/r_out,b
+(1.95, from the front-end bench at tt). The twisted pairs match the sides to within 0.7 %, and C_b is set
+by shortening b's taps. Thirteen of b's twenty taps a side reach the lower b pair and the other seven stop
+at the upper one. Every tap is 2.0 um wide on TopMetal1 instead of 2.4 um, which took the same-polarity
+a-c coupling from 2.3 to 2.1 fF.
+
+The before column is ``make matching`` on the landed core (commit 400c13d), the after column the same on
+this layout. A difference is taken relative to the smaller side, and each time-constant ratio is judged
+on each side and on the branch as a whole.
+
+============================================== ================== ==================
+Figure                                         Before             After
+============================================== ================== ==================
+a_p / a_n, fF                                  222.9 / 343.5      250.1 / 250.4
+b_p / b_n, fF                                  552.6 / 587.5      473.6 / 476.8
+c_p / c_n, fF                                  242.3 / 329.1      238.6 / 239.2
+p-n difference a / b / c, %                    54.1 / 6.3 / 35.8  0.11 / 0.68 / 0.25
+C_b/C_a, p / n / branch                        2.48 / 1.71 / 2.01 1.89 / 1.90 / 1.90
+C_b/C_c, p / n / branch                        2.28 / 1.79 / 2.00 1.99 / 1.99 / 1.99
+largest ratio off 1.95, %                      27.2               2.9
+largest phase p-n difference a / b / c, fF     10.6 / 13.4 / 10.3 0.4 / 0.6 / 0.3
+a-b p-p / n-n / average, fF                    8.6 / 20.8 / 14.7  9.6 / 9.5 / 9.5
+b-c p-p / n-n / average, fF                    13.0 / 25.1 / 19.0 13.8 / 13.8 / 13.8
+a-c p-p / n-n / average, fF                    2.2 / 2.4 / 2.3    2.0 / 2.2 / 2.1
+a-b p-n / n-p, fF                              4.0 / 4.2          5.4 / 4.8
+b-c p-n / n-p, fF                              4.2 / 3.9          4.6 / 5.1
+a-c p-n / n-p, fF                              6.6 / 9.0          9.6 / 9.1
+a_p-a_n / b_p-b_n / c_p-c_n, fF                2.0 / 12.6 / 2.1   39.0 / 84.5 / 39.4
+============================================== ================== ==================
+
+Phase to bus couplings, p / n in fF:
+
+===== ============ ============ ============ ============ ============ ============
+Phase a before     a after      b before     b after      c before     c after
+===== ============ ============ ============ ============ ============ ============
+ph0   1.6 / 2.1    1.8 / 1.9    3.6 / 3.5    3.7 / 3.7    1.6 / 2.4    1.7 / 2.0
+ph1   1.5 / 5.0    1.7 / 1.7    4.2 / 4.8    6.7 / 7.2    1.8 / 2.2    1.9 / 1.9
+ph2   2.0 / 12.6   2.4 / 2.4    4.2 / 4.7    4.3 / 4.6    1.6 / 4.8    1.7 / 1.6
+ph3   1.5 / 9.8    1.7 / 2.1    4.2 / 7.8    4.2 / 4.2    2.1 / 12.4   2.2 / 2.2
+ph4   2.2 / 10.0   4.9 / 4.7    7.5 / 20.9   15.1 / 15.3  1.6 / 9.2    1.6 / 1.7
+ph5   1.5 / 9.2    1.7 / 1.7    20.8 / 20.7  4.0 / 4.1    2.3 / 9.8    2.5 / 2.2
+ph6   2.0 / 9.7    2.5 / 2.4    21.2 / 20.4  4.6 / 4.1    1.6 / 9.1    1.7 / 1.6
+ph7   1.5 / 9.1    8.4 / 8.4    20.8 / 18.4  14.6 / 14.4  4.6 / 9.6    10.7 / 10.9
+ph8   4.6 / 9.4    2.8 / 2.5    18.4 / 18.2  4.1 / 4.2    10.6 / 9.0   1.6 / 1.7
+ph9   12.1 / 10.7  1.7 / 2.1    21.3 / 21.3  4.3 / 4.3    10.8 / 10.8  2.2 / 2.2
+===== ============ ============ ============ ============ ============ ============
+
+Every criterion of the bench is met on the new layout. Two figures the bench does not judge got worse.
+The couplings between opposite sides of two branches rose by 0.1 to 3 fF (a_p-c_n most), because a tap
+of one branch now lies beside a tap of the other's opposite side over a longer run. The p-n coupling
+inside each branch rose to 39 fF on a and c and 84.5 fF on b, because the two sides are now neighbours
+with no shield between them. The bench's totals count that coupling once. Counted twice, as a
+differential signal sees it, C_b/C_a is 1.93 and C_b/C_c 2.01. Counted not at all, as the common mode
+sees it, they are 1.85 and 1.96, so the common-mode ratio to a lies 5.1 % below 1.95.
+
+Consecutive phases side by side
+   The first cut of the redraw kept the phases in order under the eight bottom shields, so ph0 to ph7 lay
+   4 um from the phase next in time and coupled 46 to 48 fF to it, against 5 to 6 fF for ph7-ph8, ph8-ph9
+   and ph9-ph0. A phase falls as the next one rises, so that coupling loads both edges twice. Counting it
+   twice, the load behind each edge spread over 68 fF against 51 to 57 fF on the landed core, and
+   hrr3_core fell to 50.52 dB. With the phases three slots apart on neighbouring lines, every pair of
+   phases next in time couples 4 to 7 fF, the load spread is 28 fF, and a neighbour's edge meets only a
+   gate that is off. hrr3_core came back to 51.74 dB. The figures above are those of the final order, and
+   the move changed no side total by more than 0.2 fF.
+
+hrr3_core below the landed core
+   ``signoff sim signoff/switch_array.toml array --corner tt -j 2`` on Magic's netlist gives 51.74 dB
+   (worst path 0, paths 51.7 to 54.6 dB) against 55.96 dB on the landed core, and the limit of 38 dB is
+   met. The array bench drives b through exactly half of a's and c's source resistance, so it balances
+   the buses at C_b/C_a = 2.0, where the landed core's 2.01 and 2.00 sat. This layout is set to 1.95, and
+   a lies 5 % below the bench's balance. With two more long b taps (C_b/C_a 1.94 and C_b/C_c 2.04) the
+   same bench gave 53.06 dB (paths 53.1 to 58.5 dB). That variant was not kept, because it puts C_b/C_c
+   4.7 % above 1.95 on the totals and 5.3 % above it with the p-n coupling counted twice. a stays about
+   11 fF heavier than c, because its taps cross c's pair and the bare shield, so no count of long b taps
+   sets both ratios to one value.

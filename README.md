@@ -141,6 +141,7 @@ every failing item stands in `signoff/pending`, the list of what is not met or n
 | `make flow` | the phase generator RTL through the kit's OpenROAD flow into build/flow, printing setup and hold slack (worst of the slow and fast corners) and route violations |
 | `make layout` | the switch array's GDS into build/layout (`make layout_png` redraws doc/switch_array.png) |
 | `make extracted` | Magic's netlist of the array (`signoff extract`), then the merged copy that the whole-circuit benches simulate |
+| `make matching` | the p and n sides of each branch bus from the merged extraction: totals, time-constant ratios and couplings |
 | `make plots` | the datasheet's plots from the model's trim at tt over the LO range (needs matplotlib, outside CI) |
 | `make branches`, `make front_end`, `make edges`, `make connections` | block benches at the typical corner |
 
