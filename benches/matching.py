@@ -15,7 +15,8 @@ BRANCHES = "abc"
 PHASES = [f"ph{k}" for k in range(10)]
 FEMTO = 1e-15
 
-# r_out,a / r_out,b of the front-end bench at tt
+# B's load conductance over A's, the ratio the buses are matched to; the front-end bench's own output
+# resistances give 2.16 at tt (102.8 and 47.7 ohm)
 ROUT_RATIO = 1.95
 SIDE_TOLERANCE = 0.03
 RATIO_TOLERANCE = 0.05

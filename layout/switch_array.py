@@ -29,9 +29,12 @@ WEIGHT_BRANCH = {1: "a_p", 2: "b_p", 3: "b_p", 4: "a_p", 6: "c_n", 7: "b_n", 8: 
 LINES = ["vss"] * 8 + ["b_n", "b_p", "vss", "a_n", "a_p", "vss", "c_n", "c_p", "vss", "b_n", "b_p"]
 BARE_SHIELD = 13
 # b taps that reach the lower b pair, by path and weight. The others stop at the upper pair, and their count
-# sets C_b near 1.95 times C_a and C_c (r_out,a / r_out,b). Most are weights 7 and 8, which sit beside c's
-# taps, because a long tap beside an a tap raises a-b coupling more than b-c.
-LONG_B = {(path, weight) for path in range(5) for weight in (7, 8)} | {(0, 2), (3, 3), (4, 2)}
+# sets C_b near twice C_a and C_c, which holds C_b/C_a and C_b/C_c within 5 % of 1.95 (B's load conductance
+# over A's). The front-end bench's output resistances are in the ratio 2.16, and with the connections that
+# load each bus the bus nodes' resistances in 2.11, so the count is the largest that keeps C_b/C_c inside.
+# Most are weights 7 and 8, which sit beside c's taps, because a long tap beside an a tap raises a-b coupling
+# more than b-c.
+LONG_B = {(path, weight) for path in range(5) for weight in (7, 8)} | {(0, 2), (1, 2), (2, 3), (3, 3), (4, 2)}
 # drain tap width on TopMetal1, narrower than its stack to cut the capacitance of its crossings
 TAP = 2.0
 
