@@ -659,34 +659,37 @@ extraction (``make matching``, capacitance only).
 
 The first layout's p and n sides differed by 6 to 54 %. Its drain taps ran down from the switch row
 across every line above their own bus, so the lowest lines carried the longest taps and the phase lines
-they crossed. Padding the light sides would have matched them but moved C_b/C_a away from r_out,a/r_out,b
-(1.95, from the front-end bench at tt). The twisted pairs match the sides to within 0.7 %, and C_b is set
-by shortening b's taps. Thirteen of b's twenty taps a side reach the lower b pair and the other seven stop
-at the upper one. Every tap is 2.0 um wide on TopMetal1 instead of 2.4 um, which took the same-polarity
+they crossed. Padding the light sides would have matched them but moved C_b/C_a away from the ratio of the
+branches' output resistances. The twisted pairs match the sides to within 0.7 %, and C_b is set by
+shortening b's taps. Fifteen of b's twenty taps a side reach the lower b pair and the other five stop at the
+upper one. The bench judges C_b/C_a and C_b/C_c against 1.95, B's load conductance over A's. The front-end
+bench's own output resistances are in the ratio 2.16 at tt (102.8 and 47.7 ohm), and with the one
+connection that loads each a and c side and the two on each b side the bus nodes' resistances are in the
+ratio 2.11, so the kept count is the largest that holds C_b/C_c within 5 % of 1.95. Every tap is 2.0 um wide on TopMetal1 instead of 2.4 um, which took the same-polarity
 a-c coupling from 2.3 to 2.1 fF.
 
 The before column is ``make matching`` on the landed core (commit 400c13d), the after column the same on
-this layout. A difference is taken relative to the smaller side, and each time-constant ratio is judged
-on each side and on the branch as a whole.
+this layout with fifteen long b taps (commit of the two added taps). A difference is taken relative to the
+smaller side, and each time-constant ratio is judged on each side and on the branch as a whole.
 
 ============================================== ================== ==================
 Figure                                         Before             After
 ============================================== ================== ==================
-a_p / a_n, fF                                  222.9 / 343.5      250.1 / 250.4
-b_p / b_n, fF                                  552.6 / 587.5      473.6 / 476.8
-c_p / c_n, fF                                  242.3 / 329.1      238.6 / 239.2
-p-n difference a / b / c, %                    54.1 / 6.3 / 35.8  0.11 / 0.68 / 0.25
-C_b/C_a, p / n / branch                        2.48 / 1.71 / 2.01 1.89 / 1.90 / 1.90
-C_b/C_c, p / n / branch                        2.28 / 1.79 / 2.00 1.99 / 1.99 / 1.99
-largest ratio off 1.95, %                      27.2               2.9
+a_p / a_n, fF                                  222.9 / 343.5      251.0 / 251.3
+b_p / b_n, fF                                  552.6 / 587.5      486.8 / 490.0
+c_p / c_n, fF                                  242.3 / 329.1      239.1 / 239.7
+p-n difference a / b / c, %                    54.1 / 6.3 / 35.8  0.11 / 0.66 / 0.25
+C_b/C_a, p / n / branch                        2.48 / 1.71 / 2.01 1.94 / 1.95 / 1.94
+C_b/C_c, p / n / branch                        2.28 / 1.79 / 2.00 2.04 / 2.04 / 2.04
+largest ratio off 1.95, %                      27.2               4.8
 largest phase p-n difference a / b / c, fF     10.6 / 13.4 / 10.3 0.4 / 0.6 / 0.3
-a-b p-p / n-n / average, fF                    8.6 / 20.8 / 14.7  9.6 / 9.5 / 9.5
-b-c p-p / n-n / average, fF                    13.0 / 25.1 / 19.0 13.8 / 13.8 / 13.8
+a-b p-p / n-n / average, fF                    8.6 / 20.8 / 14.7  11.6 / 11.5 / 11.6
+b-c p-p / n-n / average, fF                    13.0 / 25.1 / 19.0 14.2 / 14.2 / 14.2
 a-c p-p / n-n / average, fF                    2.2 / 2.4 / 2.3    2.0 / 2.2 / 2.1
-a-b p-n / n-p, fF                              4.0 / 4.2          5.4 / 4.8
-b-c p-n / n-p, fF                              4.2 / 3.9          4.6 / 5.1
+a-b p-n / n-p, fF                              4.0 / 4.2          5.8 / 5.2
+b-c p-n / n-p, fF                              4.2 / 3.9          5.0 / 5.4
 a-c p-n / n-p, fF                              6.6 / 9.0          9.6 / 9.1
-a_p-a_n / b_p-b_n / c_p-c_n, fF                2.0 / 12.6 / 2.1   39.0 / 84.5 / 39.4
+a_p-a_n / b_p-b_n / c_p-c_n, fF                2.0 / 12.6 / 2.1   39.0 / 85.3 / 39.4
 ============================================== ================== ==================
 
 Phase to bus couplings, p / n in fF:
@@ -695,24 +698,24 @@ Phase to bus couplings, p / n in fF:
 Phase a before     a after      b before     b after      c before     c after
 ===== ============ ============ ============ ============ ============ ============
 ph0   1.6 / 2.1    1.8 / 1.9    3.6 / 3.5    3.7 / 3.7    1.6 / 2.4    1.7 / 2.0
-ph1   1.5 / 5.0    1.7 / 1.7    4.2 / 4.8    6.7 / 7.2    1.8 / 2.2    1.9 / 1.9
+ph1   1.5 / 5.0    1.7 / 1.7    4.2 / 4.8    6.7 / 7.3    1.8 / 2.2    1.9 / 1.9
 ph2   2.0 / 12.6   2.4 / 2.4    4.2 / 4.7    4.3 / 4.6    1.6 / 4.8    1.7 / 1.6
 ph3   1.5 / 9.8    1.7 / 2.1    4.2 / 7.8    4.2 / 4.2    2.1 / 12.4   2.2 / 2.2
-ph4   2.2 / 10.0   4.9 / 4.7    7.5 / 20.9   15.1 / 15.3  1.6 / 9.2    1.6 / 1.7
-ph5   1.5 / 9.2    1.7 / 1.7    20.8 / 20.7  4.0 / 4.1    2.3 / 9.8    2.5 / 2.2
+ph4   2.2 / 10.0   4.8 / 4.6    7.5 / 20.9   16.6 / 16.9  1.6 / 9.2    1.6 / 1.7
+ph5   1.5 / 9.2    1.7 / 1.7    20.8 / 20.7  4.2 / 4.2    2.3 / 9.8    2.5 / 2.2
 ph6   2.0 / 9.7    2.5 / 2.4    21.2 / 20.4  4.6 / 4.1    1.6 / 9.1    1.7 / 1.6
-ph7   1.5 / 9.1    8.4 / 8.4    20.8 / 18.4  14.6 / 14.4  4.6 / 9.6    10.7 / 10.9
-ph8   4.6 / 9.4    2.8 / 2.5    18.4 / 18.2  4.1 / 4.2    10.6 / 9.0   1.6 / 1.7
+ph7   1.5 / 9.1    8.4 / 8.4    20.8 / 18.4  15.9 / 15.7  4.6 / 9.6    10.7 / 10.9
+ph8   4.6 / 9.4    2.8 / 2.5    18.4 / 18.2  4.3 / 4.4    10.6 / 9.0   1.6 / 1.7
 ph9   12.1 / 10.7  1.7 / 2.1    21.3 / 21.3  4.3 / 4.3    10.8 / 10.8  2.2 / 2.2
 ===== ============ ============ ============ ============ ============ ============
 
 Every criterion of the bench is met on the new layout. Two figures the bench does not judge got worse.
 The couplings between opposite sides of two branches rose by 0.1 to 3 fF (a_p-c_n most), because a tap
 of one branch now lies beside a tap of the other's opposite side over a longer run. The p-n coupling
-inside each branch rose to 39 fF on a and c and 84.5 fF on b, because the two sides are now neighbours
+inside each branch rose to 39 fF on a and c and 85.3 fF on b, because the two sides are now neighbours
 with no shield between them. The bench's totals count that coupling once. Counted twice, as a
-differential signal sees it, C_b/C_a is 1.93 and C_b/C_c 2.01. Counted not at all, as the common mode
-sees it, they are 1.85 and 1.96, so the common-mode ratio to a lies 5.1 % below 1.95.
+differential signal sees it, C_b/C_a is 1.98 and C_b/C_c 2.06. Counted not at all, as the common mode
+sees it, they are 1.90 and 2.02.
 
 Consecutive phases side by side
    The first cut of the redraw kept the phases in order under the eight bottom shields, so ph0 to ph7 lay
@@ -725,12 +728,11 @@ Consecutive phases side by side
    the move changed no side total by more than 0.2 fF.
 
 hrr3_core below the landed core
-   ``signoff sim signoff/switch_array.toml array --corner tt -j 2`` on Magic's netlist gives 51.74 dB
-   (worst path 0, paths 51.7 to 54.6 dB) against 55.96 dB on the landed core, and the limit of 38 dB is
-   met. The array bench drives b through exactly half of a's and c's source resistance, so it balances
-   the buses at C_b/C_a = 2.0, where the landed core's 2.01 and 2.00 sat. This layout is set to 1.95, and
-   a lies 5 % below the bench's balance. With two more long b taps (C_b/C_a 1.94 and C_b/C_c 2.04) the
-   same bench gave 53.06 dB (paths 53.1 to 58.5 dB). That variant was not kept, because it puts C_b/C_c
-   4.7 % above 1.95 on the totals and 5.3 % above it with the p-n coupling counted twice. a stays about
-   11 fF heavier than c, because its taps cross c's pair and the bare shield, so no count of long b taps
-   sets both ratios to one value.
+   ``signoff sim signoff/switch_array.toml array --corner tt -j 2`` on Magic's netlist gave 51.74 dB
+   (worst path 0, paths 51.7 to 54.6 dB) with thirteen long b taps, against 55.96 dB on the landed core.
+   The array bench drives b through exactly half of a's and c's source resistance, so it balances the
+   buses at C_b/C_a = 2.0, where the landed core's 2.01 and 2.00 sat, and thirteen taps gave 1.90 and 1.99.
+   With fifteen long b taps (C_b/C_a 1.94, C_b/C_c 2.04, the layout kept) the same bench gives 52.90 dB
+   (worst path 3, paths 52.9 to 58.0 dB), and the limit of 38 dB is met. a stays about 11 fF heavier than
+   c, because its taps cross c's pair and the bare shield, so no count of long b taps sets both ratios to
+   one value.
