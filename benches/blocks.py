@@ -320,6 +320,15 @@ def signoff_run(bench):
         sys.exit(f"{bench}: SIGNOFF_FLO is {flo!r}, not a frequency in hertz")
 
 
+def print_figures(bench, found):
+    """Print each figure as name = value; exits non-zero, naming them, if any figure is not finite."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        sys.exit(f"{bench}: {', '.join(bad)} not finite")
+
+
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         sys.exit(f"usage: blocks.py {'|'.join(BENCHES)}")
@@ -329,11 +338,7 @@ def main(arguments):
         found = BENCHES[bench](folder, header, netlist, vdd, **({"flo": flo} if bench in AT_LO else {}))
     except FAILURES as error:
         sys.exit(f"{bench}: {error}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    bad = [name for name, value in found.items() if not math.isfinite(value)]
-    if bad:
-        sys.exit(f"{bench}: {', '.join(bad)} not finite")
+    print_figures(bench, found)
 
 
 if __name__ == "__main__":

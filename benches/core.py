@@ -5,7 +5,6 @@ Run by sign-off as a command bench of the drawn core, which sets SIGNOFF_HEADER,
 and SIGNOFF_VDD. SIGNOFF_NETLIST holds the array as sign-off simulates it (extracted where it is drawn).
 """
 
-import math
 import pathlib
 import sys
 
@@ -21,31 +20,13 @@ AMPLITUDE = 0.02
 # same step ceiling and tolerance as the whole-circuit runs
 CEILING = circuit.CEILING
 
-DECK = """switch array alone, tone at {tone} f_lo + if
-.include "{header}"
-.include "{netlist}"
-.param tone={tone} vdd={vdd:g} level={level:g} amp={amp:g} flo={flo:g} fif={fif:g}
-.include "{root}/benches/core_circuit.sp"
-.options method=gear reltol=1e-3
-.save {saved}
-.tran 5p {stop} 0 {ceiling}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {table} {saved}
-.endc
-.end
-"""
 SAVED = [f"v({pin})" for pin in circuit.PINS]
 
 
 def write_deck(folder, tone, header, cells, vdd, flo):
-    deck = pathlib.Path(folder) / f"tone{tone}.sp"
-    deck.write_text(DECK.format(tone=tone, header=header, netlist=cells, vdd=vdd, level=LEVEL, amp=AMPLITUDE, flo=flo,
-                                fif=circuit.FIF, root=circuit.ROOT, saved=" ".join(SAVED),
-                                stop=f"{circuit.STOP * 1e9:g}n", ceiling=f"{CEILING * 1e12:g}p", table=f"tone{tone}.txt"))
-    return deck
+    parameters = {"tone": tone, "vdd": vdd, "level": LEVEL, "amp": AMPLITUDE, "flo": flo, "fif": circuit.FIF}
+    return circuit.transient_deck(folder, f"tone{tone}", f"switch array alone, tone at {tone} f_lo + if", header, cells,
+                                  circuit.ROOT / "benches/core_circuit.sp", parameters, saved=SAVED, ceiling=CEILING)
 
 
 def rejections(main, residue):
@@ -69,10 +50,7 @@ def main():
     found |= {f"hrr3_path{p}_db": value for p, value in enumerate(paths)}
     found |= {f"if_path{p}_mv": abs(value) * 1e3 for p, value in enumerate(outputs[1])}
     found |= {f"run_minutes_{name}": value for name, value in minutes.items()}
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if not all(math.isfinite(value) for value in found.values()):
-        sys.exit(f"{bench}: a figure is not finite")
+    blocks.print_figures(bench, found)
 
 
 if __name__ == "__main__":

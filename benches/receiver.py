@@ -4,7 +4,6 @@ transients at the picked codes, one a tone at n f_LO + IF, side by side on one t
 Run by sign-off as a command bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
 """
 
-import math
 import pathlib
 import sys
 
@@ -54,10 +53,7 @@ def main():
     found["model_cg_error_db"] = abs(model["cg_trimmed_db"] - found["cg_db"])
     found["mos_devices"] = devices
     found |= {f"run_minutes_{name}": value for name, value in minutes.items()}
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if not all(math.isfinite(value) for value in found.values()):
-        sys.exit(f"{bench}: a figure is not finite")
+    blocks.print_figures(bench, found)
 
 
 if __name__ == "__main__":

@@ -3,12 +3,15 @@
 
 .param flo={fclk/5} fif=10meg tedge=50p
 .param ftone={tone*flo + fif}
+* second tone, silent unless a deck sets rf_emf2 and ftone2 on a .param line after this file
+.param rf_emf2=0 ftone2={ftone}
 
 * supply
 vsup vdd 0 {vdd}
 
-* rf source: 50 ohm and the board's dc block
-vrf rf_src 0 dc 0 sin(0 {rf_emf} {ftone})
+* rf source: two tones in series, 50 ohm and the board's dc block
+vrf rf_src rf_second dc 0 sin(0 {rf_emf} {ftone})
+vrf2 rf_second 0 dc 0 sin(0 {rf_emf2} {ftone2})
 rrf rf_src rf_board 50
 cboard rf_board rf_in 1n
 

@@ -22,14 +22,14 @@ CEILING = 20e-12
 PINS = [f"if_p{p}" for p in range(PATHS)] + [f"if_n{p}" for p in range(PATHS)]
 SAVED = [f"v({pin})" for pin in PINS] + ["i(vsup)"]
 
-DECK = """isehr10 receiver, tone at {tone} f_lo + if, f_lo {flo:g} Hz, gr_trim {gr_code}, cs_trim {cs_code}
+OPTIONS = "method=gear reltol=1e-3"
+
+DECK = """{title}
 .include "{header}"
 .include "{netlist}"
-.include "{root}/spice/isehr10.spice"
-.param tone={tone} rf_emf={emf} gr_code={gr_code} cs_code={cs_code} fclk={fclk:g}
-.include "{root}/benches/receiver_circuit.sp"
-.nodeset {nodeset}
-.options method=gear reltol=1e-3
+{includes}.param {parameters}
+.include "{circuit}"
+{after}.options {options}
 .save {saved}
 .tran 5p {stop} 0 {ceiling}
 .control
@@ -55,20 +55,50 @@ def check_circuit(cells):
         raise RunError(f"the simulated netlist is not the transistor circuit: {error}") from None
 
 
-def write_deck(folder, name, header, cells, tone, gr_code, cs_code, level, flo=FLO, ceiling=CEILING):
-    """One transient deck. level is the branch output level (V) and ceiling bounds the time step (s).
+def parameter_line(values):
+    return " ".join(f"{name}={value}" if isinstance(value, str) else f"{name}={value:g}" for name, value in values.items())
 
-    In reset every switch is open and the path capacitors hold their level by leakage alone, so the
-    operating point fails at ss_cold unless the IF pins start near the branch output level.
+
+def transient_deck(folder, name, title, header, cells, circuit, parameters, after=(), includes=(), saved=SAVED,
+                   options=OPTIONS, ceiling=CEILING):
+    """Write folder/name.sp, a transient to STOP that tabulates saved in name.txt.
+
+    parameters go on one .param line ahead of the test circuit, after holds the lines behind it and
+    includes the files between the netlist and the parameters.
     """
+    deck = pathlib.Path(folder) / f"{name}.sp"
+    deck.write_text(DECK.format(title=title, header=header, netlist=cells, includes="".join(f'.include "{file}"\n' for file in includes),
+                                parameters=parameter_line(parameters), circuit=circuit, after="".join(f"{line}\n" for line in after),
+                                options=options, saved=" ".join(saved), stop=f"{STOP * 1e9:g}n",
+                                ceiling=f"{ceiling * 1e12:g}p", table=f"{name}.txt"))
+    return deck
+
+
+def receiver_deck(folder, name, title, header, cells, tone, emf, gr_code, cs_code, level, flo=FLO, sources=None,
+                  ceiling=CEILING):
+    """A deck of the receiver's test circuit. level is the branch output level (V), emf the RF source's
+    peak EMF (V) and ceiling bounds the time step (s).
+
+    sources sets the RF source's parameters on a .param line behind the test circuit, which overrides its
+    defaults because ngspice keeps the last value of a parameter. In reset every switch is open and the
+    path capacitors hold their level by leakage alone, so the operating point fails at ss_cold unless the
+    IF pins start near the branch output level.
+    """
+    if not 0 <= gr_code <= 31 or not 0 <= cs_code <= 15:
+        raise RunError(f"no such run: gr_trim {gr_code}, cs_trim {cs_code}")
+    parameters = {"tone": tone, "rf_emf": emf, "gr_code": gr_code, "cs_code": cs_code, "fclk": 5 * flo}
+    after = [f".param {parameter_line(sources)}"] if sources else []
+    after.append(".nodeset " + " ".join(f"v({pin})={level:.4g}" for pin in PINS))
+    return transient_deck(folder, name, title, header, cells, ROOT / "benches/receiver_circuit.sp", parameters, after,
+                          includes=[ROOT / "spice/isehr10.spice"], ceiling=ceiling)
+
+
+def write_deck(folder, name, header, cells, tone, gr_code, cs_code, level, flo=FLO, ceiling=CEILING):
+    """One transient deck with a tone at tone f_LO + IF."""
     if tone not in (1, 3, 5, 7) or not 0 <= gr_code <= 31 or not 0 <= cs_code <= 15:
         raise RunError(f"no such run: tone {tone}, gr_trim {gr_code}, cs_trim {cs_code}")
-    deck = pathlib.Path(folder) / f"{name}.sp"
-    deck.write_text(DECK.format(tone=tone, flo=flo, fclk=5 * flo, header=header, netlist=cells, root=ROOT, emf=RF_EMF, gr_code=gr_code,
-                                cs_code=cs_code, saved=" ".join(SAVED), stop=f"{STOP * 1e9:g}n",
-                                ceiling=f"{ceiling * 1e12:g}p", table=f"{name}.txt",
-                                nodeset=" ".join(f"v({pin})={level:.4g}" for pin in PINS)))
-    return deck
+    title = f"isehr10 receiver, tone at {tone} f_lo + if, f_lo {flo:g} Hz, gr_trim {gr_code}, cs_trim {cs_code}"
+    return receiver_deck(folder, name, title, header, cells, tone, RF_EMF, gr_code, cs_code, level, flo, ceiling=ceiling)
 
 
 def run_side_by_side(folder, decks):
@@ -96,9 +126,9 @@ def read(folder, name):
     return waves.read(pathlib.Path(folder) / f"{name}.txt", ["time"] + SAVED)
 
 
-def if_phasors(table):
-    """Each path's differential IF phasor, volts."""
-    return [phasor.phasor(table["time"], table[f"v(if_p{p})"] - table[f"v(if_n{p})"], FIF, START, STOP)
+def if_phasors(table, frequency=FIF):
+    """Each path's differential IF phasor at frequency, volts."""
+    return [phasor.phasor(table["time"], table[f"v(if_p{p})"] - table[f"v(if_n{p})"], frequency, START, STOP)
             for p in range(PATHS)]
 
 

@@ -59,3 +59,10 @@ def test_log_failures_finds_errors_collapsed_steps_and_aborts():
     assert blocks.log_failures(log) == ["Error: no such vector", "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
                                         "simulation(s) aborted"]
     assert blocks.log_failures("Note: no errors\nrun time 3 s\n") == []
+
+
+def test_figures_are_printed_and_a_non_finite_one_fails(capsys):
+    blocks.print_figures("bench", {"gain_db": 12.3456789, "code": 7})
+    assert capsys.readouterr().out == "gain_db = 12.3457\ncode = 7\n"
+    with pytest.raises(SystemExit, match="bench: rejection_db not finite"):
+        blocks.print_figures("bench", {"gain_db": 1.0, "rejection_db": float("nan")})
