@@ -18,11 +18,11 @@ from whole_circuit import phasor, waves  # noqa: E402
 
 SOURCE_OHMS = 50
 
-# Available power per tone. The lower level is the receiver's own (0.02 V EMF). For an IIP3 at the
-# specification's -10 dBm the product lies 40 dB below the tones there and 28 dB below at -24 dBm, while
-# the receiver's residues near -50 dB moved by 0.2 dB between step ceilings of 20 and 5 ps, so the
-# numerical floor is some 30 dB lower still. The two-tone peak at -24 dBm stays 8 dB below that IIP3.
-LEVELS_DBM = {"lower": -30.0, "upper": -24.0}
+# Available power per tone. At -30 and -24 dBm the product at 10 MHz lay no higher than the content of
+# the 50 and 60 MHz bins, where no third-order product falls, 55 to 59 dB below the tones, so it was not
+# measured there. At -18 dBm it stands 25 dB below the tones and alike on all five paths, but the tones
+# have lost 0.9 dB of gain there, so the slope to -12 dBm falls below 2.5.
+LEVELS_DBM = {"lower": -18.0, "upper": -12.0}
 
 # IF frequencies in multiples of f_IF: the tones, and their products 2 f1 - f2 and 2 f2 - f1
 TONES = (2, 3)

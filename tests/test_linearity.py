@@ -11,7 +11,7 @@ import linearity  # noqa: E402
 import whole_circuit as circuit  # noqa: E402
 
 GAIN = 5.0
-EMFS = {level: float(f"{linearity.source_emf(dbm):.6g}") for level, dbm in linearity.LEVELS_DBM.items()}
+EMFS = {level: float(f"{linearity.source_emf(dbm):.6g}") for level, dbm in (("lower", -30), ("upper", -24))}
 
 
 def record(emf, cubics, pole_hz=None, stop=circuit.STOP):
