@@ -534,3 +534,71 @@ Phase edges with mismatch (edges)
    No sample overlaps, and none has less than 5 ps of dead time, so the row is met. Mismatch takes up to
    9.5 ps from the nominal dead time, and 13 of the 40 samples fall below the plan's 15 ps window dead
    time at ff_cold.
+
+Linearity bench
+---------------
+
+The linearity bench drives the whole circuit with two equal tones at f_LO + 20 MHz and f_LO + 30 MHz
+from two sources in series in the receiver's RF source (the second is silent in the receiver's own
+decks). The lower third-order product 2 f1 - f2 falls at f_LO + 10 MHz and leaves every path at 10 MHz,
+and one 120 ns transient with the receiver's 20 to 120 ns window holds 10, 20, 30 and 40 MHz whole. The
+input power per tone is the available power of the 50 ohm source. The bench runs the model's trim search
+at its corner, then both levels side by side on one thread each, and gives the IIP3 of each path as
+(3 P_in - P_im3,in) / 2 at the lower level, with the worst path as iip3_dbm.
+
+Gain at the product
+   The product is referred to the input through the conversion gain at 10 MHz, which the two-tone runs do
+   not measure. A single pole makes the inverse of the squared gain a straight line in f^2, so
+   cg_10mhz_db comes from the line through each path's gains at 20 and 30 MHz in the lower level's run.
+   At -30 dBm per tone this gives 14.20 to 14.24 dB, against 14.21 dB (worst path) that the receiver
+   bench measures with one tone at f_LO + 10 MHz at the same codes (sign-off run on 1588f94, extracted
+   array, tt).
+
+Runs at tt
+   Command ``signoff sim signoff/isehr10.toml linearity --corner tt -j 2``, whole circuit on transistors
+   with the switch array from the extraction of the landed layout, at gr_trim 16 and cs_trim 7 from the
+   model's search. The first run (the code of revision d19098d) used -30 and -24 dBm per tone, the
+   second (the code of revision e31e583) -18 and -12 dBm.
+
+   ============================== ================ ================
+   Figure                         -30 and -24 dBm  -18 and -12 dBm
+   ============================== ================ ================
+   iip3_dbm, worst path           -3.93 (path 1)   -5.37 (path 0)
+   iip3, other paths (dBm)        -3.57 to 2.39    -5.21 to -4.69
+   im3_slope, worst path          1.06             2.20
+   im3_slope, all paths           -0.12 to 2.39    2.20 to 2.36
+   weakly_nonlinear               0                0
+   product at 10 MHz (dBc)        -51.4 to -64.1   -24.5 to -25.9
+   cg at 20 MHz, lower level (dB) 13.49 to 13.52   12.56 to 12.61
+   cg_10mhz_db, worst path        14.24            13.29
+   gain change between levels     -0.04 dB         -3.73 to -3.91 dB
+   transients, minutes            5.4 and 5.9      4.6 and 4.6
+   ============================== ================ ================
+
+   Neither pair is in the weakly nonlinear region, so iip3_dbm is not a valid third-order figure, although
+   both readings lie above the specification's -10 dBm. At -30 and -24 dBm the 10 MHz bin holds no more
+   than the 50 and 60 MHz bins, where no third-order product falls (-68 to -53 dBc, growing with the
+   tones), and its size varies from path to path by a factor of four. At -18 dBm the product is
+   alike on all five paths, but the tones have lost 0.9 dB of gain against -30 dBm and lose 3.8 dB more at
+   -12 dBm, while the supply power rises from 31.0 mW to 35.7 and 42.4 mW.
+
+Start-up content in the window
+   The content of the 50 and 60 MHz bins at -30 dBm is neither numerical nor periodic. The same deck at
+   reltol 1e-4 with a 10 ps step ceiling gave it within 4 %. A 220 ns run of the same deck (ngspice on
+   the bench's deck with a longer stop, outside sign-off) showed it falling to 1 to 15 uV in the window
+   30 to 130 ns and below 9 uV from 40 ns on, so it is the settling of the circuit after the tones start
+   at 0 ns, which the 20 to 120 ns window still holds. Over 120 to 220 ns the product at -30 dBm is alike
+   on all paths (32 to 38 uV, about -62.5 dBc), and the per-path IIP3 is 1.3 to 2.0 dBm.
+
+No cubic range
+   Two more 220 ns runs, at -24 and -18 dBm, read with the -30 dBm one over 120 to 220 ns, give an IM3
+   slope of 1.85 to 2.33 between -30 and -24 dBm and 5.6 to 5.8 between -24 and -18 dBm. Between -30 and
+   -24 dBm the product grows like a second-order one. The tone plan puts f2 - f1 at 10 MHz, the product's
+   own IF, so any second-order product that reaches the IF adds to it, and the IF common mode at 10 MHz
+   (4.0, 15.5 and 45.3 mV at -30, -24 and -18 dBm) shows a strong second-order term. Above -24 dBm a
+   stronger nonlinearity sets in, with the gain loss and the rise in supply power given above. The slope
+   therefore settles near 3 at none of the levels run, and a pair between -24 and -18 dBm could give 3
+   only on its way from 2 to 5.7. The cause of either term was not traced, and the tone plan and the
+   window were left as they stand. Tones whose difference misses the product (for example f_LO + 30 and
+   + 50 MHz, with the product at 10 MHz and the difference at 20 MHz) and a window that starts 40 ns or
+   more after the tones would separate the terms, at the cost of a longer transient.
