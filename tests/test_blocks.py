@@ -131,3 +131,9 @@ def test_array_wiring_without_the_cell_a_node_or_the_file_fails(tmp_path):
         blocks.array_wiring(netlist)
     with pytest.raises(blocks.BenchError, match="absent.spice"):
         blocks.array_wiring(tmp_path / "absent.spice")
+
+def test_figures_are_printed_and_a_non_finite_one_fails(capsys):
+    blocks.print_figures("bench", {"gain_db": 12.3456789, "code": 7})
+    assert capsys.readouterr().out == "gain_db = 12.3457\ncode = 7\n"
+    with pytest.raises(SystemExit, match="bench: rejection_db not finite"):
+        blocks.print_figures("bench", {"gain_db": 1.0, "rejection_db": float("nan")})
