@@ -324,10 +324,11 @@ cs_trim optimum too close to the ends
    Over the corners and crossings the cs_trim optimum spanned codes 1 to 12, more than a 16-code word holds
    with three codes spare at each end. The CS gate now takes 32 fixed units and three units a code into six
    fingers of the CS device (48 times fewer), so a code moves the CS current 5.4 % instead of 3.4 %, and
-   code 8 gives what code 7 gave before. The model's search (``make trim`` and
-   ``signoff sim crossings/isehr10.toml trim --corner CROSSING``, revision ccd0601 on the landed array's
-   extraction, with bus sides still without charge in the model) picks these codes, so every corner and
-   crossing keeps at least four codes from either end of the CS word.
+   code 8 gives what code 7 gave before. The model's search (``signoff sim signoff/isehr10.toml trim
+   --corner CORNER`` and ``signoff sim crossings/isehr10.toml trim --corner CROSSING``, revision 401af23 on
+   the matched array's extraction with the sixteen-node model) picks these codes, so every corner and
+   crossing keeps at least four codes from either end of the CS word. Revision ccd0601, on the landed
+   array with the earlier model, picked the same codes.
 
    ============== ======= ======= ========= =========
    Corner         gr_code cs_code gr_margin cs_margin
@@ -346,9 +347,9 @@ LO off the 10 MHz grid
    The front-end bench swept in 10 MHz steps from f_LO, so the trim refused any f_LO that was no multiple
    of 10 MHz. The four tones n f_LO + f_IF of odd n lie 2 f_LO apart, so one four-point sweep from
    f_LO + f_IF to 7 f_LO + f_IF now lands on each tone exactly, and the figures once read at f_LO are read
-   at f_LO + f_IF. ``make trim CORNER=tt FLO=169.4e6`` (revision ccd0601) picked gr_trim 16 and cs_trim 8,
-   both 15 and 7 codes from the ends, with a model conversion gain of 14.49 dB and HRR3, HRR5 and HRR7 of
-   54.3, 60.4 and 57.2 dB after trim.
+   at f_LO + f_IF. ``make trim CORNER=tt FLO=169.4e6`` (revision 401af23) picked gr_trim 16 and cs_trim 8,
+   15 and 7 codes from the ends, with a model conversion gain of 14.49 dB and HRR3, HRR5 and HRR7 of 50.5,
+   60.7 and 66.1 dB after trim.
 
 Whole circuit
 -------------
@@ -625,6 +626,26 @@ Gain-ratio bias not removed by the bus wiring
    transistors, so the bias of 0.32 code (vertex_difference_codes -0.324) has another cause. Without
    mismatch the ninety resistances spread by 0.008 % and change nothing. The model's whole search at tt
    takes 11.6 s against 5.8 s for ten nodes on the same parameters and machine.
+
+Gain-ratio pick on the matched buses with the wider step
+   Commands ``signoff sim signoff/isehr10.toml trim_ratio --corner CORNER -j 3`` at tt, ss_hot and ff_cold,
+   revision 401af23: the matched buses, the sixteen-node model, the three-finger gate devices and the
+   0.72 % gr_trim step. The model picks gr_trim 16 at all three corners, and both neighbours lie above it on
+   transistors, so trim_ratio is met at tt and would be at the other two. The vertices are those of a
+   parabola through the three residues in power. The transistors' vertex stays above the model's at every
+   corner, by 0.10 to 0.19 of the new code (0.07 to 0.14 % of B/A), where the same bias was 0.15 to 0.63 of
+   the old 0.43 % code before.
+
+   ======== =================================== =================================== ========== ======
+   Corner   transistors, codes 15 / 16 / 17 dB  model, codes 15 / 16 / 17 dB        vertices   model
+                                                                                    t / m      - t
+   ======== =================================== =================================== ========== ======
+   tt       -42.94 / -50.46 / -47.18            -40.48 / -43.41 / -41.72            16.30 16.17 -0.14
+   ss_hot   -44.95 / -53.66 / -51.05            -41.52 / -45.27 / -43.28            16.39 16.20 -0.19
+   ff_cold  -41.73 / -47.75 / -45.45            -39.16 / -41.57 / -40.43            16.31 16.21 -0.10
+   ======== =================================== =================================== ========== ======
+
+   Each corner's three transients took 6.8 to 9.2 minutes side by side with other runs on the machine.
 
 Connection mismatch after trim
    Command ``signoff sim signoff/isehr10.toml mismatch --corner ss_cold --samples 3 -j 3``, model on the
