@@ -645,7 +645,7 @@ Gain-ratio pick on the matched buses with the wider step
    ff_cold  -41.73 / -47.75 / -45.45            -39.16 / -41.57 / -40.43            16.31 16.21 -0.10
    ======== =================================== =================================== ========== ======
 
-   Each corner's three transients took 6.8 to 9.2 minutes side by side with other runs on the machine.
+   Each corner's three transients took 5.6 to 9.5 minutes side by side with other runs on the machine.
 
 Connection mismatch after trim
    Command ``signoff sim signoff/isehr10.toml mismatch --corner ss_cold --samples 3 -j 3``, model on the
