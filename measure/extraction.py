@@ -22,6 +22,13 @@ def number(text):
     return float(match.group(1)) * UNITS.get((match.group(2) or "").lower(), 1.0)
 
 
+def logical_lines(text):
+    try:
+        return netlist.lines(text)
+    except netlist.NetlistError as error:
+        raise ExtractionError(str(error)) from None
+
+
 def capacitances(text, cell):
     """{(net, net): farads} of the plain capacitors inside .subckt cell, each pair sorted, ground named vss.
 
@@ -29,11 +36,7 @@ def capacitances(text, cell):
     cannot be read.
     """
     found, inside, seen = {}, None, False
-    try:
-        logical = netlist.lines(text)
-    except netlist.NetlistError as error:
-        raise ExtractionError(str(error)) from None
-    for line in logical:
+    for line in logical_lines(text):
         words = line.split()
         word = words[0].lower()
         if word == ".subckt":
@@ -62,11 +65,7 @@ def capacitances(text, cell):
 
 def ports(text, cell):
     """Port names of .subckt cell, in lower case."""
-    try:
-        logical = netlist.lines(text)
-    except netlist.NetlistError as error:
-        raise ExtractionError(str(error)) from None
-    for line in logical:
+    for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             return [word.lower() for word in words[2:] if "=" not in word]
