@@ -72,10 +72,10 @@ Ports
        falling clock edge.
    * - gr_trim[4:0]
      - input
-     - gain-ratio word, current of branch B, about 0.45 % a code, 16 nominal
+     - gain-ratio word, current of branch B, about 0.72 % of B/A a code (0.59 to 0.88 %), 16 nominal
    * - cs_trim[3:0]
      - input
-     - CS word, current of the LNA's CS device, about 20 % over the word, 8 nominal
+     - CS word, current of the LNA's CS device, 5.4 % a code (-43 % to +38 % about code 8), 8 nominal
    * - if_p[4:0], if_n[4:0]
      - output
      - five differential IF outputs, path p at 72 degrees times p, DC level that of the branch outputs
@@ -86,7 +86,7 @@ Ports
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run of ``.ci/run`` on a clean clone of revision 1588f94
+Every figure below comes from the sign-off run of ``.ci/run`` on a clean clone of revision 8b11436
 (2026-12-21), bench by bench as the last column names, except the area, which comes from ``make layout``.
 The source column says what was simulated: "extracted" is the whole circuit with the switch array from
 its extraction (capacitance only) and every other block from its schematic, "Magic" is the switch array
@@ -110,73 +110,81 @@ that corner.
    * - Conversion gain (dB)
      - >= 12 at tt, >= 9
      - 14.21
-     - 13.24
-     - 13.35
-     - 14.91
+     - 13.25
+     - 13.33
+     - 14.90
      - extracted
      - receiver
    * - HRR3 after trim (dB)
      - >= 38
-     - 59.3
-     - 54.4
-     - 54.5
-     - 60.1
+     - 58.7
+     - 61.9
+     - 61.0
+     - 56.6
      - extracted
      - receiver
    * - HRR5 after trim (dB)
      - >= 38
-     - 61.7
-     - 58.5
-     - 60.6
-     - 60.1
+     - 63.8
+     - 62.7
+     - 65.7
+     - 61.3
      - extracted
      - receiver
    * - HRR7 after trim (dB)
      - >= 38
-     - 54.6
-     - 52.9
-     - 53.6
-     - 55.2
+     - 59.2
+     - 57.9
+     - 58.5
+     - 58.7
      - extracted
      - receiver
    * - HRR3 of the array alone (dB)
      - >= 38
-     - 56.0
-     - 56.7
-     - 58.7
-     - 55.0
+     - 52.9
+     - 49.0
+     - 53.4
+     - 52.8
      - Magic
      - array
    * - gr_trim, cs_trim picked
      -
-     - 16, 7
      - 16, 8
-     - 16, 12
-     - 16, 4
+     - 16, 9
+     - 16, 11
+     - 16, 6
+     - model
+     - receiver
+   * - Codes from the nearer end of the word, gr_trim / cs_trim
+     - >= 3 (project's own rows)
+     - 15 / 7
+     - 15 / 6
+     - 15 / 4
+     - 15 / 6
      - model
      - receiver
    * - Model conversion gain against the transistors (dB)
      - <= 0.5
      - 0.18
-     - 0.19
-     - 0.22
-     - 0.20
+     - 0.23
+     - 0.25
+     - 0.18
      - model, extracted
      - receiver
    * - Supply power, 1 GHz clock (mW)
      - <= 40 at tt
-     - 30.8
-     - 18.3
-     - 25.1
-     - 36.8
+     - 31.2
+     - 18.5
+     - 25.4
+     - 37.2
      - extracted
      - receiver
    * - S11, worst from 100 to 300 MHz (dB)
      - <= -9
      - -15.5
-     - -14.9
+     - -15.0
      - -13.8
-     - -15.9
+     - -16.0
      - schematic
      - lna
    * - Phase settling after reset, 1.0 / 1.5 GHz (clock cycles)
@@ -197,18 +205,18 @@ that corner.
      - phases
    * - Dead time between phases, least, 1.0 / 1.5 GHz (ps)
      -
-     - 30.2 / 33.0
-     - 64.0 / 84.0
-     - 57.2 / 78.5
-     - 21.0 / 20.8
+     - 29.2 / 32.1
+     - 62.5 / 83.5
+     - 55.5 / 77.6
+     - 20.3 / 20.3
      - extracted
      - phases
    * - Bias settling after a 10 ns / 100 us supply ramp (us)
      - <= 2
      - 0.042 / 0
-     - 0.060 / 0
-     - 0.058 / 0
-     - 0.046 / 0
+     - 0.059 / 0
+     - 0.057 / 0
+     - 0.047 / 0
      - schematic
      - startup
    * - Reference current (uA)
@@ -221,23 +229,23 @@ that corner.
      - startup
    * - Noise figure at 200 MHz, LNA chain, from .noise (dB)
      - <= 5, stretch, tt
-     - 4.59
+     - 4.62
      -
      -
      -
      - schematic
      - noise
-   * - In-band IIP3 (dBm)
+   * - In-band IIP3 at -18 and -12 dBm a tone (dBm)
      - >= -10, stretch, tt
-     - not measured
+     - -5.3, IM3 slope 2.2
      -
      -
      -
-     -
-     - linearity, not built
+     - extracted
+     - linearity
    * - One-LSB neighbours below the gr_trim pick
      - 0 at tt
-     - 1, unmet
+     - 0
      -
      -
      -
@@ -285,7 +293,7 @@ that corner.
      - flow
    * - Area of the switch array and path capacitors (mm2)
      -
-     - 0.135
+     - 0.138
      -
      -
      -
@@ -294,14 +302,16 @@ that corner.
 
 The phases bench drives the extracted array from the phase generator's schematic. The setup slack of the
 flow reads exactly 0 because the enable and start latches borrow time, and the worst phase port has
-+0.051 ns at the slow corner. The gr_trim pick misses its row on the extracted array, where code 17 gives a
-residue 1.9 dB below the pick (-53.0 against -51.1 dB), and the row stands open.
++0.051 ns at the slow corner. The IIP3 figure is not a weakly nonlinear one: between -18 and -12 dBm a tone
+the product at 10 MHz grows 2.2 dB a dB, not 3, and the gain has dropped by then, while at lower levels
+the product is hidden by start-up content that the transient's window still holds (design notes,
+Linearity bench). The figure stands open in the pending list.
 
 Harmonic rejection before and after trim
 ----------------------------------------
 
 Without mismatch the nominal codes sit at or next to the optimum, so the model's HRR at gr_trim 16 and
-cs_trim 8 and after trim differ by less than 0.02 dB at every corner (receiver bench, model on the
+cs_trim 8 and after trim differ by less than 0.1 dB at every corner (receiver bench, model on the
 extracted array's parameters).
 
 .. list-table::
@@ -313,20 +323,23 @@ extracted array's parameters).
      - ss_hot
      - ff_cold
    * - before trim (gr_trim 16, cs_trim 8)
-     - 56.3 / 62.2 / 58.0
-     - 57.4 / 63.1 / 56.7
-     - 58.9 / 63.3 / 56.6
-     - 54.0 / 60.4 / 58.3
+     - 51.8 / 62.4 / 68.2
+     - 52.2 / 62.5 / 64.6
+     - 52.6 / 62.8 / 70.6
+     - 50.8 / 60.8 / 67.4
    * - after trim
-     - 56.3 / 62.2 / 58.0
-     - 57.4 / 63.1 / 56.7
-     - 58.9 / 63.3 / 56.6
-     - 54.0 / 60.4 / 58.3
+     - 51.8 / 62.4 / 68.2
+     - 52.2 / 62.5 / 64.6
+     - 52.6 / 62.8 / 70.6
+     - 50.8 / 60.7 / 67.4
 
-The trim matters under mismatch. In the mismatch bench (40 fixed-seed samples of branch gains and phase
-edges at ss_cold, model), the worst of HRR3, HRR5 and HRR7 before trim fell below 35 dB in 4 samples
-(32.8 dB at the least). After trim every sample held 35 dB, with 37.6 dB at the least. The samples' gr_trim
-picks ran from code 7 to code 30 and their edge spread from 3.1 to 9.7 ps rms.
+The model's HRR3 lies 6 to 10 dB below the transistors' at every corner, so it is the cautious figure.
+The trim matters under mismatch. In the mismatch bench (40 fixed-seed samples of branch gains, phase edges
+and all ninety connection and zero-slot resistances at ss_cold, model), the worst of HRR3, HRR5 and HRR7
+before trim fell below 35 dB in 2 samples (34.6 dB at the least). After trim every sample held 35 dB, with
+37.1 dB at the least. The samples' gr_trim picks ran from code 13 to code 24 and their cs_trim picks from 7
+to 11, so every pick kept at least 7 and 4 codes from the ends of its word. The connection resistances of a
+sample spread by 0.26 to 0.37 % (one sigma) and the edges by 3.3 to 9.8 ps rms.
 
 .. image:: gain_hrr_flo.png
    :width: 45%
@@ -342,15 +355,17 @@ Production trim
 ---------------
 
 The trim picks both words on the model with the block parameters of the part, so no whole-circuit
-simulation is needed. ``make trim CORNER=tt`` runs the procedure at one corner of the specification.
+simulation is needed. ``make trim CORNER=tt`` runs the procedure at one corner of the specification and
+``make trim CORNER=tt FLO=169.4e6`` at any f_LO from 100 to 300 MHz.
 
 1. The front-end bench finds, by .ac, the loaded voltage of each branch output side at f_LO + IF and at 3, 5
-   and 7 f_LO + IF for every gr_trim code (cs_trim 8) and every cs_trim code (gr_trim 16), and each side's
-   output resistance.
+   and 7 f_LO + IF exactly, for every gr_trim code (cs_trim 8) and every cs_trim code (gr_trim 16), and each
+   side's output resistance.
 2. The edges bench runs the phase generator on the switch array from reset and keeps the twenty half-supply
    crossings of one settled LO period.
-3. The connections bench finds the connection and zero-slot resistances at the branch output level and the
-   path capacitance.
+3. The connections bench finds each of the 80 connection resistances and 10 zero-slot resistances at the
+   branch output level, the path capacitance, and every capacitance of the array's wiring among the ten
+   path plates and six branch sides.
 4. The model applies a tone at 3 f_LO + IF, steps gr_trim over its 32 codes and keeps the code with the
    smallest IF residue on the worst path.
 5. At that gr_trim code the model applies a tone at f_LO + IF, steps cs_trim over its 16 codes and keeps
@@ -358,8 +373,9 @@ simulation is needed. ``make trim CORNER=tt`` runs the procedure at one corner o
 6. Both codes are written to the trim pins. The procedure fails when a pick is an end code of its word,
    because the optimum may then lie outside the word.
 
-The procedure prints every code's residue, both picks with their distance to the ends of the words, and the
-conversion gain and rejection before and after trim. It takes about a minute at tt.
+The procedure ends with its own report: both picks with their distance to the ends of the words, and the
+conversion gain and rejection before and after trim, and it names the file that holds every code's residue.
+It takes about a minute at tt.
 
 Layout
 ------
@@ -370,7 +386,10 @@ Layout
 The switch array and its twenty path capacitors are drawn (``make layout``, a klayout.db script on the
 kit's PCells) in 619.0 x 222.5 um (0.138 mm2). Each if node has one 58 um capacitor in the top row and one in the bottom row,
 mirrored about the centre of the array, and its switches sit under its top capacitor. The branch buses run
-on TopMetal2 between ground shields and the phase lines on Metal3 and Metal5 under the shields. The LNA,
+on TopMetal2 as side-by-side p and n pairs that swap tracks in the middle of every path, between ground
+shields, with the phase lines on Metal3 and Metal5 under the shields. The p and n sides of each branch carry
+the same capacitance within 0.7 % and the same coupling from every phase line within 0.6 fF
+(``make matching``). The LNA,
 amplifiers, bias and phase generator are not drawn yet, and their figures come from schematics with
 estimated wire loads. The phase generator's logic (rtl/phase_generator.sv) also goes through the kit's
 OpenROAD flow (``make flow``), as a check of its timing at 1.5 GHz in standard cells.
@@ -401,5 +420,6 @@ Sources of the figures
      - rtl/phase_generator.sv in Icarus Verilog, and its OpenROAD implementation timed in OpenSTA
 
 Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The conversion gain
-changed by -0.06 dB, HRR3 by +0.9 dB, HRR5 by -2.0 dB and HRR7 by -4.4 dB at tt when the array moved from
-its schematic with estimated wire loads to the extraction (README, Results).
+changed by -0.06 dB, HRR3 by +0.3 dB, HRR5 by +0.1 dB and HRR7 by +0.2 dB at tt from the array's schematic
+with estimated wire loads to the extraction of the array with matched buses (README, From schematic to
+extraction).

@@ -664,6 +664,31 @@ Connection mismatch after trim
    Connections lie between 272.1 and 276.9 ohm around a mean of 274.4 to 275.0 ohm. Sample 3 is the worst
    trimmed sample (HRR3 40.90 dB) and sample 2 the worst untrimmed one (HRR3 38.66 dB).
 
+Mismatch row before and after
+   The mismatch row's forty samples at ss_cold, from the sign-off runs of ``.ci/run`` on clean clones.
+   Before is revision 1588f94 (one connection resistance for all links, bus sides without charge in the
+   model, single-finger gate devices and the 0.43 % gr_trim step), after is revision 8b11436 (ninety
+   resistances a sample, the sixteen-node model, the matched buses, three-finger gate devices and the
+   0.72 % step). HRR is the worst of HRR3, HRR5 and HRR7 on the worst path, from the model.
+
+   ================================== ==================== ====================
+   Figure                             Before (1588f94)     After (8b11436)
+   ================================== ==================== ====================
+   samples at 35 dB or more, trimmed  40 of 40             40 of 40
+   worst sample, trimmed (dB)         37.6                 37.1 (sample 18)
+   samples below 35 dB, untrimmed     4 of 40              2 of 40
+   worst sample, untrimmed (dB)       32.8                 34.6 (sample 34)
+   gr_trim picks                      7 to 30              13 to 24 (sigma 2.5 codes)
+   cs_trim picks                                           7 to 11
+   least gr / cs margin                                    7 / 4 codes
+   picks at an end code                                    0 of 40
+   connection resistance spread                            0.26 to 0.37 % sigma
+   ================================== ==================== ====================
+
+   Each sample's ninety resistances now enter the model, and the worst trimmed sample lies 0.5 dB below
+   the one before, as expected of an error that trim cannot take out. The untrimmed samples improve, which
+   fits the smaller B/A spread of the three-finger gate devices.
+
 Matched branch buses
 --------------------
 
@@ -754,7 +779,12 @@ hrr3_core below the landed core
    The array bench drives b through exactly half of a's and c's source resistance, so it balances the
    buses at C_b/C_a = 2.0, where the landed core's 2.01 and 2.00 sat, and thirteen taps gave 1.90 and 1.99.
    With fifteen long b taps (C_b/C_a 1.94, C_b/C_c 2.04, the layout kept) the same bench gives 52.90 dB
-   (worst path 3, paths 52.9 to 58.0 dB), and the limit of 38 dB is met. a stays about 11 fF heavier than
+   (worst path 3, paths 52.9 to 58.0 dB), and the limit of 38 dB is met. The sign-off run of ``.ci/run``
+   on a clean clone of 8b11436 gave 52.9, 49.0, 53.4 and 52.8 dB at tt, ss_cold, ss_hot and ff_cold,
+   against 56.0, 56.7, 58.7 and 55.0 dB on the landed core, while the whole circuit's HRR3 after trim rose
+   to 56.6 to 61.9 dB (receiver). The array bench's exact 2:1 sources are not the front end's output
+   resistances, which favour a ratio of about 2.1, so the bench and the receiver no longer agree on the
+   best count of long taps. a stays about 11 fF heavier than
    c, because its taps cross c's pair and the bare shield, so no count of long b taps sets both ratios to
    one value.
 
@@ -825,3 +855,10 @@ No cubic range
    window were left as they stand. Tones whose difference misses the product (for example f_LO + 30 and
    + 50 MHz, with the product at 10 MHz and the difference at 20 MHz) and a window that starts 40 ns or
    more after the tones would separate the terms, at the cost of a longer transient.
+
+In CI on the matched buses
+   The sign-off run of ``.ci/run`` on a clean clone of revision 8b11436 ran the bench at -18 and -12 dBm a
+   tone on the matched array's extraction, at gr_trim 16 and cs_trim 8. It gave iip3_dbm -5.32 dBm (path
+   0, paths -5.32 to -4.63 dBm), an IM3 slope of 2.21 and cg_10mhz_db 13.27 dB, with each transient taking
+   6.7 and 6.9 minutes among the other runs. The bench printed weakly_nonlinear = 0, and the figure stands
+   open as iip3_slope in the pending list.

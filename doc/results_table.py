@@ -53,7 +53,8 @@ def read(path):
         if len(line) < 4:
             raise TableError(f"{path}:{number}: expected row,where,value,unit")
         row, where, value, unit = line[:4]
-        corner, _, condition = where.partition(", ")
+        corner, _, condition = where.replace(",", " ").partition(" ")
+        condition = condition.strip()
         if corner not in CORNERS:
             raise TableError(f"{path}:{number}: {corner!r} is no corner of the specification")
         try:
@@ -96,7 +97,9 @@ def table(run, entries, bounds):
             cells.append(" / ".join(f"{value:.4g}" for value in values) if values else "")
         if row not in bounds:
             raise TableError(f"row {row} has no limit in the configurations")
-        lines.append(f"| {name} | {bounds[row]} {found['unit']}".rstrip() + " | " + " | ".join(cells) + f" | {SOURCES[row]} |")
+        bound, stretch = bounds[row].removesuffix(", stretch"), bounds[row].endswith(", stretch")
+        limit = f"{bound} {found['unit']}".rstrip() + ", stretch" * stretch
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {SOURCES[row]} |")
     return lines + ["", f"Figures from the {run}."]
 
 

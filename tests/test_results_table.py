@@ -10,8 +10,8 @@ spec.loader.exec_module(results_table)
 VALUES = """row,where,value,unit,netlist
 hrr3,tt,55.5,dB,configured
 hrr3,ss_cold,61.25,dB,configured
-phase_settle,"tt, fclk=1.0g",4,,configured
-phase_settle,"tt, fclk=1.5g",5,,configured
+phase_settle,tt fclk=1.0g,4,,configured
+phase_settle,tt fclk=1.5g,5,,configured
 mismatch_yield,"ss_cold, mean of 40 samples",0.975,,configured
 """
 
@@ -31,6 +31,11 @@ def test_each_row_and_condition_gets_its_line(tmp_path):
     assert lines[4].startswith("| phase_settle (fclk=1.5g) | at most 20 | 5 |")
     assert lines[5].startswith("| mismatch_yield (mean of 40 samples) | at least 0.9 |  | 0.975 |")
     assert lines[-1] == "Figures from the test run."
+
+
+def test_a_stretch_limit_keeps_its_unit_by_the_number():
+    lines = results_table.table("run", [("nf", "tt", "", 4.6, "dB")], {"nf": "at most 5, stretch"})
+    assert lines[2].startswith("| nf | at most 5 dB, stretch | 4.6 |")
 
 
 def test_limits_from_the_rows(tmp_path):
