@@ -781,8 +781,8 @@ hrr3_core below the landed core
    With fifteen long b taps (C_b/C_a 1.94, C_b/C_c 2.04, the layout kept) the same bench gives 52.90 dB
    (worst path 3, paths 52.9 to 58.0 dB), and the limit of 38 dB is met. The sign-off run of ``.ci/run``
    on a clean clone of 8b11436 gave 52.9, 49.0, 53.4 and 52.8 dB at tt, ss_cold, ss_hot and ff_cold,
-   against 56.0, 56.7, 58.7 and 55.0 dB on the landed core, while the whole circuit's HRR3 after trim rose
-   to 56.6 to 61.9 dB (receiver). The array bench's exact 2:1 sources are not the front end's output
+   against 56.0, 56.7, 58.7 and 55.0 dB on the landed core, while the whole circuit's HRR3 after trim is
+   56.6 to 61.9 dB over the corners (receiver), against 54.4 to 60.1 dB before. The array bench's exact 2:1 sources are not the front end's output
    resistances, which favour a ratio of about 2.1, so the bench and the receiver no longer agree on the
    best count of long taps. a stays about 11 fF heavier than
    c, because its taps cross c's pair and the bare shield, so no count of long b taps sets both ratios to
