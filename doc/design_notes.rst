@@ -258,6 +258,11 @@ gr_trim pick off by one code on the extracted array
    b) nor the couplings from ph4 to ph9 onto b (about 21 fF each). Loading the front-end bench with the
    extracted array's own branch nets is the next step.
 
+   Later runs showed the bus loads were not the cause. With the extracted capacitance in the model's
+   network the model's vertex moved by only 0.01 code (Model switch network on the extracted array). The
+   pick now holds because the wider gr_trim step (0.72 % of B/A) shrinks the same small bias to 0.10 to
+   0.19 of a code at tt, ss_hot and ff_cold, and trim_ratio is met in CI.
+
 Block benches
 -------------
 
@@ -533,17 +538,18 @@ Trim procedure on the model (trim)
    ============== ======= ======= ========= ========= ====== ====== ====== ====== ==================
    Crossing       gr_code cs_code gr_margin cs_margin cg_db  hrr3   hrr5   hrr7   Margin of 3 codes
    ============== ======= ======= ========= ========= ====== ====== ====== ====== ==================
-   ss_cold_high   16      4       15        4         15.35  61.1   64.4   60.3   met
-   ff_hot_low     17      12      14        3         13.81  56.4   61.2   58.8   met, at the bound
-   ss_bcs         15      10      15        5         12.16  57.2   60.0   56.1   met
-   ff_wcs         17      1       14        1         16.46  60.3   64.6   61.9   **not met**
+   ss_cold_high   16      6       15        6         15.32  53.5   64.2   71.1   met
+   ff_hot_low     17      11      14        4         13.81  50.2   61.3   63.7   met
+   ss_bcs         15      10      15        5         12.16  50.1   59.7   61.9   met
+   ff_wcs         16      4       15        4         16.40  52.5   64.7   73.1   met
    ============== ======= ======= ========= ========= ====== ====== ====== ====== ==================
 
-   At ff_wcs the common-mode null of the CS word lies between codes 1 and 2 (-55.3 and -54.7 dB, against
-   -48.0 dB at code 0), so the LNA wants a CS current near the bottom of the word's range. The cold,
-   high-supply cases pull the same way (code 4 at ss_cold_high and at ff_cold), and wcs resistors add to
-   it. The word's range is centred too high for this crossing, and a mismatch sample or a wider spread can
-   push the optimum past code 0. At ff_hot_low the optimum sits exactly 3 codes from the top end.
+   These are the runs of revision 401af23, with the coarser CS step, the matched buses and the sixteen-node
+   model. Before it (revision 1588f94 and earlier, 3.4 % of CS current a code) the ff_wcs optimum was code
+   1, one code from the end, with its common-mode null between codes 1 and 2 (-55.3 and -54.7 dB against
+   -48.0 dB at code 0), because the cold, high-supply cases and the wcs resistors want a low CS current.
+   ff_hot_low then sat exactly 3 codes from the top. The CS word now holds every corner and crossing at
+   least four codes from either end (Trim words, cs_trim optimum too close to the ends).
 
 Receiver at the ends of the band
    Commands ``signoff sim crossings/isehr10.toml receiver --corner tt -j 4 --at flo=100e6`` and the same
@@ -762,6 +768,13 @@ inside each branch rose to 39 fF on a and c and 85.3 fF on b, because the two si
 with no shield between them. The bench's totals count that coupling once. Counted twice, as a
 differential signal sees it, C_b/C_a is 1.98 and C_b/C_c 2.06. Counted not at all, as the common mode
 sees it, they are 1.90 and 2.02.
+
+Receiver at tt on the matched buses
+   The receiver bench in the sign-off run of ``.ci/run`` on a clean clone of 8b11436 (whole circuit at tt,
+   gr_trim 16 and cs_trim 8) gives a conversion gain of 14.21 dB and HRR3, HRR5 and HRR7 of 58.7, 63.8 and
+   59.2 dB after trim, against 14.21, 59.3, 61.7 and 54.6 dB on the first drawn array (run on 1588f94), with
+   31.2 mW of supply power. That revision also carries the three-finger gate devices and the coarser trim
+   steps. HRR7, which lost 4.4 dB to the first drawing, is back at the schematic array's 59.0 dB.
 
 Consecutive phases side by side
    The first cut of the redraw kept the phases in order under the eight bottom shields, so ph0 to ph7 lay
