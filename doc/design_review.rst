@@ -179,8 +179,9 @@ covering part is not built yet says so, and the part stands in the pending list 
      - The buses and taps were redrawn so that the sides of each branch match by their order and length,
        with C_b/C_a and C_b/C_c kept near r_out,a/r_out,b (1.95) and no more cross-branch coupling than
        before.
-     - ``make matching`` on the merged extraction before and after (design notes, Switch array layout);
-       receiver HRR rows at every corner and hrr3_core on the new extraction, in CI.
+     - ``make matching`` on the merged extraction before and after (design notes, Matched branch buses):
+       sides within 0.7 %, phase couplings within 0.6 fF; receiver HRR rows at every corner (HRR7 at tt
+       54.6 to 59.2 dB) and hrr3_core (49.0 to 53.4 dB) on the new extraction, in CI.
    * - U2
      - The model solved each bus side as a node without charge, while the extraction puts 223 to 588 fF on
        it, so the model's gr_trim optimum sat 0.15 to 0.63 code below the transistors' at three corners, and
@@ -190,21 +191,25 @@ covering part is not built yet says so, and the part stands in the pending list 
        the extraction gives between them and to ground, read from the simulated netlist by the connections
        bench. The front-end bench's sources carry no bus wiring, so the bus load is counted once.
        trim_ratio prints the parabola vertices of model and transistors and fails on an end-code pick.
-     - trim_ratio at tt in CI; trim_ratio at ss_hot and ff_cold once, outside CI (design notes, Model).
+     - trim_ratio at tt in CI (met, vertices 16.30 and 16.17); trim_ratio at ss_hot and ff_cold once,
+       outside CI (design notes, Model switch network on the extracted array). The wiring moved the model's
+       vertex by 0.01 code only; the wider gr_trim step of U8 is what brought the bias under a fifth of a
+       code.
    * - U3
      - The mismatch samples carried one connection resistance for all eighty connections, while each rppd
        draws its own (about 0.3 % for one connection resistor, close to one old gr_trim code).
      - major
      - The connections bench measures all 80 connection and 10 zero-slot resistances of the sample in one
        operating-point deck, prints their spread, and the model takes one resistance a link.
-     - mismatch_yield at ss_cold in CI, with each sample's spread printed; worst sample before and after in
-       the design notes.
+     - mismatch_yield at ss_cold in CI (40 of 40, worst trimmed sample 37.1 dB, connection spread 0.26 to
+       0.37 %); worst sample before and after in the design notes (Mismatch row before and after).
    * - U4
      - Two tones at f_LO + 10 and + 15 MHz would need a 200 ns transient, the longest job of CI.
      - blocker
      - The tones sit at f_LO + 20 and + 30 MHz, so the third-order products fall at 10 and 40 MHz and one
        120 ns transient a level holds every tone whole.
-     - linearity bench (iip3, stretch row) at tt in CI, with its minutes in the README.
+     - linearity bench (iip3, stretch row) at tt in CI, 8.1 minutes (README). Its IM3 slope misses 2.5 to
+       3.5, so the figure stands open as iip3_slope (design notes, Linearity bench).
    * - U5
      - Over the corners and crossings the cs_trim optimum spanned codes 1 to 12, more than a 16-code word
        holds with three codes spare at each end, and no row failed on a thin margin.
