@@ -13,7 +13,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import extraction, front_end, params, phases, waves  # noqa: E402
+from measure import extraction, front_end, params, phases, switch_map, waves  # noqa: E402
 
 F_LO, F_IF = 200e6, 10e6
 GR_NOMINAL, CS_NOMINAL = 16, 8
@@ -261,17 +261,8 @@ print c_path
 
 
 def closed_connections(phase):
-    """(plate, side) of every connection that phase closes, from the switch map's weight index (k - 2p) mod 10."""
-    found = []
-    for path in range(params.PATHS):
-        index = (phase - 2 * path) % params.PHASES
-        if index % 5 == 0:
-            continue
-        branch, crossed = {1: ("a", 0), 4: ("a", 0), 2: ("b", 0), 3: ("b", 0), 6: ("c", 1), 9: ("c", 1),
-                           7: ("b", 1), 8: ("b", 1)}[index]
-        found.append((f"if_p{path}", f"{branch}_{'n' if crossed else 'p'}"))
-        found.append((f"if_n{path}", f"{branch}_{'p' if crossed else 'n'}"))
-    return found
+    """(plate, side) of every connection that phase closes, from the switch map."""
+    return [(plate, side) for kind, side, plate in switch_map.expected()[phase] if kind == "connection"]
 
 
 def connection_name(phase, plate):
@@ -341,7 +332,7 @@ def connections_bench(folder, header, netlist, vdd):
             raise BenchError(f"{name} is {found[name]:g}")
 
     # The bench's plate sees its own wiring, which the model adds from the extraction, so only the devices stay in c_path.
-    plate_wiring = sum(farads for pair, farads in wiring.items() if "if_p0" in pair)
+    plate_wiring = extraction.total(wiring, "if_p0")
     c_path = found["c_path"] - plate_wiring
     if not c_path > 0:
         raise BenchError(f"if_p0 has {found['c_path']:g} F, less than its {plate_wiring:g} F of wiring")
@@ -355,8 +346,8 @@ def connections_bench(folder, header, netlist, vdd):
     values |= {params.wiring_name(*pair): farads for pair, farads in wiring.items()}
     write_params(folder / "connections.params", values, params.array_names(), "switch array")
 
-    side_wiring = [sum(farads for pair, farads in wiring.items() if side in pair) for side in params.BUS_SIDES]
-    plate_totals = [sum(farads for pair, farads in wiring.items() if plate in pair) for plate in params.PLATES]
+    side_wiring = [extraction.total(wiring, side) for side in params.BUS_SIDES]
+    plate_totals = [extraction.total(wiring, plate) for plate in params.PLATES]
     least, most, sigma = spread(connections)
     zero_least, zero_most, zero_sigma = spread(zeros)
     return {"level_a_v": found["level_a"], "level_b_v": found["level_b"], "r_conn_ohm": values["r_conn"],

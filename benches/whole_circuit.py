@@ -95,8 +95,8 @@ def receiver_deck(folder, name, title, header, cells, tone, emf, gr_code, cs_cod
 
 def write_deck(folder, name, header, cells, tone, gr_code, cs_code, level, flo=FLO, ceiling=CEILING):
     """One transient deck with a tone at tone f_LO + IF."""
-    if tone not in (1, 3, 5, 7) or not 0 <= gr_code <= 31 or not 0 <= cs_code <= 15:
-        raise RunError(f"no such run: tone {tone}, gr_trim {gr_code}, cs_trim {cs_code}")
+    if tone not in (1, 3, 5, 7):
+        raise RunError(f"no such run: tone {tone}")
     title = f"isehr10 receiver, tone at {tone} f_lo + if, f_lo {flo:g} Hz, gr_trim {gr_code}, cs_trim {cs_code}"
     return receiver_deck(folder, name, title, header, cells, tone, RF_EMF, gr_code, cs_code, level, flo, ceiling=ceiling)
 
