@@ -348,7 +348,7 @@ sample spread by 0.26 to 0.37 % (one sigma) and the edges by 3.3 to 9.8 ps rms.
    :width: 45%
 
 Conversion gain and rejection against f_LO (left) come from the model after trim at tt, with block
-parameters from the extracted array, from ``make plots``. The residue of the 3 f_LO + IF tone against the
+parameters from the extracted array, from ``make plots`` on revision 401af23. The residue of the 3 f_LO + IF tone against the
 gr_trim code (right) is the first step of the trim search at tt and 200 MHz from the same run.
 
 Production trim

@@ -311,17 +311,17 @@ Trim words
 
 gr_trim word too narrow for B/A mismatch
    Forty fixed-seed samples of the front-end bench at ss_cold
-   (``signoff sim signoff/isehr10.toml front_end --corner ss_cold --samples 40 -j 2``, schematic) gave a
-   B/A spread of 2.27 % (one sigma) at gr_trim 16, 5.3 codes of the 0.43 % step. The word held 6.7 % either
+   (``signoff sim signoff/isehr10.toml front_end --corner ss_cold --samples 40 -j 2``, schematic, the
+   circuit of revision 400c13d with the per-side figures added to the bench) gave a B/A spread of 2.27 % (one sigma) at gr_trim 16, 5.3 codes of the 0.43 % step. The word held 6.7 % either
    side, under 3 sigma. The spread was split by comparing B/A on each output side alone. The part that
-   moves both sides alike was 1.82 %, and the part that differs between the sides 1.35 %. Only the bias
-   moves both sides alike, and each branch's gate bias came from one 3.3 x 0.13 um pmos finger (xpac for A
+   moves both sides alike was 1.82 %, and the part that differs between the sides 1.35 %. The LNA is
+   common to both branches and drops out of B/A, so the part common to both sides comes from the bias, and each branch's gate bias came from one 3.3 x 0.13 um pmos finger (xpac for A
    and C, xpb for B), the smallest device on the signal's gain path. The side-by-side part comes from the
    pairs at minimum length, the loads and the coupling capacitors; the output resistance of B over A moves
    only 0.5 % a side, so the loads are a small share and the pairs carry most of it. Both gate devices now
    have three fingers at the same current density (288 units for A and C, 291 at code 16 for B), and B's
-   code is five units (1.7 % of its current). The same forty samples give 1.87 % (common part 1.29 %,
-   side part 1.35 %), and the step is 0.72 % (0.59 to 0.88 %, tt). The word now reaches -12.6 % and +9.6 %
+   code is five units (1.7 % of its current). The same forty seeds on revision ccd0601 give 1.87 % (common
+   part 1.29 %, side part 1.35 %), and the step is 0.72 % (0.59 to 0.88 %, tt). The word now reaches -12.6 % and +9.6 %
    about code 16, 6.7 and 5.1 sigma of the new spread and 3.7 sigma upward of the 2.6 % that another seed
    would give by the same scaling. Half an LSB leaves an HRR3 floor near 56 dB.
 
@@ -875,3 +875,12 @@ In CI on the matched buses
    0, paths -5.32 to -4.63 dBm), an IM3 slope of 2.21 and cg_10mhz_db 13.27 dB, with each transient taking
    6.7 and 6.9 minutes among the other runs. The bench printed weakly_nonlinear = 0, and the figure stands
    open as iip3_slope in the pending list.
+
+Documentation tools
+-------------------
+
+Results table refused the conditions of a row
+   doc/results_table.py took a row's corner from the text before ", " in the run's values, but sign-off
+   writes a row with conditions as ``tt fclk=1.0g``, so the first run on the sign-off values of 8b11436
+   stopped with "no corner of the specification". The corner is now the first word before a space or a
+   comma, and the test's values use sign-off's form.
