@@ -25,14 +25,9 @@ xcc5 rf_in cs_gate cap_cmim w=40u l=42u
 xcc6 rf_in cs_gate cap_cmim w=40u l=42u
 * 31 kohm, high-pass corner near 0.3 mhz
 xrbcs cs_bias cs_gate vss rppd w=0.5u l=60u b=0 m=1
-* The cg output sees 320 ohm and the cs output 108 ohm behind the same branch gates. This 0.84 pF
-* matches the two output time constants so the common mode at out_p and out_n has no quadrature part.
-xbal out_n vss cap_cmim w=20u l=28u
-
-* estimated wire loads
-cw_rf rf_in vss 30f
-cw_p out_p vss 15f
-cw_n out_n vss 40f
-cw_g cs_gate vss 40f
+* The cg output sees 320 ohm and the cs output 108 ohm behind the same branch gates. This 1.0 pF
+* matches the two output time constants with the drawn wiring (out_n 185 ff, out_p 82 ff), so the
+* common mode at out_p and out_n has no quadrature part.
+xbal out_n vss cap_cmim w=20u l=33.5u
 
 .ends

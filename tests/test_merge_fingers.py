@@ -102,3 +102,76 @@ def test_floating_nets_without_a_ground_port_fail():
 def test_a_netlist_without_floating_nets_stays():
     text, count = merge_fingers.drop_floating(FINGERS)
     assert count == 0 and text == FINGERS
+
+
+SCHEMATIC = """.subckt cell a b c vss
+xm a b c vss sg13_lv_nmos w=2u l=0.3u ng=2
+* load and pull-down
+xrload a c vss rppd w=4u l=4u b=0 m=1
+xrdown b vss vss rppd w=1u l=9u b=0 m=1
+xc1 a vss cap_cmim w=10u l=10u
+xc2 a vss cap_cmim w=10u l=10u
+.ends
+"""
+
+EXTRACTED = """.subckt cell a b c vss
+X0 c b a vss sg13_lv_nmos l=0.3u ng=2 w=2e-06
+X7 b vss vss rppd l=9u w=1u b=0
+X3 c a vss rppd l=4u w=4u b=0
+X9 a vss cap_cmim l=10u w=10u
+X8 a vss cap_cmim l=10u w=10u
+C1 a vss 2f
+.ends
+"""
+
+
+def renamed(text):
+    return {line.split()[0]: line.split()[1:3] for line in text.splitlines() if line[:1] in "xX"}
+
+
+def test_devices_take_the_schematic_names_by_their_nets():
+    text = merge_fingers.rename(EXTRACTED, SCHEMATIC)
+    found = renamed(text)
+    # drain and source swapped, resistor ends swapped
+    assert found["xm"] == ["c", "b"]
+    assert found["xrload"] == ["c", "a"]
+    assert found["xrdown"] == ["b", "vss"]
+    assert set(found) == {"xm", "xrload", "xrdown", "xc1", "xc2"}
+    assert "C1 a vss 2f" in text
+
+
+def test_resistors_in_either_order_get_their_own_names():
+    swapped = EXTRACTED.replace("X7 b vss vss rppd l=9u w=1u b=0\nX3 c a vss rppd l=4u w=4u b=0",
+                                "X3 c a vss rppd l=4u w=4u b=0\nX7 b vss vss rppd l=9u w=1u b=0")
+    assert swapped != EXTRACTED
+    for text in (EXTRACTED, swapped):
+        lines = {line.split()[0]: line for line in merge_fingers.rename(text, SCHEMATIC).splitlines()}
+        assert "l=9u" in lines["xrdown"] and "l=4u" in lines["xrload"]
+
+
+@pytest.mark.parametrize("extracted", [
+    # a capacitor with its plates the other way round
+    EXTRACTED.replace("X9 a vss", "X9 vss a"),
+    # an extra resistor
+    EXTRACTED.replace("C1 a", "X2 vss b vss rppd l=99u w=1u b=0\nC1 a"),
+    # a missing capacitor
+    EXTRACTED.replace("X8 a vss cap_cmim l=10u w=10u\n", ""),
+    "X1 a b cap_cmim w=1u l=1u\n",
+])
+def test_devices_that_do_not_pair_up_fail(extracted):
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.rename(extracted, SCHEMATIC)
+
+
+def test_devices_that_share_their_nets_but_not_their_size_fail():
+    with pytest.raises(merge_fingers.MergeError, match="not their size"):
+        merge_fingers.rename(EXTRACTED, SCHEMATIC.replace("xc2 a vss cap_cmim w=10u", "xc2 a vss cap_cmim w=12u"))
+
+
+def test_main_writes_the_schematic_names(tmp_path):
+    source, schematic, target = tmp_path / "cell.spice", tmp_path / "schematic.spice", tmp_path / "out.spice"
+    source.write_text(EXTRACTED)
+    schematic.write_text(SCHEMATIC)
+    merge_fingers.main([str(source), str(target), str(schematic)])
+    assert "names from schematic.spice" in target.read_text().splitlines()[0]
+    assert target.read_text().count("\nxm c b a vss sg13_lv_nmos") == 1
