@@ -1,24 +1,10 @@
-import os
 import sys
 
-import klayout.db as db
+from drawing import CONT, METAL, M1, M2, M3, M4, M5, POLY, TM1, TM2, VIA, Drawing, open_kit
 
-kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "python")
-if not os.path.isdir(kit):
-    sys.exit(f"lna.py: no IHP SG13G2 KLayout library under {kit} (set PDK_ROOT)")
-sys.path += [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
+open_kit("lna.py")
 if len(sys.argv) != 2:
     sys.exit("usage: lna.py OUT.gds")
-
-# layers (GDS layer, datatype)
-POLY, CONT = (5, 0), (6, 0)
-METAL = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
-VIA = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
-M1, M2, M3, M4, M5, TM1, TM2 = range(7)
-# via size, array space and the larger of the two metal enclosures
-VIA_RULE = [(0.19, 0.29, 0.06)] * 4 + [(0.42, 0.42, 0.42), (0.9, 1.06, 0.5)]
 
 # device pieces along the row, a palindrome, so the CG and CS centroids fall together in both axes
 ORDER = "SGSSGSSGSSGS"
@@ -43,53 +29,9 @@ RES_Y = 70.0
 VDD_Y = (77.0, 79.0)
 TOP = 82.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("lna")
-index = {}
-
-
-def shapes(layer):
-    if layer not in index:
-        index[layer] = layout.layer(*layer)
-    return top.shapes(index[layer])
-
-
-def rect(layer, x1, y1, x2, y2):
-    shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via_array(level, x1, y1, x2, y2):
-    size, space, margin = VIA_RULE[level]
-    x1, x2 = sorted((x1, x2))
-    y1, y2 = sorted((y1, y2))
-    nx = max(1, int((x2 - x1 - 2 * margin + space) / (size + space) + 1e-6))
-    ny = max(1, int((y2 - y1 - 2 * margin + space) / (size + space) + 1e-6))
-    x0 = (x1 + x2 - nx * size - (nx - 1) * space) / 2
-    y0 = (y1 + y2 - ny * size - (ny - 1) * space) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x = x0 + i * (size + space)
-            y = y0 + j * (size + space)
-            rect(VIA[level], x, y, x + size, y + size)
-
-
-def stack(x1, y1, x2, y2, low, high):
-    for level in range(low, high + 1):
-        rect(METAL[level], x1, y1, x2, y2)
-    for level in range(low, high):
-        via_array(level, x1, y1, x2, y2)
-
-
-def place(name, params, x, y, rotation=0):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
-
-
-def label(level, text, x, y, half=1.0):
-    layer = METAL[level][0]
-    rect((layer, 2), x - half, y - half, x + half, y + half)
-    shapes((layer, 25)).insert(db.DText(text, db.DTrans(x, y)))
+drawing = Drawing("lna")
+rect, via_array, stack, place, label = (drawing.rect, drawing.via_array, drawing.stack, drawing.place,
+                                         drawing.label)
 
 
 def piece(kind, x0):
@@ -245,7 +187,4 @@ for name, line, xc in (("out_p", OUT_P_Y, CENTRE - 20.0), ("out_n", OUT_N_Y, CEN
     rect(METAL[M5], xc - 1.0, line[0], xc + 1.0, TOP)
     label(M5, name, xc, TOP - 1.0, 0.8)
 
-os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-layout.write(sys.argv[1])
-box = top.dbbox()
-print(f"lna: {box.width():.1f} x {box.height():.1f} um, {sys.argv[1]}")
+drawing.write(sys.argv[1])

@@ -1,24 +1,10 @@
-import os
 import sys
 
-import klayout.db as db
+from drawing import CONT, METAL, M1, M2, M3, M4, M5, POLY, TM1, TM2, VIA, Drawing, open_kit
 
-kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "python")
-if not os.path.isdir(kit):
-    sys.exit(f"switch_array.py: no IHP SG13G2 KLayout library under {kit} (set PDK_ROOT)")
-sys.path += [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
+open_kit("switch_array.py")
 if len(sys.argv) != 2:
     sys.exit("usage: switch_array.py OUT.gds")
-
-# layers (GDS layer, datatype)
-ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
-METAL = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
-VIA = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
-M1, M2, M3, M4, M5, TM1, TM2 = range(7)
-# via size, array space and the larger of the two metal enclosures
-VIA_RULE = [(0.19, 0.29, 0.06)] * 4 + [(0.42, 0.42, 0.42), (0.9, 1.06, 0.5)]
 
 # connection weights: phase k closes weight (k - 2 p) mod 10 on path p, weight 0 and 5 are the zero slots
 WEIGHT_BRANCH = {1: "a_p", 2: "b_p", 3: "b_p", 4: "a_p", 6: "c_n", 7: "b_n", 8: "b_n", 9: "c_n"}
@@ -48,54 +34,12 @@ PLATE = 59.2
 LEFT, RIGHT = -12.0, 10 * PITCH + 7.0
 STRAP = 5.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("switch_array")
-index = {}
-
-
-def shapes(layer):
-    if layer not in index:
-        index[layer] = layout.layer(*layer)
-    return top.shapes(index[layer])
-
-
-def rect(layer, x1, y1, x2, y2):
-    shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via_array(level, x1, y1, x2, y2):
-    size, space, margin = VIA_RULE[level]
-    x1, x2 = sorted((x1, x2))
-    y1, y2 = sorted((y1, y2))
-    nx = max(1, int((x2 - x1 - 2 * margin + space) / (size + space) + 1e-6))
-    ny = max(1, int((y2 - y1 - 2 * margin + space) / (size + space) + 1e-6))
-    x0 = (x1 + x2 - nx * size - (nx - 1) * space) / 2
-    y0 = (y1 + y2 - ny * size - (ny - 1) * space) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x = x0 + i * (size + space)
-            y = y0 + j * (size + space)
-            rect(VIA[level], x, y, x + size, y + size)
-
-
-def stack(x1, y1, x2, y2, low, high):
-    for level in range(low, high + 1):
-        rect(METAL[level], x1, y1, x2, y2)
-    for level in range(low, high):
-        via_array(level, x1, y1, x2, y2)
+drawing = Drawing("switch_array")
+rect, via_array, stack, label = drawing.rect, drawing.via_array, drawing.stack, drawing.label
 
 
 def place(name, params, x, y, mirror=False):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    trans = db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(x, y)
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
-def label(level, text, x, y, half=1.0):
-    layer = METAL[level][0]
-    rect((layer, 2), x - half, y - half, x + half, y + half)
-    shapes((layer, 25)).insert(db.DText(text, db.DTrans(x, y)))
+    drawing.place(name, params, x, y, 180 if mirror else 0, mirror)
 
 
 # heights, from the bottom capacitor row up
@@ -324,7 +268,4 @@ for x in (LEFT + 4.0, RIGHT - STRAP):
 rect(METAL[M1], LEFT + 4.0, PTAP_Y + 0.09, RIGHT, PTAP_Y + 0.69)
 label(M5, "vss", LEFT + 4.0 + STRAP / 2, HEIGHT / 2)
 
-os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-layout.write(sys.argv[1])
-box = top.dbbox()
-print(f"switch_array: {box.width():.1f} x {box.height():.1f} um, {sys.argv[1]}")
+drawing.write(sys.argv[1])
