@@ -41,7 +41,7 @@ def main():
     try:
         decks = {f"tone{tone}": write_deck(folder, tone, header, cells, vdd, flo) for tone in TONES}
         minutes = circuit.run_side_by_side(folder, decks)
-        outputs = {tone: circuit.if_phasors(waves.read(folder / f"tone{tone}.txt", ["time"] + SAVED)) for tone in TONES}
+        outputs = {tone: circuit.if_phasors(waves.read(folder / f"tone{tone}.txt", ["time"] + SAVED), flo=flo) for tone in TONES}
         paths, (worst, index) = rejections(outputs[1], outputs[3])
     except (circuit.RunError, waves.WaveError, phasor.PhasorError, OSError) as error:
         sys.exit(f"{bench}: {error}")

@@ -30,7 +30,7 @@ def residue(kind, table, flo):
     """Largest residue over the five paths per volt of source EMF: the IF of the harmonic's tone for
     gr_trim, the common mode at the tone frequency for cs_trim."""
     if kind == "ratio":
-        values = [abs(value) for value in circuit.if_phasors(table)]
+        values = [abs(value) for value in circuit.if_phasors(table, flo=flo)]
     else:
         values = circuit.common_mode(table, flo + circuit.FIF)
     return max(values) / circuit.RF_EMF

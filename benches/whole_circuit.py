@@ -1,5 +1,6 @@
 """Whole-circuit transients of isehr10, run side by side on one thread each, and their IF figures."""
 
+import os
 import pathlib
 import subprocess
 import sys
@@ -14,6 +15,9 @@ from measure import netlist, phasor, waves  # noqa: E402
 PATHS = 5
 FLO, FIF = blocks.F_LO, blocks.F_IF
 START, STOP = 20e-9, 120e-9
+WINDOW = (START, STOP)
+# the IF phasors fit these LO harmonics, alone and offset by each IF line
+LO_HARMONICS = 11
 RF_EMF = 0.02
 BLOCKS = ("lna", "amp", "bias", "switch_array", "phase_generator", "isehr10")
 # A 20 ps step ceiling took 60 % of the time of ngspice's own 5 ps at reltol 1e-3, for the same
@@ -60,8 +64,8 @@ def parameter_line(values):
 
 
 def transient_deck(folder, name, title, header, cells, circuit, parameters, after=(), includes=(), saved=SAVED,
-                   options=OPTIONS, ceiling=CEILING):
-    """Write folder/name.sp, a transient to STOP that tabulates saved in name.txt.
+                   options=OPTIONS, ceiling=CEILING, stop=STOP):
+    """Write folder/name.sp, a transient to stop (s) that tabulates saved in name.txt.
 
     parameters go on one .param line ahead of the test circuit, after holds the lines behind it and
     includes the files between the netlist and the parameters.
@@ -69,15 +73,15 @@ def transient_deck(folder, name, title, header, cells, circuit, parameters, afte
     deck = pathlib.Path(folder) / f"{name}.sp"
     deck.write_text(DECK.format(title=title, header=header, netlist=cells, includes="".join(f'.include "{file}"\n' for file in includes),
                                 parameters=parameter_line(parameters), circuit=circuit, after="".join(f"{line}\n" for line in after),
-                                options=options, saved=" ".join(saved), stop=f"{STOP * 1e9:g}n",
+                                options=options, saved=" ".join(saved), stop=f"{stop * 1e9:g}n",
                                 ceiling=f"{ceiling * 1e12:g}p", table=f"{name}.txt"))
     return deck
 
 
 def receiver_deck(folder, name, title, header, cells, tone, emf, gr_code, cs_code, level, flo=FLO, sources=None,
-                  ceiling=CEILING):
+                  ceiling=CEILING, stop=STOP):
     """A deck of the receiver's test circuit. level is the branch output level (V), emf the RF source's
-    peak EMF (V) and ceiling bounds the time step (s).
+    peak EMF (V), ceiling bounds the time step (s) and stop ends the run (s).
 
     sources sets the RF source's parameters on a .param line behind the test circuit, which overrides its
     defaults because ngspice keeps the last value of a parameter. In reset every switch is open and the
@@ -90,7 +94,7 @@ def receiver_deck(folder, name, title, header, cells, tone, emf, gr_code, cs_cod
     after = [f".param {parameter_line(sources)}"] if sources else []
     after.append(".nodeset " + " ".join(f"v({pin})={level:.4g}" for pin in PINS))
     return transient_deck(folder, name, title, header, cells, ROOT / "benches/receiver_circuit.sp", parameters, after,
-                          includes=[ROOT / "spice/isehr10.spice"], ceiling=ceiling)
+                          includes=[ROOT / "spice/isehr10.spice"], ceiling=ceiling, stop=stop)
 
 
 def write_deck(folder, name, header, cells, tone, gr_code, cs_code, level, flo=FLO, ceiling=CEILING):
@@ -126,16 +130,68 @@ def read(folder, name):
     return waves.read(pathlib.Path(folder) / f"{name}.txt", ["time"] + SAVED)
 
 
-def if_phasors(table, frequency=FIF):
+def run_lo():
+    """The LO frequency of this run (Hz), which sign-off passes as SIGNOFF_FLO when a run sets flo."""
+    text = os.environ.get("SIGNOFF_FLO", str(FLO))
+    try:
+        return float(text)
+    except ValueError:
+        raise phasor.PhasorError(f"SIGNOFF_FLO is {text!r}, not a frequency in hertz") from None
+
+
+def pin_lines(flo, lines, baseband=()):
+    """Lines an IF pin carries: each IF line and baseband line, and every LO harmonic up to LO_HARMONICS
+    alone and offset by each IF line."""
+    found = list(lines) + [line for line in baseband if line not in lines]
+    for k in range(1, LO_HARMONICS + 1):
+        found += [k * flo] + [k * flo + sign * line for line in lines for sign in (-1, 1)]
+    return found
+
+
+def _fitted(table, signal, frequencies, flo, lines, baseband, window):
+    """Phasors of signal(table, p) of every path at frequencies, from one fit."""
+    flo = run_lo() if flo is None else flo
+    lowest = min(list(lines) + list(baseband))
+    if (window[1] - window[0]) * lowest < 1 - 1e-6:
+        raise phasor.PhasorError(f"the window {window[0]:g} to {window[1]:g} s is shorter than one period of {lowest:g} Hz")
+    known = pin_lines(flo, lines, baseband)
+    wanted = []
+    for frequency in frequencies:
+        near = [index for index, line in enumerate(known) if abs(line - frequency) < 1e-3]
+        if not near:
+            known.append(frequency)
+        wanted.append(near[0] if near else len(known) - 1)
+    fitted = phasor.fit(table["time"], [signal(table, p) for p in range(PATHS)], known, *window)
+    return {frequency: list(fitted[:, index]) for frequency, index in zip(frequencies, wanted)}
+
+
+def _differential(table, p):
+    return table[f"v(if_p{p})"] - table[f"v(if_n{p})"]
+
+
+def _common(table, p):
+    return (table[f"v(if_p{p})"] + table[f"v(if_n{p})"]) / 2
+
+
+def if_spectrum(table, frequencies, flo=None, lines=(FIF,), baseband=(), window=WINDOW):
+    """Each path's differential IF phasors (V) at every one of frequencies, keyed by frequency.
+
+    The phasors come from a least-squares fit on the lines the IF pins carry at flo (the run's LO unless
+    given): the IF lines, each LO harmonic alone and offset by each of them, and the baseband lines, which
+    are too weak to leave a ripple of note. They hold at an LO whose period does not divide the window. The
+    window must keep a whole period of the lowest line, because the ripple does not average out over less.
+    """
+    return _fitted(table, _differential, frequencies, flo, lines, baseband, window)
+
+
+def if_phasors(table, frequency=FIF, flo=None, lines=(FIF,), baseband=(), window=WINDOW):
     """Each path's differential IF phasor at frequency, volts."""
-    return [phasor.phasor(table["time"], table[f"v(if_p{p})"] - table[f"v(if_n{p})"], frequency, START, STOP)
-            for p in range(PATHS)]
+    return if_spectrum(table, [frequency], flo, lines, baseband, window)[frequency]
 
 
-def common_mode(table, frequency):
+def common_mode(table, frequency, flo=None, lines=(FIF,), baseband=(), window=WINDOW):
     """Each path's common-mode amplitude (if_p + if_n)/2 at frequency, volts."""
-    return [abs(phasor.phasor(table["time"], (table[f"v(if_p{p})"] + table[f"v(if_n{p})"]) / 2, frequency, START, STOP))
-            for p in range(PATHS)]
+    return [abs(value) for value in _fitted(table, _common, [frequency], flo, lines, baseband, window)[frequency]]
 
 
 def supply_power(table, vdd):

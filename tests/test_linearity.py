@@ -12,22 +12,32 @@ import whole_circuit as circuit  # noqa: E402
 
 GAIN = 5.0
 EMFS = {level: float(f"{linearity.source_emf(dbm):.6g}") for level, dbm in (("lower", -30), ("upper", -24))}
+STOP = linearity.WINDOW[1]
 
 
-def record(emf, cubics, pole_hz=None, stop=circuit.STOP):
-    """IF pins of five paths driven by two tones of available amplitude emf/2 at 20 and 30 MHz through
-    y = GAIN x + cubic x^3, each output tone then scaled by a one-pole response."""
-    time = np.linspace(0, stop, round(stop / 5e-12) + 1)
+def record(emf, cubics, pole_hz=None, stop=STOP, square=0.0, flo=None, step=40e-12):
+    """IF pins of five paths driven by two tones of available amplitude emf/2 at 15 and 20 MHz through
+    y = GAIN x + square x^2 + cubic x^3, each output line then scaled by a one-pole response. With flo
+    given, the pins also carry a ripple of tens of mV at every k flo and k flo +- each tone."""
+    time = np.linspace(0, stop, round(stop / step) + 1)
     amplitude = emf / 2
+    low, high = linearity.TONES
     table = {"time": time, "i(vsup)": np.zeros_like(time)}
     for p, cubic in enumerate(cubics):
-        # the cubic's terms of two equal tones, by frequency in multiples of f_if
-        terms = {1: 0.75 * cubic * amplitude ** 3, 4: 0.75 * cubic * amplitude ** 3,
-                 2: GAIN * amplitude + 2.25 * cubic * amplitude ** 3, 3: GAIN * amplitude + 2.25 * cubic * amplitude ** 3}
+        # the polynomial's terms of two equal tones, by frequency in multiples of 5 MHz
+        tone = GAIN * amplitude + 2.25 * cubic * amplitude ** 3
+        terms = {2 * low - high: 0.75 * cubic * amplitude ** 3, 2 * high - low: 0.75 * cubic * amplitude ** 3,
+                 low: tone, high: tone, high - low: square * amplitude ** 2, low + high: square * amplitude ** 2,
+                 2 * low: 0.5 * square * amplitude ** 2, 2 * high: 0.5 * square * amplitude ** 2}
         output = np.zeros_like(time)
         for n, value in terms.items():
-            response = 1 if pole_hz is None else 1 / math.sqrt(1 + (n * circuit.FIF / pole_hz) ** 2)
-            output += value * response * np.cos(2 * math.pi * n * circuit.FIF * time)
+            frequency = n * linearity.BIN
+            response = 1 if pole_hz is None else 1 / math.sqrt(1 + (frequency / pole_hz) ** 2)
+            output += value * response * np.cos(2 * math.pi * frequency * time)
+        if flo is not None:
+            for k in range(1, circuit.LO_HARMONICS + 1):
+                for line in (k * flo, *(k * flo + sign * n * linearity.BIN for n in (low, high) for sign in (-1, 1))):
+                    output += 0.03 / k * np.cos(2 * math.pi * line * time + k + p)
         table[f"v(if_p{p})"] = 0.2 + output / 2
         table[f"v(if_n{p})"] = 0.2 - output / 2
     return table
@@ -60,10 +70,38 @@ def test_known_cubic_gives_its_iip3_and_a_slope_of_3():
     assert found["p_in_upper_dbm"] - found["p_in_lower_dbm"] == pytest.approx(6, abs=1e-3)
 
 
+def test_gain_change_between_levels_has_its_size_and_sign():
+    amplitudes = {level: emf / 2 for level, emf in EMFS.items()}
+    found = linearity.figures({level: record(emf, [-20.0] * circuit.PATHS) for level, emf in EMFS.items()}, EMFS)
+    expected = 20 * math.log10((GAIN - 2.25 * 20 * amplitudes["upper"] ** 2) / (GAIN - 2.25 * 20 * amplitudes["lower"] ** 2))
+    assert expected < -0.01
+    assert found["gain_change_db"] == pytest.approx(expected, rel=0.02)
+    found = linearity.figures({level: record(emf, [20.0] * circuit.PATHS) for level, emf in EMFS.items()}, EMFS)
+    assert found["gain_change_db"] == pytest.approx(-expected, rel=0.03)
+
+
+def test_a_second_order_term_leaves_the_product_alone():
+    # tones at f_LO + 20 and + 30 MHz put f2 - f1 on the product's IF; this plan keeps it off
+    found = linearity.figures({level: record(emf, [-20.0] * circuit.PATHS, square=30.0) for level, emf in EMFS.items()}, EMFS)
+    assert found["iip3_dbm"] == pytest.approx(expected_iip3_dbm(-20.0), abs=0.02)
+    assert found["im3_slope"] == pytest.approx(3, abs=1e-3)
+
+
+def test_iip3_holds_at_an_lo_off_the_grid():
+    flo = 169.4e6
+    tables = {level: record(emf, [-20.0] * circuit.PATHS, flo=flo) for level, emf in EMFS.items()}
+    found = linearity.figures(tables, EMFS, flo)
+    assert found["iip3_dbm"] == pytest.approx(expected_iip3_dbm(-20.0), abs=0.02)
+    assert found["im3_slope"] == pytest.approx(3, abs=1e-3)
+    # the same tables read as if the LO were 200 MHz leave the ripple in the product
+    with pytest.raises(AssertionError):
+        assert linearity.figures(tables, EMFS, 200e6)["im3_slope"] == pytest.approx(3, abs=0.1)
+
+
 def test_gain_at_the_product_follows_a_pole():
     pole = 25e6
     found = linearity.figures({level: record(emf, [-20.0] * circuit.PATHS, pole) for level, emf in EMFS.items()}, EMFS)
-    at_product = 20 * math.log10(GAIN / math.sqrt(1 + (circuit.FIF / pole) ** 2))
+    at_product = 20 * math.log10(GAIN / math.sqrt(1 + (10e6 / pole) ** 2))
     assert found["cg_10mhz_db"] == pytest.approx(at_product, abs=0.01)
     assert found["cg_20mhz_path0_db"] < found["cg_10mhz_db"] - 1
     # the product and its gain fall together, so the input-referred figure holds
@@ -111,18 +149,46 @@ def test_tables_are_read_and_a_missing_or_garbled_one_fails(tmp_path):
 
 
 def test_a_run_short_of_the_window_fails():
-    tables = {level: record(emf, [-20.0] * circuit.PATHS, stop=100e-9) for level, emf in EMFS.items()}
+    tables = {level: record(emf, [-20.0] * circuit.PATHS, stop=circuit.STOP) for level, emf in EMFS.items()}
     with pytest.raises(circuit.phasor.PhasorError):
         linearity.figures(tables, EMFS)
 
 
 def test_decks_carry_both_tones_behind_the_test_circuit(tmp_path):
-    sources = {"ftone": "{flo + 2*fif}", "rf_emf2": 0.04, "ftone2": "{flo + 3*fif}"}
+    sources = {"ftone": "{flo + 1.5*fif}", "rf_emf2": 0.04, "ftone2": "{flo + 2*fif}"}
     deck = circuit.receiver_deck(tmp_path, "upper", "two tones", "/kit/header.spice", "/cells/netlist.spice", 1, 0.04,
-                                 16, 8, 0.2, sources=sources).read_text().splitlines()
-    circuit_line = deck.index(f'.include "{circuit.ROOT}/benches/receiver_circuit.sp"')
-    assert deck[circuit_line - 1] == ".param tone=1 rf_emf=0.04 gr_code=16 cs_code=8 fclk=1e+09"
-    assert deck[circuit_line + 1] == ".param ftone={flo + 2*fif} rf_emf2=0.04 ftone2={flo + 3*fif}"
-    assert deck[circuit_line + 2].startswith(".nodeset v(if_p0)=0.2 ")
+                                 16, 8, 0.2, sources=sources, stop=linearity.WINDOW[1])
+    lines = deck.read_text().splitlines()
+    circuit_line = lines.index(f'.include "{circuit.ROOT}/benches/receiver_circuit.sp"')
+    assert lines[circuit_line - 1] == ".param tone=1 rf_emf=0.04 gr_code=16 cs_code=8 fclk=1e+09"
+    assert lines[circuit_line + 1] == ".param ftone={flo + 1.5*fif} rf_emf2=0.04 ftone2={flo + 2*fif}"
+    assert lines[circuit_line + 2].startswith(".nodeset v(if_p0)=0.2 ")
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 5p 260n 0 20p"]
     plain = circuit.write_deck(tmp_path, "tone1", "/kit/header.spice", "/cells/netlist.spice", 1, 16, 8, 0.2).read_text()
     assert "rf_emf2" not in plain and plain.count(".param") == 1
+
+
+def test_receiver_phasors_take_the_runs_lo(monkeypatch):
+    flo, residue = 169.4e6, 2e-4 * np.exp(0.7j)
+    time = np.linspace(0, circuit.STOP, round(circuit.STOP / 20e-12) + 1)
+    differential = np.real(residue * np.exp(2j * math.pi * circuit.FIF * time))
+    common = 0.2 + 1e-3 * np.cos(2 * math.pi * (flo + circuit.FIF) * time)
+    for k in range(1, circuit.LO_HARMONICS + 1):
+        for line in (k * flo - circuit.FIF, k * flo, k * flo + circuit.FIF):
+            differential += 0.03 / k * np.cos(2 * math.pi * line * time + k)
+            common += 0.01 / k * np.cos(2 * math.pi * line * time - k)
+    table = {"time": time}
+    for p in range(circuit.PATHS):
+        table[f"v(if_p{p})"], table[f"v(if_n{p})"] = common + differential / 2, common - differential / 2
+
+    monkeypatch.setenv("SIGNOFF_FLO", f"{flo}")
+    for value in circuit.if_phasors(table):
+        assert abs(value - residue) < 1e-3 * abs(residue)
+    assert circuit.common_mode(table, flo + circuit.FIF) == pytest.approx([abs(1e-3 + 0.01 * np.exp(-1j))] * circuit.PATHS, rel=1e-3)
+    monkeypatch.delenv("SIGNOFF_FLO")
+    assert all(abs(value - residue) > 0.1 * abs(residue) for value in circuit.if_phasors(table))
+    with pytest.raises(circuit.phasor.PhasorError):
+        circuit.if_phasors(table, flo=flo, window=(20e-9, 70e-9))
+    monkeypatch.setenv("SIGNOFF_FLO", "fast")
+    with pytest.raises(circuit.phasor.PhasorError):
+        circuit.if_phasors(table)
