@@ -10,6 +10,8 @@ import subprocess
 import sys
 import time
 
+import numpy
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -115,6 +117,12 @@ def front_end_deck(header, netlist, vdd, runs, flo):
     for side, node in SIDE_NODES.items():
         lines += [f"alter iout_{side} ac = 1", "ac lin 1 1 1", f"let r_re = real(v({node}))", f"let r_im = imag(v({node}))",
                   f"wrdata rout_{side}.txt r_re r_im", "destroy", f"alter iout_{side} ac = 0"]
+
+    # impedance at each tone with the loads on, every node recorded for the couplings between sides
+    points, first, last = sweep(flo)
+    for side in SIDE_NODES:
+        lines += [f"alter iout_{side} ac = 1", f"ac lin {points} {first!r} {last!r}", *complex_table(f"zout_{side}.txt"),
+                  f"alter iout_{side} ac = 0"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -146,9 +154,13 @@ def front_end_bench(folder, header, netlist, vdd, flo=F_LO):
         r_out[side] = abs(complex(table["r_re"][0], table["r_im"][0]))
         if not r_out[side] > 0:
             raise BenchError(f"the output resistance of side {side} is {r_out[side]:g} ohm")
+    admittances = side_admittances(folder, tones)
 
     values = {"f_if": F_IF, "gr_nominal": GR_NOMINAL, "cs_nominal": CS_NOMINAL}
-    values |= {f"r_out_{side}": r_out[side] for side in SIDE_NODES}
+    for n, matrix in zip(params.TONES, admittances):
+        for row, first in enumerate(SIDE_NODES):
+            for column, second in enumerate(SIDE_NODES):
+                values |= complex_entries(f"y_{first}_{second}_h{n}", matrix[row][column])
     for index, n in enumerate(params.TONES):
         for side, node in SIDE_NODES.items():
             for code in range(params.CS_CODES):
@@ -157,7 +169,7 @@ def front_end_bench(folder, header, netlist, vdd, flo=F_LO):
             for code in range(params.GR_CODES):
                 values |= complex_entries(f"v_b{side}_h{n}_gr{code}", at_tones[f"gr{code}"][index][f"b_{side}"])
     write_params(folder / "front_end.params", values, params.front_end_names(), "front end")
-    return front_end_figures(at_tones, tones, r_out) | {"run_seconds": seconds}
+    return front_end_figures(at_tones, tones, r_out) | admittance_figures(admittances, tones) | {"run_seconds": seconds}
 
 
 def front_end_figures(at_tones, tones, r_out):
@@ -181,6 +193,32 @@ def front_end_figures(at_tones, tones, r_out):
     figures |= {f"lna_cm_db_cs{code}": value for code, value in enumerate(common)}
     figures["lna_cm_least_db"], figures["lna_cm_least_code"] = front_end.least(common)
     return figures | {f"r_out_{side}_ohm": r_out[side] for side in SIDE_NODES}
+
+
+def side_admittances(folder, tones):
+    """The six sides' admittance matrix at each tone, the bench's loads on, from one current into each side in turn."""
+    columns = ["frequency"] + [f"{node}_{part}" for node in NODES for part in ("re", "im")]
+    impedances = numpy.zeros((len(tones), len(SIDE_NODES), len(SIDE_NODES)), dtype=complex)
+    for column, side in enumerate(SIDE_NODES):
+        table = waves.read(pathlib.Path(folder) / f"zout_{side}.txt", columns)
+        for index, row in enumerate(front_end.rows_at(table["frequency"], tones)):
+            for place, node in enumerate(SIDE_NODES.values()):
+                impedances[index, place, column] = complex(table[f"{node}_re"][row], table[f"{node}_im"][row])
+    return [front_end.admittance_matrix(matrix) for matrix in impedances]
+
+
+def admittance_figures(admittances, tones):
+    """Each side's parallel resistance and capacitance at each tone, and the largest coupling from another side
+    relative to its own conductance."""
+    figures = {}
+    for n, tone, matrix in zip(params.TONES, tones, admittances):
+        for index, side in enumerate(SIDE_NODES):
+            own = matrix[index][index]
+            figures[f"r_node_{side}_h{n}_ohm"] = 1 / own.real
+            figures[f"c_node_{side}_h{n}_ff"] = own.imag / (2 * math.pi * tone) * 1e15
+            others = [abs(matrix[index][other]) for other in range(len(SIDE_NODES)) if other != index]
+            figures[f"coupling_{side}_h{n}_pct"] = 100 * max(others) / own.real
+    return figures
 
 
 # phase edges

@@ -18,9 +18,9 @@ from whole_circuit import phasor  # noqa: E402
 TONES = (1, 3, 5, 7)
 
 
-def transistor_figures(tables, vdd):
+def transistor_figures(tables, vdd, flo):
     available = circuit.RF_EMF / 2
-    outputs = {tone: circuit.if_phasors(table) for tone, table in tables.items()}
+    outputs = {tone: circuit.if_phasors(table, flo=flo) for tone, table in tables.items()}
     gains = [phasor.conversion_gain_db(value, available) for value in outputs[1]]
     found = {"cg_db": phasor.worst(gains)[0]}
     found |= {f"cg_path{p}_db": gain for p, gain in enumerate(gains)}
@@ -30,6 +30,14 @@ def transistor_figures(tables, vdd):
         found |= {f"hrr{tone}_path{p}_db": value for p, value in enumerate(rejections)}
     found["power_mw"] = circuit.supply_power(tables[1], vdd) * 1e3
     return found
+
+
+def model_errors(model, transistors):
+    """Absolute differences of the model's trimmed worst-path HRR from the transistors', and the largest of them."""
+    errors = {f"model_hrr{tone}_error_db": abs(model[f"hrr{tone}_trimmed_db"] - transistors[f"hrr{tone}_db"])
+              for tone in TONES[1:]}
+    errors["model_hrr_error_db"] = max(errors.values())
+    return errors
 
 
 def main():
@@ -43,7 +51,7 @@ def main():
         decks = {f"tone{tone}": circuit.write_deck(folder, f"tone{tone}", header, cells, tone, gr_code, cs_code, level, flo)
                  for tone in TONES}
         minutes = circuit.run_side_by_side(folder, decks)
-        found = transistor_figures({tone: circuit.read(folder, f"tone{tone}") for tone in TONES}, vdd)
+        found = transistor_figures({tone: circuit.read(folder, f"tone{tone}") for tone in TONES}, vdd, flo)
     except (trim.TrimError, circuit.RunError, circuit.waves.WaveError, phasor.PhasorError) as error:
         sys.exit(f"{bench}: {error}")
 
@@ -53,6 +61,9 @@ def main():
         found[f"model_{name}_untrimmed_db"] = model[f"{name}_untrimmed_db"]
         found[f"model_{name}_db"] = model[f"{name}_trimmed_db"]
     found["model_cg_error_db"] = abs(model["cg_trimmed_db"] - found["cg_db"])
+    found |= model_errors(model, found)
+    for p in range(circuit.PATHS):
+        found |= {f"model_hrr{tone}_path{p}_db": model[f"hrr{tone}_path{p}_trimmed_db"] for tone in TONES[1:]}
     found["mos_devices"] = devices
     found |= {f"run_minutes_{name}": value for name, value in minutes.items()}
     blocks.print_figures(bench, found)

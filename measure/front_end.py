@@ -64,3 +64,16 @@ def least(values):
         raise FrontEndError("no values, or one is not finite")
     smallest = min(values)
     return smallest, values.index(smallest)
+
+
+def admittance_matrix(impedances):
+    """Admittance matrix of an n-port from its impedance matrix, whose element [row][column] is the voltage at
+    row per ampere into column."""
+    matrix = np.asarray(impedances, dtype=complex)
+    if matrix.ndim != 2 or matrix.shape[0] != matrix.shape[1] or matrix.shape[0] == 0:
+        raise FrontEndError(f"an impedance matrix must be square, not of shape {matrix.shape}")
+    if not np.all(np.isfinite(matrix)):
+        raise FrontEndError("the impedance matrix holds a value that is not finite")
+    if np.linalg.cond(matrix) > 1e12:
+        raise FrontEndError("the impedance matrix is singular")
+    return np.linalg.inv(matrix)

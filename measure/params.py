@@ -64,9 +64,15 @@ def edge_names():
     return ["f_lo"] + [f"rise{k}" for k in range(PHASES)] + [f"fall{k}" for k in range(PHASES)]
 
 
+def admittance_names():
+    """The branch sides' admittance matrix at each tone, y_ROW_COLUMN_hN, current into ROW per volt on COLUMN."""
+    sides = [f"{x}{s}" for x in BRANCHES for s in SIDES]
+    return [f"y_{row}_{column}_h{n}_{part}" for n in TONES for row in sides for column in sides for part in ("re", "im")]
+
+
 def front_end_names():
     names = ["f_if", "gr_nominal", "cs_nominal"]
-    names += [f"r_out_{x}{s}" for x in BRANCHES for s in SIDES]
+    names += admittance_names()
     for x in BRANCHES:
         for s in SIDES:
             for n in TONES:

@@ -1,5 +1,5 @@
 module parameter_file;
-  localparam int MOST = 1600, SLOTS = 4096;
+  localparam int MOST = 2048, SLOTS = 4096;
 
   string names [0:MOST-1];
   real values [0:MOST-1];
@@ -40,6 +40,7 @@ module parameter_file;
   task automatic add_all_names();
     string branches = "abc";
     string sides = "pn";
+    string side_names [0:5] = '{"ap", "an", "bp", "bn", "cp", "cn"};
     int tones [0:3] = '{1, 3, 5, 7};
     string nodes [0:15] = '{"if_p0", "if_n0", "if_p1", "if_n1", "if_p2", "if_n2", "if_p3", "if_n3", "if_p4", "if_n4",
                             "a_p", "a_n", "b_p", "b_n", "c_p", "c_n"};
@@ -59,9 +60,13 @@ module parameter_file;
       add_name($sformatf("rise%0d", k));
       add_name($sformatf("fall%0d", k));
     end
-    for (int x = 0; x < 3; x++)
-      for (int s = 0; s < 2; s++)
-        add_name($sformatf("r_out_%s%s", branches.substr(x, x), sides.substr(s, s)));
+    // admittance among the six branch sides at each tone, with the front-end bench's loads on
+    for (int n = 0; n < 4; n++)
+      for (int row = 0; row < 6; row++)
+        for (int column = 0; column < 6; column++) begin
+          add_name($sformatf("y_%s_%s_h%0d_re", side_names[row], side_names[column], tones[n]));
+          add_name($sformatf("y_%s_%s_h%0d_im", side_names[row], side_names[column], tones[n]));
+        end
 
     // one resistance a connection and a zero slot, the zero slot's path having no connection in that phase
     for (int k = 0; k < 10; k++) begin

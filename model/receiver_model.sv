@@ -1,5 +1,6 @@
 module receiver_model;
   localparam int PATHS = 5, PHASES = 10, SIDES = 6, NODES = 16, TONES = 4, GR_CODES = 32, CS_CODES = 16;
+  localparam real PI = 3.14159265358979323846;
 
   parameter_file parameters();
   switch_network network();
@@ -13,6 +14,7 @@ module receiver_model;
   real worst_gain;
   real if_transfer_re [0:TONES*PATHS*SIDES-1], if_transfer_im [0:TONES*PATHS*SIDES-1];
   real common_transfer_re [0:TONES*PATHS*SIDES-1], common_transfer_im [0:TONES*PATHS*SIDES-1];
+  real admittance_re [0:TONES*SIDES*SIDES-1], admittance_im [0:TONES*SIDES*SIDES-1];
   real if_re [0:PATHS-1], if_im [0:PATHS-1], common_amplitude [0:PATHS-1];
 
   // the simulator has no wall clock, so the run time comes from the kernel's uptime
@@ -63,10 +65,24 @@ module receiver_model;
     return word.atoreal();
   endfunction
 
-  // responses to one volt at each branch side in turn, the network being linear in its six sources
+  // responses to one ampere into each branch side in turn, the network being linear in its six sources
+  // Each tone gets its own step matrices from the sides' admittance at that tone. The LNA couples b_n to a_n
+  // and c_n with a pole of its own (about 130 fF at f_lo and 47 fF at 7 f_lo at tt), so one fit over the tones
+  // cannot hold.
   task automatic measure_transfers();
     int entry;
-    for (int n = 0; n < TONES; n++)
+    real omega;
+    for (int n = 0; n < TONES; n++) begin
+      omega = 2.0 * PI * (tone_of[n] * f_lo + f_if);
+      for (int row = 0; row < SIDES; row++)
+        for (int column = 0; column < SIDES; column++) begin
+          entry = (n * SIDES + row) * SIDES + column;
+          admittance_re[entry] = parameters.get($sformatf("y_%s_%s_h%0d_re", side_name[row], side_name[column], tone_of[n]));
+          admittance_im[entry] = parameters.get($sformatf("y_%s_%s_h%0d_im", side_name[row], side_name[column], tone_of[n]));
+          network.set_side(row, column, admittance_re[entry] - (row == column ? network.bench_load(row) : 0.0),
+                           admittance_im[entry] / omega);
+        end
+      network.prepare();
       for (int s = 0; s < SIDES; s++) begin
         for (int other = 0; other < SIDES; other++)
           network.set_source(other, other == s ? 1.0 : 0.0, 0.0);
@@ -79,11 +95,14 @@ module receiver_model;
           common_transfer_im[entry] = network.common_im[p];
         end
       end
+    end
   endtask
 
-  // loaded branch voltages at the codes, branch b scaled by its gr column, then made thevenin
+  // loaded branch voltages at the codes, branch b scaled by its gr column, then the currents that give them
   task automatic respond(input int tone, input int gr, input int cs);
     real loaded_re, loaded_im, ratio_re, ratio_im, nominal_re, nominal_im, scaled_re, scaled_im, size;
+    real voltage_re [0:SIDES-1];
+    real voltage_im [0:SIDES-1];
     real source_re [0:SIDES-1];
     real source_im [0:SIDES-1];
     real common_sum_re, common_sum_im;
@@ -109,8 +128,17 @@ module receiver_model;
         loaded_im = loaded_re * scaled_im + loaded_im * scaled_re;
         loaded_re = ratio_re;
       end
-      source_re[s] = loaded_re * network.thevenin_factor(s);
-      source_im[s] = loaded_im * network.thevenin_factor(s);
+      voltage_re[s] = loaded_re;
+      voltage_im[s] = loaded_im;
+    end
+    for (int row = 0; row < SIDES; row++) begin
+      source_re[row] = 0;
+      source_im[row] = 0;
+      for (int column = 0; column < SIDES; column++) begin
+        entry = (n * SIDES + row) * SIDES + column;
+        source_re[row] += admittance_re[entry] * voltage_re[column] - admittance_im[entry] * voltage_im[column];
+        source_im[row] += admittance_re[entry] * voltage_im[column] + admittance_im[entry] * voltage_re[column];
+      end
     end
 
     for (int p = 0; p < PATHS; p++) begin
@@ -205,8 +233,6 @@ module receiver_model;
   task automatic load_network();
     string plate_side;
     network.set_network(parameters.get("r_conn"), parameters.get("r_pair"), f_lo, f_if, step_argument());
-    for (int s = 0; s < SIDES; s++)
-      network.set_output_resistance(s, parameters.get({"r_out_", side_name[s]}));
     for (int k = 0; k < PHASES; k++) begin
       network.set_edges(k, parameters.get($sformatf("rise%0d", k)), parameters.get($sformatf("fall%0d", k)));
       network.set_zero_slot(k, parameters.get($sformatf("r_zero_%0d", k)));
@@ -250,7 +276,6 @@ module receiver_model;
     gr_nominal = parameters.get_code("gr_nominal", GR_CODES - 1);
     cs_nominal = parameters.get_code("cs_nominal", CS_CODES - 1);
     load_network();
-    network.prepare();
     measure_transfers();
 
     // gain ratio by the IF residue of a tone at 3 f_lo + f_if, then the cs word by the common mode at f_lo + f_if

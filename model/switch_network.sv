@@ -6,9 +6,9 @@ module switch_network;
   // circuit, plates 2p and 2p + 1 of path p, then branch sides ap an bp bn cp cn
   real r_conn, r_pair;
   real period, if_frequency, step_limit;
-  real r_out [0:SIDES-1];
+  real side_conductance [0:SIDES*SIDES-1], side_capacitance [0:SIDES*SIDES-1];
   real r_link [0:PHASES*PLATES-1], r_zero_slot [0:PHASES-1];
-  real capacitance [0:NODES*NODES-1];
+  real capacitance [0:NODES*NODES-1], node_capacitance [0:NODES*NODES-1];
   real rise [0:PHASES-1], fall [0:PHASES-1];
 
   // one segment between two edges
@@ -19,7 +19,7 @@ module switch_network;
   real drive_matrix [0:MOST_SEGMENTS*NODES*SIDES-1];
   real monodromy [0:NODES*NODES-1];
 
-  // thevenin sources and results
+  // norton currents into the sides, and results
   real source_re [0:SIDES-1], source_im [0:SIDES-1];
   real if_re [0:PATHS-1], if_im [0:PATHS-1];
   real common_re [0:PATHS-1], common_im [0:PATHS-1];
@@ -68,8 +68,10 @@ module switch_network;
     end
   endtask
 
-  task automatic set_output_resistance(input int side, input real resistance);
-    r_out[side] = resistance;
+  // the sides' own admittance, current into row per volt on column, without the connections
+  task automatic set_side(input int row, input int column, input real conductance, input real farads);
+    side_conductance[row * SIDES + column] = conductance;
+    side_capacitance[row * SIDES + column] = farads;
   endtask
 
   task automatic set_edges(input int phase, input real rise_time, input real fall_time);
@@ -77,16 +79,15 @@ module switch_network;
     fall[phase] = fall_time;
   endtask
 
-  task automatic set_source(input int side, input real thevenin_re, input real thevenin_im);
-    source_re[side] = thevenin_re;
-    source_im[side] = thevenin_im;
+  task automatic set_source(input int side, input real current_re, input real current_im);
+    source_re[side] = current_re;
+    source_im[side] = current_im;
   endtask
 
-  // open-circuit over loaded voltage, B serving two paths and so seeing half a connection
-  // The front-end bench loads each side with copies of one connection, so the load is the mean connection.
-  function automatic real thevenin_factor(input int side);
-    real load = (side == 2 || side == 3) ? r_conn / 2.0 : r_conn;
-    return 1.0 + r_out[side] / load;
+  // conductance of the front-end bench's load on a side, B serving two paths and so seeing two connections
+  // The bench loads each side with copies of one connection, so the load is the mean connection.
+  function automatic real bench_load(input int side);
+    return (side == 2 || side == 3) ? 2.0 / r_conn : 1.0 / r_conn;
   endfunction
 
   function automatic real magnitude(input real value);
@@ -121,8 +122,9 @@ module switch_network;
     if (!(step_limit > 0))
       $fatal(1, "switch_network: the step %g must be positive", step_limit);
     for (int side = 0; side < SIDES; side++)
-      if (!(r_out[side] > 0))
-        $fatal(1, "switch_network: output resistance %0d is %g, not positive", side, r_out[side]);
+      if (!(side_conductance[side * SIDES + side] > 0))
+        $fatal(1, "switch_network: side %0d has %g S of its own, not a positive conductance", side,
+               side_conductance[side * SIDES + side]);
     for (int k = 0; k < PHASES; k++)
       if (!(fall[k] > rise[k] && fall[k] - rise[k] < period))
         $fatal(1, "switch_network: phase %0d rises at %g s and falls at %g s, not within one LO period after",
@@ -199,10 +201,11 @@ module switch_network;
             7, 8: connect(k, 1, p, 1);
           endcase
 
-    // each side behind its thevenin source
-    for (int side = 0; side < SIDES; side++) begin
-      conductance[(PLATES + side) * NODES + PLATES + side] += 1.0 / r_out[side];
-      drive[(PLATES + side) * SIDES + side] = 1.0 / r_out[side];
+    // each side's own admittance, its norton current driven in
+    for (int row = 0; row < SIDES; row++) begin
+      for (int column = 0; column < SIDES; column++)
+        conductance[(PLATES + row) * NODES + PLATES + column] += side_conductance[row * SIDES + column];
+      drive[(PLATES + row) * SIDES + row] = 1.0;
     end
   endtask
 
@@ -216,7 +219,7 @@ module switch_network;
     build_network(conducting[segment]);
     for (int i = 0; i < NODES; i++) begin
       for (int j = 0; j < NODES; j++) begin
-        charge = capacitance[i * NODES + j] / h;
+        charge = node_capacitance[i * NODES + j] / h;
         augmented[i * WIDTH + j] = conductance[i * NODES + j] / 2.0 + charge;
         augmented[i * WIDTH + NODES + j] = -conductance[i * NODES + j] / 2.0 + charge;
       end
@@ -256,8 +259,14 @@ module switch_network;
     end
   endtask
 
+  // step matrices and monodromy for the sides' admittance in use
   task automatic prepare();
     check_circuit();
+    for (int i = 0; i < NODES * NODES; i++)
+      node_capacitance[i] = capacitance[i];
+    for (int row = 0; row < SIDES; row++)
+      for (int column = 0; column < SIDES; column++)
+        node_capacitance[(PLATES + row) * NODES + PLATES + column] += side_capacitance[row * SIDES + column];
     split_period();
     for (int s = 0; s < segments; s++)
       build_step(s);

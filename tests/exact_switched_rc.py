@@ -1,7 +1,7 @@
 """Exact periodic steady state of the switched path network, from the eigenvectors of each segment, with no time step.
 
-All sixteen nodes stay in a full nodal matrix. A node without capacitance is removed numerically, the rest are
-turned into independent modes by the Cholesky factor of their capacitance matrix.
+All sixteen nodes stay in a full nodal matrix. A node without capacitance is removed numerically, and the rest
+are solved in the eigenvectors of C^-1 G, which need not be symmetric because the branch sides couple one way.
 """
 
 import math
@@ -41,8 +41,20 @@ def capacitance_matrix(values):
     return matrix
 
 
-def node_equations(values, mask):
-    """conductance and drive of the sixteen nodes, G x = drive v at rest, with phases mask closed."""
+def bench_load(values):
+    """Conductance of the front-end bench's connections on each side, two on B."""
+    return np.diag([(2 if name[0] == "b" else 1) / values["r_conn"] for name in SIDES])
+
+
+def side_admittance(values, tone):
+    """The sides' admittance matrix at the tone, with the bench's loads on."""
+    return np.array([[values[f"y_{row}_{column}_h{tone}_re"] + 1j * values[f"y_{row}_{column}_h{tone}_im"]
+                      for column in SIDES] for row in SIDES])
+
+
+def node_equations(values, mask, sides):
+    """conductance and drive of the sixteen nodes, G x = drive i at rest, with phases mask closed and the sides'
+    own conductance matrix."""
     matrix = np.zeros((16, 16))
     sources = np.zeros((16, 6))
 
@@ -65,17 +77,18 @@ def node_equations(values, mask):
                 branch, crossed = CONNECTION[index]
                 resistor(10 + 2 * branch + crossed, 2 * p, values[f"r_conn_{k}_{p}p"])
                 resistor(10 + 2 * branch + (not crossed), 2 * p + 1, values[f"r_conn_{k}_{p}n"])
-    for side, name in enumerate(SIDES):
-        conductance = 1 / values[f"r_out_{name}"]
-        matrix[10 + side, 10 + side] += conductance
-        sources[10 + side, side] = conductance
+    matrix[10:, 10:] += sides
+    sources[10:, :] = np.eye(6)
     return matrix, sources
 
 
-def reduced(values, mask):
+def reduced(values, mask, tone):
     """conductance, drive and capacitance of the nodes that hold charge, the others solved away."""
+    own = side_admittance(values, tone) - bench_load(values)
+    omega = 2 * math.pi * (tone * values["f_lo"] + values["f_if"])
     capacitance = capacitance_matrix(values)
-    matrix, sources = node_equations(values, mask)
+    capacitance[10:, 10:] += own.imag / omega
+    matrix, sources = node_equations(values, mask, own.real)
     kept = [node for node in range(16) if np.any(capacitance[node] != 0)]
     gone = [node for node in range(16) if node not in kept]
     conductance, drive = matrix[np.ix_(kept, kept)], sources[kept]
@@ -98,18 +111,17 @@ def segments(values):
             yield start, stop - start, mask
 
 
-def thevenin(values, tone, gr, cs):
+def norton(values, tone, gr, cs):
     nominal = int(values["gr_nominal"])
-    sources = np.zeros(6, complex)
+    voltages = np.zeros(6, complex)
     for side, name in enumerate(SIDES):
         def phasor(key):
             return values[f"v_{name}_h{tone}_{key}_re"] + 1j * values[f"v_{name}_h{tone}_{key}_im"]
         voltage = phasor(f"cs{cs}")
         if name[0] == "b":
             voltage *= phasor(f"gr{gr}") / phasor(f"gr{nominal}")
-        load = values["r_conn"] / (2 if name[0] == "b" else 1)
-        sources[side] = voltage * (1 + values[f"r_out_{name}"] / load)
-    return sources
+        voltages[side] = voltage
+    return side_admittance(values, tone) @ voltages
 
 
 def tone_response(values, tone, gr, cs):
@@ -117,29 +129,27 @@ def tone_response(values, tone, gr, cs):
     period = 1 / values["f_lo"]
     omega = 2 * math.pi * (tone * values["f_lo"] + values["f_if"])
     omega_if = 2 * math.pi * values["f_if"]
-    sources = thevenin(values, tone, gr, cs)
+    currents = norton(values, tone, gr, cs)
 
-    # modes y = L' x of c = L L', so L^-1 G L'^-1 is symmetric
-    # y(t) = forced e^(j w t) + Q e^(lambda (t - start)) Q' (y(start) - forced e^(j w start))
+    # x(t) = forced e^(j w t) + V e^(lambda (t - start)) V^-1 (x(start) - forced e^(j w start))
     pieces = []
     for start, length, mask in segments(values):
-        conductance, drive, capacitance, kept = reduced(values, mask)
-        factor = np.linalg.cholesky(capacitance)
-        inverse = np.linalg.inv(factor)
-        rates, vectors = np.linalg.eigh(-inverse @ conductance @ inverse.T)
+        conductance, drive, capacitance, kept = reduced(values, mask, tone)
+        rate_matrix = -np.linalg.solve(capacitance, conductance)
+        rates, vectors = np.linalg.eig(rate_matrix)
+        inverse = np.linalg.inv(vectors)
         size = len(kept)
-        forced = np.linalg.solve(1j * omega * np.eye(size) - inverse @ -conductance @ inverse.T, inverse @ drive @ sources)
-        pieces.append((start, length, rates, vectors, forced))
-    plates = np.linalg.inv(factor.T)[:10]
+        forced = np.linalg.solve(1j * omega * np.eye(size) - rate_matrix, np.linalg.solve(capacitance, drive @ currents))
+        pieces.append((start, length, rates, vectors, inverse, forced))
     if kept[:10] != list(range(10)):
         raise ValueError("a path plate has no capacitance")
 
     def propagate(state, piece, with_source=True):
-        start, length, rates, vectors, forced = piece
+        start, length, rates, vectors, inverse, forced = piece
         if not with_source:
-            return vectors @ (np.exp(rates * length) * (vectors.T @ state))
+            return vectors @ (np.exp(rates * length) * (inverse @ state))
         free = state - forced * np.exp(1j * omega * start)
-        return vectors @ (np.exp(rates * length) * (vectors.T @ free)) + forced * np.exp(1j * omega * (start + length))
+        return vectors @ (np.exp(rates * length) * (inverse @ free)) + forced * np.exp(1j * omega * (start + length))
 
     monodromy = np.eye(size, dtype=complex)
     for piece in pieces:
@@ -151,16 +161,16 @@ def tone_response(values, tone, gr, cs):
 
     integrals = {omega_if: np.zeros(size, complex), omega: np.zeros(size, complex)}
     for piece in pieces:
-        start, length, rates, vectors, forced = piece
+        start, length, rates, vectors, inverse, forced = piece
         free = state - forced * np.exp(1j * omega * start)
         for frequency, total in integrals.items():
             exponent = rates - 1j * frequency
-            total += np.exp(-1j * frequency * start) * (vectors @ ((np.exp(exponent * length) - 1) / exponent * (vectors.T @ free)))
+            total += np.exp(-1j * frequency * start) * (vectors @ ((np.exp(exponent * length) - 1) / exponent * (inverse @ free)))
             beat = omega - frequency
             total += forced * (length if beat == 0 else (np.exp(1j * beat * (start + length)) - np.exp(1j * beat * start)) / (1j * beat))
         state = propagate(state, piece)
 
-    at_if, at_tone = plates @ integrals[omega_if], plates @ integrals[omega]
+    at_if, at_tone = integrals[omega_if][:10], integrals[omega][:10]
     if_phasors = (at_if[0::2] - at_if[1::2]) / period
     common_phasors = (at_tone[0::2] + at_tone[1::2]) / 2 / period
     return if_phasors, common_phasors

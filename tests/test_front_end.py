@@ -1,5 +1,7 @@
 import cmath
+import importlib.util
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -72,3 +74,73 @@ def test_side_ratios_keep_each_side_apart():
 def test_side_ratios_fail_on_a_dead_side():
     with pytest.raises(front_end.FrontEndError, match="no output"):
         front_end.side_ratios({"a_p": 0.0, "a_n": -0.25, "b_p": 0.8, "b_n": -0.5})
+
+
+
+def test_admittance_of_a_coupled_two_port():
+    # 100 and 50 ohm sides with 10 ohm between them in common, seen as a y matrix
+    admittance = np.array([[1 / 100 + 1 / 400, -1 / 400], [-1 / 800 + 2e-3j, 1 / 50 + 1 / 800]])
+    impedance = np.linalg.inv(admittance)
+    assert front_end.admittance_matrix(impedance) == pytest.approx(admittance, rel=1e-12)
+    assert front_end.admittance_matrix(impedance.T) == pytest.approx(admittance.T, rel=1e-12)
+    assert front_end.admittance_matrix([[72.0 - 3.6j]])[0][0] == pytest.approx(1 / (72.0 - 3.6j), rel=1e-12)
+
+
+@pytest.mark.parametrize("impedance, message", [
+    ([[1.0, 2.0], [2.0, 4.0]], "singular"),
+    ([[1.0, 2.0, 3.0]], "square"),
+    ([], "square"),
+    ([[1.0, math.nan], [0.0, 1.0]], "not finite"),
+])
+def test_admittance_refuses_a_bad_matrix(impedance, message):
+    with pytest.raises(front_end.FrontEndError, match=message):
+        front_end.admittance_matrix(impedance)
+
+
+def blocks_bench():
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "blocks.py"
+    spec = importlib.util.spec_from_file_location("blocks", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_impedance_tables(folder, blocks, impedances, tones):
+    """One wrdata table a driven side, as the front-end bench writes them: every node at every tone."""
+    names = ["frequency"] + [f"{node}_{part}" for node in blocks.NODES for part in ("re", "im")]
+    sides = list(blocks.SIDE_NODES.values())
+    for column, side in enumerate(blocks.SIDE_NODES):
+        rows = []
+        for index, tone in enumerate(tones):
+            row = [tone]
+            for node in blocks.NODES:
+                value = impedances[index][sides.index(node), column] if node in sides else 0.5 + 0.1j
+                row += [value.real, value.imag]
+            rows.append(" ".join(f"{number:.15e}" for number in row))
+        (folder / f"zout_{side}.txt").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_side_admittances_keep_rows_and_columns(tmp_path):
+    blocks = blocks_bench()
+    tones = [210e6, 610e6, 1010e6, 1410e6]
+    rng = np.random.default_rng(7)
+    admittances = []
+    for index, tone in enumerate(tones):
+        coupling = (rng.normal(size=(6, 6)) + 1j * rng.normal(size=(6, 6))) * 1e-4
+        coupling[1, 3] = 6e-4 * (index + 1) + 2j * math.pi * tone * 80e-15
+        admittances.append(np.diag([0.014, 0.014, 0.029, 0.029, 0.014, 0.014]) + coupling)
+    write_impedance_tables(tmp_path, blocks, [np.linalg.inv(matrix) for matrix in admittances], tones)
+    found = blocks.side_admittances(tmp_path, tones)
+    for expected, matrix in zip(admittances, found):
+        assert matrix == pytest.approx(expected, rel=1e-9, abs=1e-12)
+    assert found[2][1, 3] == pytest.approx(1.8e-3 + 2j * math.pi * 1010e6 * 80e-15, rel=1e-9)
+    assert abs(found[2][3, 1] - found[2][1, 3]) > 1e-3
+
+
+def test_side_admittances_refuse_a_missing_table(tmp_path):
+    blocks = blocks_bench()
+    tones = [210e6, 610e6, 1010e6, 1410e6]
+    write_impedance_tables(tmp_path, blocks, [np.eye(6, dtype=complex) * 70] * 4, tones)
+    (tmp_path / "zout_bn.txt").unlink()
+    with pytest.raises(blocks.waves.WaveError, match="zout_bn.txt"):
+        blocks.side_admittances(tmp_path, tones)

@@ -24,6 +24,7 @@ RUNS = {
     "edges": ("edges", {"gr": 16, "cs": 8}),
     "wiring": ("wiring", {"gr": 16, "cs": 8}),
     "links": ("links", {"gr": 16, "cs": 8}),
+    "coupled": ("coupled", {"gr": 16, "cs": 8}),
     "realistic_half_step": ("realistic", {"gr": 16, "cs": 8, "step": 2.5e-12}),
     "swap_0_1": ("swap_0_1", {"gr": 16, "cs": 8}),
     "swap_2_7": ("swap_2_7", {"gr": 16, "cs": 8}),
@@ -108,7 +109,7 @@ def test_one_percent_gain_ratio_error(results):
     assert found["hrr3_trimmed_db"] == pytest.approx(rejection_db(slot_weights(0, b_scale=1.01 * (1 - 2 * 0.0045)), 3), abs=0.05)
 
 
-@pytest.mark.parametrize("name", ["realistic", "edges", "wiring", "links"])
+@pytest.mark.parametrize("name", ["realistic", "edges", "wiring", "links", "coupled"])
 def test_model_matches_the_exact_network(results, name):
     found = figures(results, name)
     values = exact_switched_rc.read(case(name))
@@ -213,7 +214,7 @@ def edited(tmp_path, old, new):
         ("c_wire_a_n_b_p 0\n", "c_wire_a_n_b_p -1e-15\n", "a capacitance of -1e-15 F between nodes 11 and 12"),
         ("r_conn_3_1p 250\n", "r_conn_3_1p 0\n", "the connection of phase 3 to plate 2 has 0 ohm"),
         ("r_zero_4 500\n", "r_zero_4 -500\n", "the zero slot of phase 4 has -500 ohm"),
-        ("r_out_bn 0.001\n", "r_out_bn 0\n", "output resistance 3 is 0, not positive"),
+        ("y_bn_bn_h3_re 1000.008\n", "y_bn_bn_h3_re 0.004\n", "side 3 has -0.004 S of its own, not a positive conductance"),
         ("c_pin 1e-12\n", "c_pin 1e-12\nc_pin 1e-12\n", "edited.params:5: c_pin repeated, first given at line 4"),
         ("r_conn 250\n", "r_conn 250ohm\n", "r_conn has the non-numeric value 250ohm"),
         ("f_if 10000000\n", "f_if ten\n", "f_if has the non-numeric value ten"),

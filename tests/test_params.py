@@ -55,14 +55,14 @@ def test_required_names_missing_or_unknown_fail(tmp_path):
 def test_required_set():
     names = params.required_names()
     assert len(names) == len(set(names))
-    assert len(names) == 3 + 6 + 3 * 2 * 4 * 16 * 2 + 2 * 4 * 32 * 2 + 21 + 4 + 80 + 10 + 16 + 16 * 15 // 2
-    for name in ["v_ap_h3_cs8_re", "v_cn_h7_cs15_im", "v_bp_h1_gr31_re", "v_bn_h5_gr0_im", "r_out_bn", "rise9",
-                 "fall0", "f_lo", "f_if", "gr_nominal", "cs_nominal", "r_conn", "c_path", "c_pin", "r_pair",
+    assert len(names) == 3 + 6 * 6 * 4 * 2 + 3 * 2 * 4 * 16 * 2 + 2 * 4 * 32 * 2 + 21 + 4 + 80 + 10 + 16 + 16 * 15 // 2
+    for name in ["v_ap_h3_cs8_re", "v_cn_h7_cs15_im", "v_bp_h1_gr31_re", "v_bn_h5_gr0_im", "y_ap_bn_h3_re", "y_cn_cn_h7_im",
+                 "rise9", "fall0", "f_lo", "f_if", "gr_nominal", "cs_nominal", "r_conn", "c_path", "c_pin", "r_pair",
                  "r_conn_0_1p", "r_conn_9_4n", "r_zero_0", "r_zero_9", "c_wire_if_p0_vss", "c_wire_c_n_vss",
                  "c_wire_if_p0_if_n0", "c_wire_b_n_c_n", "c_wire_if_n4_a_p"]:
         assert name in names
-    for name in ["v_ap_h3_gr8_re", "v_bp_h2_cs0_re", "v_ap_h1_cs16_re", "v_bp_h1_gr32_re", "rise10", "r_zero",
-                 "r_conn_0_0p", "r_conn_5_0n", "r_conn_1_3p", "r_zero_10", "c_wire_if_n0_if_p0", "c_wire_vss_a_p"]:
+    for name in ["v_ap_h3_gr8_re", "v_bp_h2_cs0_re", "v_ap_h1_cs16_re", "v_bp_h1_gr32_re", "rise10", "r_zero", "r_out_bn",
+                 "y_ap_bn_h2_re", "y_bn_ap_h3", "r_conn_0_0p", "r_conn_5_0n", "r_conn_1_3p", "r_zero_10", "c_wire_if_n0_if_p0", "c_wire_vss_a_p"]:
         assert name not in names
 
 

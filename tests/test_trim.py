@@ -121,3 +121,27 @@ def test_vertex_of_an_end_pick_fails():
     module = check_module()
     with pytest.raises(module.codes.CodeError, match="end code"):
         module.vertex_codes(31, 31, {30: 2e-3, 31: 1e-3}, {30: -50.0, 31: -52.0})
+
+
+def receiver_bench():
+    spec = importlib.util.spec_from_file_location("receiver", BENCHES / "receiver.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("model_hrr3, transistor_hrr3, hrr3_error, largest",
+                         [(48.7, 58.7, 10.0, 10.0), (58.7, 48.7, 10.0, 10.0), (57.7, 58.7, 1.0, 9.0)])
+def test_model_errors_are_absolute_and_the_largest_is_kept(model_hrr3, transistor_hrr3, hrr3_error, largest):
+    model = {"hrr3_trimmed_db": model_hrr3, "hrr5_trimmed_db": 62.4, "hrr7_trimmed_db": 68.2}
+    transistors = {"hrr3_db": transistor_hrr3, "hrr5_db": 63.8, "hrr7_db": 59.2}
+    errors = receiver_bench().model_errors(model, transistors)
+    assert errors["model_hrr3_error_db"] == pytest.approx(hrr3_error)
+    assert errors["model_hrr5_error_db"] == pytest.approx(1.4)
+    assert errors["model_hrr7_error_db"] == pytest.approx(9.0)
+    assert errors["model_hrr_error_db"] == pytest.approx(largest)
+
+
+def test_model_errors_need_every_figure():
+    with pytest.raises(KeyError):
+        receiver_bench().model_errors({"hrr3_trimmed_db": 50.0, "hrr5_trimmed_db": 60.0}, {"hrr3_db": 50.0, "hrr5_db": 60.0})

@@ -41,8 +41,22 @@ def wiring(bus=0.0):
     return values
 
 
-def entries(r_out=(IDEAL_R_OUT,) * 3, r_zero=500.0, gr_ideal=16, cs_zero=8, b_scale=1.0, swap=None, late_falls=None,
-            offset=1.7e-9, link_spread=0.0, bus=0.0):
+def side_admittance(frequency, r_conn, r_out, c_out, coupling):
+    """The sides' admittance with the bench's loads on: each side's own r_out and c_out, then coupling, a map of
+    (row, column) to a conductance and a capacitance added to that element."""
+    omega = 2 * math.pi * frequency
+    matrix = [[0j] * 6 for _ in range(6)]
+    for index in range(6):
+        branch = index // 2
+        load = (2 if branch == 1 else 1) / r_conn
+        matrix[index][index] = 1 / r_out[branch] + 1j * omega * c_out[branch] + load
+    for (row, column), (conductance, capacitance) in coupling.items():
+        matrix[row][column] += conductance + 1j * omega * capacitance
+    return matrix
+
+
+def entries(r_out=(IDEAL_R_OUT,) * 3, c_out=(0.0,) * 3, coupling=None, r_zero=500.0, gr_ideal=16, cs_zero=8, b_scale=1.0,
+            swap=None, late_falls=None, offset=1.7e-9, link_spread=0.0, bus=0.0):
     """Name -> value of one receiver: the weights 1, 1.618 and 1 at gr_ideal, the LNA common mode crossing zero at cs_zero.
 
     link_spread varies the connections and zero slots about r_conn and r_zero, bus scales the wiring (1 for about
@@ -70,9 +84,13 @@ def entries(r_out=(IDEAL_R_OUT,) * 3, r_zero=500.0, gr_ideal=16, cs_zero=8, b_sc
         values[f"rise{k}"] = rise
         values[f"fall{k}"] = fall
 
-    for branch, resistance in zip("abc", r_out):
-        for side in SIDES:
-            values[f"r_out_{branch}{side}"] = resistance
+    names = [branch + side for branch in "abc" for side in SIDES]
+    for tone in TONES:
+        matrix = side_admittance(tone * f_lo + f_if, r_conn, r_out, c_out, coupling or {})
+        for row, first in enumerate(names):
+            for column, second in enumerate(names):
+                values[f"y_{first}_{second}_h{tone}_re"] = matrix[row][column].real
+                values[f"y_{first}_{second}_h{tone}_im"] = matrix[row][column].imag
 
     def side_voltage(weight, sign, tone, cs):
         common = CS_STEP * SIDE_GAIN * (cs - cs_zero)
@@ -96,6 +114,10 @@ def entries(r_out=(IDEAL_R_OUT,) * 3, r_zero=500.0, gr_ideal=16, cs_zero=8, b_sc
     return values
 
 
+# couplings near the front end's: each side of A and C to its pair, and one way from b_n to a_n and c_n
+COUPLING = {(0, 1): (-0.7e-3, 10e-15), (1, 0): (-0.7e-3, 10e-15), (4, 5): (-0.7e-3, 10e-15), (5, 4): (-0.7e-3, 10e-15),
+            (1, 3): (0.3e-3, 80e-15), (5, 3): (0.3e-3, 80e-15), (3, 1): (0.1e-3, 60e-15), (2, 3): (-0.1e-3, 5e-15)}
+
 CASES = {
     "model_ideal": ({}, "ideal sources, weights and edges"),
     "model_realistic": ({"r_out": (100.0, 50.0, 100.0), "r_zero": 700.0}, "branch outputs of 100, 50 and 100 ohm"),
@@ -104,6 +126,9 @@ CASES = {
     "model_wiring": ({"r_out": (100.0, 50.0, 100.0), "r_zero": 700.0, "late_falls": {0: 30e-12, 4: -50e-12},
                       "link_spread": 0.01, "bus": 1.0},
                      "as model_edges, connections within 1 % of 250 ohm and 0.4 to 0.8 pF on each side"),
+    "model_coupled": ({"r_out": (100.0, 50.0, 100.0), "c_out": (0.45e-12, 1.0e-12, 0.45e-12), "r_zero": 700.0,
+                       "coupling": COUPLING, "late_falls": {0: 30e-12, 4: -50e-12}, "link_spread": 0.01, "bus": 1.0},
+                      "as model_wiring, with the sides' own capacitance and couplings between sides"),
     "model_links": ({"r_out": (100.0, 50.0, 100.0), "r_zero": 700.0, "link_spread": 0.01},
                     "branch outputs of 100, 50 and 100 ohm, connections within 1 % of 250 ohm, no wiring"),
     "model_ba_error": ({"b_scale": 1.01}, "B's voltages 1.01 times the ideal"),
