@@ -5,7 +5,7 @@ CORNER ?= tt
 # the kit's PCells need KLayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all test unit signoff layout layout_png extracted matching sim trim plots flow flow_image phases logic branches switch_ron array front_end edges connections crossings clean
+.PHONY: all test unit signoff layout layout_png extracted matching sim trim plots flow flow_image phases logic branches switch_ron array front_end edges connections crossings compression clean
 
 all: test
 
@@ -23,12 +23,15 @@ signoff: extracted
 
 layout:
 	$(LAYOUT_PYTHON) layout/switch_array.py build/layout/switch_array.gds
+	$(LAYOUT_PYTHON) layout/lna.py build/layout/lna.gds
 
-# Magic's netlist of the array, then the whole-circuit benches' copy with each switch's fingers merged
-# back into one device, as drawn in the schematic, so a transient costs what the schematic's does
+# Magic's netlists of the array and the LNA, then the whole-circuit benches' copies with each device's
+# fingers merged back into one, as drawn in the schematic, so a transient costs what the schematic's does
 extracted: layout
 	signoff extract signoff/switch_array.toml switch_array
 	$(PYTHON) layout/merge_fingers.py build/extracted/switch_array.spice build/merged/switch_array.spice
+	signoff extract signoff/lna.toml lna
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna.spice build/merged/lna.spice spice/lna.spice
 
 # p and n sides of each branch bus from the merged extraction, a design bench with no row
 matching: extracted
@@ -36,6 +39,7 @@ matching: extracted
 
 layout_png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/switch_array.gds doc/switch_array.png
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/lna.gds doc/lna.png
 
 sim: extracted
 	signoff sim signoff/isehr10.toml receiver --corner tt
@@ -106,6 +110,10 @@ crossings: extracted
 	@xargs -P 1 -L 1 sh -c '$(crossing_run)' < $(CROSSING_OUT)/single
 	@if [ -s $(CROSSING_OUT)/failed ]; then echo "failed:"; sed 's/^/  /' $(CROSSING_OUT)/failed; exit 1; fi
 	@echo "every crossing run passed"
+
+# input 1 dB compression point at tt from a level sweep of one tone, with each block's gain change, outside CI
+compression: extracted
+	signoff sim signoff/isehr10.toml compression --corner tt --out build/compression
 
 # datasheet plots from the model's trim runs at tt over the LO range, outside CI
 PLOT_LO := 100e6 150e6 200e6 250e6 300e6
