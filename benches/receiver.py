@@ -16,6 +16,10 @@ import whole_circuit as circuit  # noqa: E402
 from whole_circuit import phasor  # noqa: E402
 
 TONES = (1, 3, 5, 7)
+# At the whole circuit's 20 ps ceiling the phase edges land up to 1.9 ps off and vary from one LO period to
+# the next, which moves single paths' HRR by up to 3 dB at ss_cold. At 10 ps they lie within 0.11 ps of the
+# edges bench's.
+CEILING = 10e-12
 
 
 def transistor_figures(tables, vdd, flo):
@@ -48,7 +52,8 @@ def main():
         model = trim.procedure(folder, header, cells, vdd, flo)
         gr_code, cs_code = model["gr_code"], model["cs_code"]
         level = model["blocks"]["edges"]["level_a_v"]
-        decks = {f"tone{tone}": circuit.write_deck(folder, f"tone{tone}", header, cells, tone, gr_code, cs_code, level, flo)
+        decks = {f"tone{tone}": circuit.write_deck(folder, f"tone{tone}", header, cells, tone, gr_code, cs_code, level, flo,
+                                                      ceiling=CEILING)
                  for tone in TONES}
         minutes = circuit.run_side_by_side(folder, decks)
         found = transistor_figures({tone: circuit.read(folder, f"tone{tone}") for tone in TONES}, vdd, flo)

@@ -21,7 +21,8 @@ LO_HARMONICS = 11
 RF_EMF = 0.02
 BLOCKS = ("lna", "amp", "bias", "switch_array", "phase_generator", "isehr10")
 # A 20 ps step ceiling took 60 % of the time of ngspice's own 5 ps at reltol 1e-3, for the same
-# conversion gain within 0.02 dB and HRR3 within 0.2 dB.
+# conversion gain within 0.02 dB and worst-path HRR3 within 0.2 dB at tt. Single paths' HRR moves by up to
+# 3 dB at ss_cold, so the receiver bench runs at its own finer ceiling.
 CEILING = 20e-12
 PINS = [f"if_p{p}" for p in range(PATHS)] + [f"if_n{p}" for p in range(PATHS)]
 SAVED = [f"v({pin})" for pin in PINS] + ["i(vsup)"]
