@@ -389,8 +389,23 @@ mirrored about the centre of the array, and its switches sit under its top capac
 on TopMetal2 as side-by-side p and n pairs that swap tracks in the middle of every path, between ground
 shields, with the phase lines on Metal3 and Metal5 under the shields. The p and n sides of each branch carry
 the same capacitance within 0.7 % and the same coupling from every phase line within 0.6 fF
-(``make matching``). The LNA,
-amplifiers, bias and phase generator are not drawn yet, and their figures come from schematics with
+(``make matching``).
+
+.. image:: lna.png
+   :width: 90%
+
+The LNA is drawn by its own script (layout/lna.py) in 382.0 x 94.0 um (0.036 mm2). The CG device (four
+pieces of 10 fingers) and the CS device (eight pieces of 36 fingers) stand in one row in the order
+S G S S G S S G S S G S, which reads the same from both ends, so the two devices share one centroid and a
+gradient moves both alike. The six CS coupling capacitors lie under the devices and the two CG gate
+capacitors at the ends of the row. rf_in is a TopMetal2 comb that joins the CG sources, the coupling
+capacitors and the sink resistor, with its pin on the bottom edge, and out_p and out_n run as two equal
+Metal4 lines with equal risers to the top edge. Magic's extraction puts 655 fF of wiring on the LNA, of
+which 82 fF on out_p and 185 fF on out_n. The balance capacitor on out_n (20 x 33.5 um) is sized for that
+wiring, so the LNA's output common mode at tt and cs_trim 8 is 66 dB below its differential output
+(branches bench on the merged extraction).
+
+The amplifiers, bias and phase generator are not drawn yet, and their figures come from schematics with
 estimated wire loads. The phase generator's logic (rtl/phase_generator.sv) also goes through the kit's
 OpenROAD flow (``make flow``), as a check of its timing at 1.5 GHz in standard cells.
 
@@ -406,9 +421,12 @@ Sources of the figures
    * - Source
      - What is simulated
    * - extracted
-     - the whole circuit in ngspice, with the switch array from Magic's extraction (capacitance only), each
-       switch's fingers merged back into one device and Magic's floating rppd strips dropped
-       (``make extracted``), and the LNA, amplifiers, bias and phase generator from their schematics
+     - the whole circuit in ngspice, with the switch array and the LNA from Magic's extraction (capacitance
+       only), each device's fingers merged back into one and Magic's floating rppd strips dropped
+       (``make extracted``), and the amplifiers, bias and phase generator from their schematics
+   * - LNA extracted
+     - the LNA alone from Magic's own netlist, finger by finger, with the bias block and the three branch
+       amplifiers from their schematics as its source and load (the LNA's own configuration)
    * - Magic
      - the switch array alone from Magic's own netlist, driven by ideal branch sources behind 100 and 50 ohm
        and by bench phases with 50 ps edges

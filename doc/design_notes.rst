@@ -263,6 +263,81 @@ gr_trim pick off by one code on the extracted array
    pick now holds because the wider gr_trim step (0.72 % of B/A) shrinks the same small bias to 0.10 to
    0.19 of a code at tt, ss_hot and ff_cold, and trim_ratio is met in CI.
 
+LNA layout
+----------
+
+The drawn LNA (``make layout``, layout/lna.py) is 382.0 x 94.0 um (35,908 um2). The CG device is drawn as
+four pieces of 10 fingers and the CS device as eight pieces of 36 fingers, in one row in the order S G S S G
+S S G S S G S. The order reads the same from both ends and every piece is centred on the row's axis, so the
+centroids of the two devices coincide and a gradient in either direction moves both alike. The six CS
+coupling capacitors lie in a row under the devices and the two CG gate capacitors stand at the ends of the
+row. rf_in is a TopMetal2 comb. A bus over the CG sources joins one tooth down each coupling capacitor's top
+plate, one tooth over the sink resistor, and a bar along the bottom edge that carries the pin. out_p and
+out_n are two equal Metal4 lines along the row above the devices, each with an equal Metal5 riser to the top
+edge. The loads and the vdd rail sit above the lines, and the balance capacitor sits above the right gate
+capacitor and shares its vss plate. A substrate tie runs the length of the row between the devices and the
+output lines.
+
+Magic's extraction (capacitance only) gives 655 fF of wiring. The largest loads are cs_gate with 283 fF
+(210 fF of it to vss), out_n with 185 fF, rf_in with 133 fF, cg_bias with 93 fF and out_p with 82 fF. out_n
+carries more than out_p, as the CS device is three times as wide as the CG device (720 against 240 um).
+
+The analog configuration runs the LNA from Magic's netlist, finger by finger, in the front end's test
+circuit (bias block and branch amplifiers A, B and C from their schematics, gr_trim 16, cs_trim 8), with a
+50 ohm port through the 1 nF board capacitor. ``signoff run signoff/lna.toml -j 2`` on revision e86cef4
+ended SIGNOFF PASS in 35 s of wall time, with no DRC violation, an LVS match of 15 devices and 7 ports,
+and the layout fault caught by LVS. s11_lna (worst from 100 to 300 MHz, at most -9 dB) read -14.62 dB at
+tt, -14.23 dB at ss_cold, -13.25 dB at ss_hot and -15.06 dB at ff_cold.
+
+For the models configuration, ``make extracted`` writes build/merged/lna.spice. There the 288 CS fingers and
+the 40 CG fingers are merged back into the schematic's two devices (328 MOS devices become 2), the four
+floating rppd strips are dropped, and every device takes its schematic name. With that netlist the lna bench
+gives about 1.7 dB better S11 than Magic's netlist in the same deck (-16.29 against -14.57 dB at tt, before
+the balance capacitor below was resized). The difference comes from simulating the fingers one by one,
+because the merged netlist gives the same figure with the floating strips kept and with them dropped.
+
+TopMetal2 plane too wide
+   The first rf_in was one TopMetal2 plane, 278 x 54 um, which broke Slt.c.TM2 (30 um at most without a
+   slit). It is now the comb described above. No part of the comb is wider than 21.2 um.
+
+Substrate tie vias under the end stacks
+   The Via1 row of the substrate tie ran under the Metal1 to Metal5 stacks that join it to the gate capacitor
+   plates, and the two via arrays overlapped (V1.b). The tie's vias now stop 5.5 um from each end.
+
+Load resistor tap on a drain tap
+   The first place of the CS load put its Via3 array on out_n where a CS drain tap already had one, and the
+   overlapping vias broke V3.a. The load now sits between two drain taps.
+
+Gate line too narrow for TopMetal1
+   cg_bias climbs to the gate capacitors' top plates on TopMetal1, and a 1.5 um line broke TM1.a (1.64 um).
+   The line is 2 um wide.
+
+Branch amplifiers and bias block as cells without layout
+   With amp and bias listed as cells with no layout in the LNA's configuration, the spec check judged
+   s11_lna as met on the schematic and failed it. They are the bench's source and load, not part of the
+   drawn block, so the lna_alone deck includes their schematics and the configuration lists only the LNA.
+   The figures did not change.
+
+Device probes lost in the extraction
+   Magic names devices X0 to X340, and the noise bench's onoise_n.xlna.xrcg.nr1 and the branches bench's
+   @n.xlna.xcs.nsg13_lv_nmos[ids] found nothing on the extracted LNA. Each merged device now takes the name
+   of the schematic instance on the same model and nets (merge_fingers.py with the schematic as third
+   argument). Devices that only their order tells apart, such as the six coupling capacitors, take their
+   names in order.
+
+Output balance with the drawn wiring
+   The 0.84 pF balance capacitor on out_n was sized against the estimated wire loads (15 fF on out_p,
+   40 fF on out_n). The drawn LNA puts 82 fF on out_p behind 320 ohm and 185 fF on out_n behind 108 ohm,
+   and at tt and cs_trim 8 the LNA's output common mode rose from -47.2 dB of the differential output on
+   the schematic to -41.9 dB on the merged extraction (branches bench). A sweep of the capacitor's length
+   on the merged extraction at tt, with cs_trim 7, 8 and 9 (the branches bench's deck rerun by hand), put
+   the deepest common mode at 33 to 34 um: -41.9 dB at 28 um, -53.7 dB at 32 um, -63.5 dB at 33 um,
+   -59.4 dB at 34 um and -47.9 dB at 36 um, all at code 8. The capacitor is now 20 x 33.5 um (about 1.0 pF),
+   which makes the LNA 382.0 x 94.0 um, and the branches bench on the new merged extraction gives -66.1 dB
+   at tt and code 8 (-47.1 dB on the schematic without wire loads), with an LNA gain of 18.05 dB. At the
+   other corners code 8 is not the pick, and the common mode there is set by the in-phase imbalance that
+   cs_trim takes out (-41.3, -31.9 and -32.9 dB at code 8 at ss_cold, ss_hot and ff_cold).
+
 Block benches
 -------------
 
@@ -386,15 +461,160 @@ Receiver time-out at ss_cold
    the same figures, and the bench allows 90 minutes. A receiver run at ss_cold then took 26.5 minutes on
    four cores and met every receiver row there.
 
+Phase edges in the whole circuit
+   The edges bench gives the edges of the whole circuit. A receiver transient at ss_cold (tone at
+   3 f_LO + IF, gr_trim 16, cs_trim 9, the netlists and parameter files of receiver run rx2_ss_cold) was
+   run to 40 ns with the ten phase lines saved, once at the edges bench's 10 ps step ceiling and once at
+   the receiver bench's 20 ps, and the twenty half-supply crossings of each of the six LO periods from
+   9.5 to 39.5 ns were read with the edges bench's own code. At 10 ps every edge lies within 0.11 ps of
+   the edges bench's, and the six periods agree within 0.07 ps. At 20 ps the edges move by -1.1 to
+   +1.9 ps and change by 0.2 to 0.8 ps from one LO period to the next.
+
+   ====== ============ ================== ================== =============
+   Edge   Edges bench  Whole circuit,     Whole circuit,     20 ps less
+          (ps)         10 ps ceiling (ps) 20 ps ceiling (ps) 10 ps (ps)
+   ====== ============ ================== ================== =============
+   rise0  35.59        35.64              34.73              -0.91
+   rise1  31.33        31.38              31.21              -0.17
+   rise2  35.64        35.68              34.76              -0.92
+   rise3  32.34        32.39              31.91              -0.48
+   rise4  35.19        35.25              34.36              -0.89
+   rise5  31.93        31.99              31.94              -0.04
+   rise6  35.98        36.01              35.30              -0.71
+   rise7  31.42        31.53              31.15              -0.39
+   rise8  35.17        35.22              34.09              -1.14
+   rise9  32.04        32.10              31.81              -0.29
+   fall0  -32.98       -33.04             -31.37             1.67
+   fall1  -32.94       -33.00             -33.57             -0.57
+   fall2  -34.19       -34.25             -32.48             1.77
+   fall3  -33.23       -33.27             -33.68             -0.41
+   fall4  -34.72       -34.73             -32.86             1.87
+   fall5  -33.46       -33.49             -34.21             -0.72
+   fall6  -33.91       -33.96             -32.30             1.66
+   fall7  -34.01       -34.08             -34.70             -0.62
+   fall8  -34.03       -34.12             -32.20             1.92
+   fall9  -33.16       -33.25             -33.87             -0.62
+   ====== ============ ================== ================== =============
+
+   Each figure is the edge's offset from its place on the ideal grid (rise k at k slots, fall k at k + 1),
+   after the common offset, and the whole-circuit figures are the mean of the six periods. The even
+   phases fall up to 1.9 ps late at 20 ps, so their pulses are 2.6 to 3.1 ps wider than at 10 ps.
+
+HRR of single paths against the step ceiling
+   Since the edges move with the receiver's step ceiling, the transistor figures of single paths move
+   with it too. The tones at f_LO + IF, 3 f_LO + IF and 5 f_LO + IF of rx2_ss_cold were rerun over the
+   whole 120 ns at a 10 ps ceiling, with nothing else changed. The model's figures are those of rx2_ss_cold
+   at the same codes, on the edges bench's edges. The 5 ps line reran the 3 f_LO + IF tone alone and takes
+   its main tone from the 10 ps run.
+
+   ============================ ================================== ==================================
+   ss_cold, per path (dB)       HRR3, paths 0 to 4                 HRR5, paths 0 to 4
+   ============================ ================================== ==================================
+   transistors, 20 ps ceiling   69.66 70.68 62.52 67.14 63.72      65.72 63.68 65.50 71.94 66.30
+   transistors, 10 ps ceiling   66.92 70.55 61.25 65.66 61.22      66.50 64.95 69.93 70.16 65.20
+   transistors, 5 ps ceiling    66.98 72.85 60.94 64.92 61.74      not run
+   model, edges bench           69.61 69.31 61.17 65.16 59.51      64.71 66.31 67.56 64.82 68.74
+   model, whole-circuit edges
+   at 20 ps                     66.84 73.34 61.88 63.63 60.27      64.45 66.88 67.20 65.37 68.66
+   model, whole-circuit edges
+   at 10 ps                     69.66 68.94 61.22 65.29 59.37      64.91 66.30 67.87 64.99 68.65
+   ============================ ================================== ==================================
+
+   Against the transistors at 10 ps, the model's worst-path HRR3 is 1.71 dB low (59.51 against 61.22 dB,
+   path 4 in both), its worst-path HRR5 0.24 dB low (64.71 against 64.95 dB) and its worst-path HRR7
+   0.47 dB low (58.04 against 58.51 dB, where the 10 ps run reads 58.51, 60.32, 58.51, 58.53 and 58.79 dB
+   on paths 0 to 4). Against the 20 ps run the same model figures were 3.01, 1.04 and 0.42 dB off. Feeding the model the whole-circuit edges of the 20 ps run
+   did not make it match that run, because those edges differ from period to period and one period's set
+   moves single paths by up to 5 dB against the mean's. The path-to-path error that remains against the
+   10 ps run (2.7 dB on path 0, 1.7 dB on path 4, 1.4 dB in HRR5 on path 1) is not in the edges, since the
+   model gives the same figures on the edges bench's edges and on the whole circuit's.
+
+   Between the 10 ps and the 5 ps ceiling the worst-path HRR3 moves from 61.22 dB (path 4) to 60.94 dB
+   (path 2), and single paths move by up to 0.7 dB, or 2.3 dB on path 1, whose residue is the smallest. At
+   20 ps path 2's HRR5 is 4.4 dB off its 10 ps figure. Figures of single paths near 60 to 70 dB must
+   therefore come from runs at 10 ps or below, and the worst path's HRR3 at 10 ps is within 0.3 dB of that at 5 ps.
+
+   At tt the edges bench also gives the whole circuit's edges. A 40 ns receiver transient of rx2_tt at
+   the 10 ps ceiling put every edge within 0.19 ps of the edges bench's (six periods, within 0.06 ps of
+   each other). The tones at f_LO + IF and 3 f_LO + IF of rx2_tt rerun at 10 ps gave HRR3 of 64.77, 58.31,
+   62.29, 60.87 and 65.39 dB, against 64.22, 58.58, 61.67, 60.54 and 66.19 dB at 20 ps, so the ceiling
+   moves tt by at most 0.8 dB. The model reads 60.33, 59.76, 65.10, 61.52 and 59.66 dB on the edges
+   bench's edges and 60.87, 59.90, 63.98, 61.54 and 59.89 dB on the whole circuit's, so path 4 is 5.5 dB
+   low and path 0 4 dB low at tt with either set. That error is in the model or in its other parameters,
+   and not in the edges.
+
+   The receiver bench now runs its four transients at a 10 ps ceiling, and the trim, linearity and
+   compression benches, which compare codes or levels at one ceiling, stay at 20 ps. At ss_cold the 10 ps
+   transients took about 14 minutes each, three and four side by side with other runs, against 13.3 to
+   14.0 minutes for the receiver's at 20 ps in a run with a similar load. At 5 ps (tone 3 alone) the
+   worst-path HRR3 moves from 61.25 to 60.94 dB, so 10 ps is not fully converged for single paths, but the
+   model's worst path stays within 1.7 dB of either.
+
+Transient on the drawn LNA
+   Before any row moved, one receiver run at tt on the merged extraction of the drawn LNA (``signoff sim
+   signoff/isehr10.toml receiver --corner tt``, the circuit of revision e86cef4 with the first 0.84 pF
+   balance capacitor) ran its four transients in 9.3 to 9.7 minutes, side by side with one transient of the
+   schematic LNA with its estimated wire loads (the same tone 1 deck on the earlier netlist), which took
+   9.6 minutes. Both netlists hold 794 MOS devices, and the LNA's 28 extracted capacitances cost no time
+   that these runs show. That run read a conversion gain of 14.31 dB, HRR3, HRR5 and HRR7 of 58.6, 63.7 and
+   59.3 dB and 31.17 mW at the codes 16 and 8, against 14.21 dB, 58.7, 63.8, 59.2 dB and 31.17 mW on the
+   schematic LNA in a run of the same code.
+
+IF phasor at any LO
+   The IF phasor was a 10 MHz DFT over 20 to 120 ns, which holds whole LO periods only where the LO
+   period divides 100 ns. At an LO off that grid the ripple at k f_LO and k f_LO +- f_IF (tens of mV)
+   leaks into the 10 MHz bin. The phasor is now a least-squares fit over the same window of a constant
+   and of every line the IF pins carry: f_IF, and k f_LO and k f_LO +- f_IF for k = 1 to 11, with every
+   sample's squared error weighted by the time it spans. Where every line holds whole periods in the
+   window the fit equals the DFT. The window still holds a whole IF period, because over half a period
+   the ripple does not average out. The LO comes from the run's flo (SIGNOFF_FLO), so the receiver,
+   trim_ratio, trim_cs and array benches use the fit without a change.
+
+   On the four waveforms of a receiver run at tt and 200 MHz (build/work/model/rx_tt, LNA from its
+   schematic) the fit and the DFT agree within 1e-5 dB in conversion gain and 0.002 dB in HRR3, HRR5
+   and HRR7. A fit that holds the harmonics up to k = 21 moves HRR3 of the run at 169.4 MHz below by at
+   most 0.05 dB.
+
+Fit on a busy machine
+   The first version of the fit solved its normal equations with numpy's general solver, and a 127 by
+   127 system took 0.7 s while the eight cores ran ngspice, because the threaded BLAS under LAPACK spins
+   on cores that are taken. The Gram matrix is now formed by einsum and solved through its Cholesky
+   factor by plain substitution, which takes milliseconds. The linearity bench's fit of two 260 ns
+   tables takes about a second.
+
+Receiver at an LO off the 10 MHz grid
+   Command ``signoff sim signoff/isehr10.toml receiver --corner tt --at flo=169.4e6 --out
+   build/work/linearity/rx169``, switch array extracted, LNA and the other blocks from their schematics,
+   at gr_trim 16 and cs_trim 8 from the model's search (15 and 7 codes from the ends). The four
+   transients took 10.0 to 10.4 minutes and the bench 12.1 minutes. The same waveforms read by the old
+   DFT are given beside it.
+
+   ========= ================= ================= ================= =================
+   Path      CG (dB)           HRR3 (dB)         HRR5 (dB)         HRR7 (dB)
+             fit / DFT         fit / DFT         fit / DFT         fit / DFT
+   ========= ================= ================= ================= =================
+   0         14.33 / 14.33     58.58 / 61.27     62.77 / 61.12     58.68 / 58.80
+   1         14.33 / 14.32     57.11 / 53.90     62.54 / 63.08     59.23 / 60.07
+   2         14.34 / 14.34     58.39 / 58.73     62.72 / 65.18     58.12 / 57.49
+   3         14.32 / 14.32     57.76 / 56.88     61.75 / 62.48     59.48 / 59.27
+   4         14.34 / 14.34     60.11 / 61.58     61.70 / 60.35     58.13 / 58.09
+   worst     14.32             57.11             61.70             58.12
+   ========= ================= ================= ================= =================
+
+   The model's figures at the same codes are 14.49 dB conversion gain, and 50.5, 60.7 and 66.1 dB HRR3,
+   HRR5 and HRR7 (model_cg_error_db 0.17 dB), and the supply power is 30.3 mW. The DFT spread HRR3 over
+   53.9 to 61.6 dB on the five paths, the fit over 57.1 to 60.1 dB. Every receiver row is met at this LO.
+
 Open observations
 -----------------
 
 These were seen in block runs and are not failures of a limit row, but they bound the margins.
 
 cs_trim margin
-   The model's cs_trim pick is code 7 at tt, 8 at ss_cold, 12 at ss_hot and 4 at ff_cold (receiver bench at
-   each corner), so ss_hot sits exactly three codes from the top end. At the ff_wcs crossing the pick is
-   code 1 (see Crossings), and the word stands in the pending list.
+   The model's cs_trim pick is code 8 at tt, 9 at ss_cold, 11 at ss_hot and 6 at ff_cold (receiver bench in
+   the sign-off run on revision 8b11436), so ss_hot keeps four codes below the top end of the word. Over the
+   crossings the picks run from 4 (ff_wcs) to 11 (ff_hot_low), at least four codes from either end (see
+   Trim words).
 
 Phase edges at the phases bench's step ceiling
    The phases bench runs gear with a 20 ps step ceiling, which put edges up to 2.2 ps off in the edges
@@ -402,10 +622,11 @@ Phase edges at the phases bench's step ceiling
    size, but its gap_min_ps is a slight underestimate.
 
 gr_trim range under mismatch
-   In the 40 mismatch samples at ss_cold (sign-off run) the model's gr_trim picks ran from code 7 to code
-   30, so one sample kept a single code of range above its pick. Every sample still met 35 dB after trim
-   (37.7 dB at the least), and 4 of them missed it untrimmed. The edge spread of the samples was 3.2 to
-   9.9 ps rms, above the plan's 5 ps, and the least dead time 38.9 ps.
+   In the 40 mismatch samples at ss_cold (sign-off run on revision 8b11436) the model's gr_trim picks ran
+   from code 13 to code 24 and its cs_trim picks from 7 to 11, so every pick kept at least seven and four
+   codes from the ends of its word. Every sample met 35 dB after trim (37.1 dB at the least), and 2 of them
+   missed it untrimmed. The edge spread of the samples was 3.3 to 9.8 ps rms (datasheet, same run), above the
+   plan's 5 ps.
 
 Gain-ratio error in quadrature
    In the model with realistic source resistances and ideal edges, B's shared output node leaves about
@@ -801,27 +1022,209 @@ hrr3_core below the landed core
    c, because its taps cross c's pair and the bare shield, so no count of long b taps sets both ratios to
    one value.
 
+Model HRR against the transistors
+---------------------------------
+
+Branch sides modelled as independent sources
+   On the matched array the model read HRR3, HRR5 and HRR7 of 51.8, 62.4 and 68.2 dB at tt after trim,
+   against 58.7, 63.8 and 59.2 dB on the transistors, while its conversion gain and its trim picks agreed.
+   Its gr_trim residues at codes 15, 16 and 17 were -40.5, -43.4 and -41.7 dB, against -42.9, -50.5 and
+   -47.2 dB on the transistors (Gain-ratio pick on the matched buses with the wider step), so its floor
+   sat 7 dB high although both vertices lay within 0.14 code. The floor is the part of the B/A error in
+   quadrature, which gr_trim cannot remove.
+
+   The model drove each of the six branch sides from its own Thevenin source behind the side's output
+   resistance at 1 Hz, so a current drawn from one side changed that side's voltage alone. The front end
+   is a coupled six-port instead. The p and n sides of A, and those of C, are joined by the equivalent of
+   1.45 kohm (0.69 mS, 7 % of each side's own conductance), so A's differential output resistance is 94 ohm
+   and not the 103 ohm seen from one side. B's sides are joined by only 0.06 to 0.15 mS. b_n also reaches
+   a_n and c_n through the LNA outputs that the three branches share, with 0.03 to 0.58 mS and 131 to 47 fF
+   from f_LO + IF to 7 f_LO + IF at tt. The buses' own couplings (a_p to c_n 9.6 fF, a to b and b to c 5 to
+   14 fF) and the switched connections draw currents that these paths spread over the other sides. With
+   the sides kept apart, the model gave 57.5 dB of HRR3 once every wiring capacitance was removed, and
+   48.1 dB when the only side-to-side couplings left were those between branches of opposite polarity.
+
+   The front-end bench now injects a current into each side in turn at the four tones, with the bench's
+   connections on, records all six sides, and writes the inverse of that impedance matrix as the sides'
+   admittance at each tone (y_ROW_COLUMN_hN, 288 entries in place of the six output resistances). The
+   model drives each side with the Norton current that gives the bench's loaded voltages through that
+   matrix, and gives the network the matrix less the bench's connections as the sides' own conductance
+   and capacitance. Each tone has its own step matrices, because the coupling through the LNA has a pole
+   of its own and one conductance and capacitance fitted over the four tones put the conversion gain
+   0.27 dB low. The search takes 28 to 40 s against 20 s before on the same parameters and machine. At half
+   the model's 5 ps step no figure below moves by more than 0.001 dB.
+
+   At tt on the same parameter files as a transistor run (receiver bench, ``signoff sim
+   signoff/isehr10.toml receiver --corner tt``, working tree on revision 730738e with the LNA from its
+   schematic, and the new front-end deck run on that run's netlists at tt):
+
+   ============================= =================== =================== ===================
+   Figure at tt (dB)             Transistors         Model before        Model after
+   ============================= =================== =================== ===================
+   conversion gain, worst path   14.21               14.39               14.19
+   HRR3, worst path              58.65               51.78               59.55
+   HRR5, worst path              63.75               62.41               64.23
+   HRR7, worst path              59.19               68.21               58.56
+   gr_trim and cs_trim picks     16, 8               16, 8               16, 8
+   ============================= =================== =================== ===================
+
+   Per path, HRR3 is 64.3, 58.7, 61.5, 60.3 and 65.8 dB on the transistors and 60.2, 59.7, 65.0, 61.4 and
+   59.6 dB in the model, HRR5 64.6, 63.8, 65.4, 64.8 and 64.1 dB against 64.3, 65.2, 65.5, 64.2 and
+   65.5 dB, and HRR7 59.2, 61.5, 60.1, 59.5 and 59.2 dB against 60.5, 60.5, 58.6, 60.1 and 61.2 dB. The
+   worst paths agree within 1 dB, but single paths still differ by up to 6 dB in HRR3, so an error that
+   differs from path to path is left.
+
+   The gr_trim residues now sit close to the transistors' of the trim_ratio runs on revision 401af23. The
+   model's vertex still lies 0.10 to 0.20 code below the transistors', as before.
+
+   ======== =================================== =================================== ==========
+   Corner   Transistors, codes 15 / 16 / 17 dB  Model, codes 15 / 16 / 17 dB        Vertices
+                                                                                    t / m
+   ======== =================================== =================================== ==========
+   tt       -42.94 / -50.46 / -47.18            -42.99 / -51.41 / -45.42            16.30 16.17
+   ss_hot   -44.95 / -53.66 / -51.05            -43.98 / -54.84 / -46.96            16.39 16.18
+   ff_cold  -41.73 / -47.75 / -45.45            -41.66 / -47.50 / -44.14            16.31 16.21
+   ======== =================================== =================================== ==========
+
+   The model's figures at each corner come from ``signoff sim signoff/isehr10.toml trim --corner CORNER``
+   on the working tree with the LNA from its extraction, and the transistor figures from the sign-off run
+   on 8b11436, whose LNA was the schematic with estimated wire loads. At tt the LNA's change moved the
+   model by 0.08 dB in gain and by 0.1 to 0.3 dB in HRR. At ff_cold the cs_trim pick moved from 6 to 5,
+   and the model of revision 730738e picks 5 on the same block parameters too, so that move comes from the
+   LNA.
+
+   ======= ============================= ============================= ==================
+   Corner  Model cg / HRR3 / HRR5 / HRR7 Transistors, 8b11436          HRR3 / 5 / 7 error
+   ======= ============================= ============================= ==================
+   tt      14.27 / 59.66 / 64.44 / 58.84 14.21 / 58.65 / 63.75 / 59.19 1.01 / 0.69 / 0.35
+   ss_cold 13.38 / 59.51 / 64.71 / 58.04 13.25 / 61.93 / 62.65 / 57.88 2.42 / 2.06 / 0.16
+   ss_hot  13.48 / 62.11 / 64.87 / 58.53 13.33 / 61.01 / 65.73 / 58.54 1.10 / 0.86 / 0.01
+   ff_cold 14.90 / 56.60 / 62.62 / 58.96 14.90 / 56.63 / 61.27 / 58.68 0.03 / 1.35 / 0.28
+   ======= ============================= ============================= ==================
+
+   The receiver bench prints the differences as model_hrr3_error_db, model_hrr5_error_db and
+   model_hrr7_error_db, the largest as model_hrr_error_db, and the model's per-path figures beside the
+   transistors'. The row model_hrr_error holds the largest to 3 dB at every corner. Receiver runs on the
+   working tree with this model and the extracted LNA gave:
+
+   ======= ============================= ============================= ================== ========
+   Corner  Transistors cg / HRR3/5/7     Model cg / HRR3 / HRR5 / HRR7 HRR3 / 5 / 7 error cg error
+   ======= ============================= ============================= ================== ========
+   tt      14.29 / 58.58 / 64.01 / 59.37 14.27 / 59.66 / 64.44 / 58.84 1.08 / 0.43 / 0.54 0.02
+   ss_cold 13.31 / 62.52 / 63.68 / 58.46 13.38 / 59.51 / 64.71 / 58.04 3.01 / 1.04 / 0.42 0.07
+   ======= ============================= ============================= ================== ========
+
+   So model_hrr_error was met at tt and missed at ss_cold by 0.007 dB, both against transients at the
+   whole circuit's 20 ps step ceiling. At ss_cold the worst transistor path was path 2 (62.5 dB) and the
+   model's path 4 (59.5 dB), which read 63.7 dB on the transistors.
+
+Path-to-path spread of HRR3
+   With every edge of the edges bench replaced by an ideal one of the mean width, the model gives HRR3 of
+   60.9 to 61.4 dB on all five paths at tt, and setting a single phase ideal moves single paths by up to
+   16 dB (phase 1 alone takes path 0 to 76.2 dB and path 4 to 53.6 dB). A picosecond of an edge therefore
+   decides which path is worst. The phase lines of one ss_cold receiver transient, saved and read with the
+   edges bench's code, lie within 0.11 ps of the edges bench's at a 10 ps ceiling, but up to 1.9 ps off at
+   the receiver's 20 ps (Whole circuit, Phase edges in the whole circuit). The edges bench was right, and
+   the transistors' single-path figures moved with the receiver's step ceiling. Against tones at 10 ps the
+   error is 1.71 dB at ss_cold and 1.35 dB at tt (HRR3, tones 1 and 3), so the receiver bench now runs at
+   10 ps. The model still reads single paths up to 2.7 dB off at ss_cold and 5.5 dB off at tt (path 4) on
+   either set of edges, so an error that differs from path to path remains in the model or its other
+   parameters, and its cause was not found.
+
+Attempts on the HRR error
+   Each change was tried at tt on the parameter files of the receiver run above.
+
+   ============================================== ======================== ==========================
+   Change                                         HRR3 / HRR5 / HRR7 (dB)  gr_trim residue floor (dB)
+   ============================================== ======================== ==========================
+   none (model of revision 730738e)               51.78 / 62.41 / 68.21    -43.4
+   model time step 2.5 and 1.25 ps                51.78 / 62.41 / 68.21    -43.4
+   each side's own capacitance, 0.45 pF on a and
+   c and 0.9 pF on b, with the complex Thevenin
+   factor 1 + r_out / R + j w C r_out             51.94 / 62.92 / 63.99    -43.7
+   each side's own measured admittance at each
+   tone, the couplings left out                   50.36 / 63.22 / 65.15
+   the sides' whole admittance matrix at each
+   tone                                           59.55 / 64.23 / 58.56    -51.4
+   ============================================== ======================== ==========================
+
+   The third line took its capacitances as estimates before the bench measured them. The measured
+   capacitance of a side, with its switches and branch output, is 485 to 535 fF on a and c, 1020 to
+   1130 fF on b_p and 1120 to 1420 fF on b_n. The fourth line was computed with an exact periodic solution
+   of the model's network, which gives the model's own figures on the unchanged parameters to 0.01 dB.
+   Ideal edges moved HRR3 by only 0.7 dB and equal connections by nothing. The last change was on the transistor
+   side. The receiver's transients at a 10 ps step ceiling in place of 20 ps brought the error at ss_cold
+   from 3.01 to 1.71 dB (Path-to-path spread of HRR3).
+
+Differential output resistance of the branches
+   Seen as the network sees it, A's differential output resistance is 94 ohm and B's 46 ohm at tt, a ratio
+   of 2.04, where the single-ended figures at 1 Hz give 102.8 and 47.7 ohm and a ratio of 2.16. The bus
+   matching (Matched branch buses) took 2.16 for the front end's ratio, so the ratio to aim at lies closer
+   to the drawn C_b/C_a of 1.94 than that section states.
+
 Linearity bench
 ---------------
 
-The linearity bench drives the whole circuit with two equal tones at f_LO + 20 MHz and f_LO + 30 MHz
-from two sources in series in the receiver's RF source (the second is silent in the receiver's own
-decks). The lower third-order product 2 f1 - f2 falls at f_LO + 10 MHz and leaves every path at 10 MHz,
-and one 120 ns transient with the receiver's 20 to 120 ns window holds 10, 20, 30 and 40 MHz whole. The
-input power per tone is the available power of the 50 ohm source. The bench runs the model's trim search
-at its corner, then both levels side by side on one thread each, and gives the IIP3 of each path as
-(3 P_in - P_im3,in) / 2 at the lower level, with the worst path as iip3_dbm.
+The linearity bench drives the whole circuit with two equal tones at f_LO + 15 MHz and f_LO + 20 MHz from
+two sources in series in the receiver's RF source (the second is silent in the receiver's own decks).
+The lower third-order product 2 f1 - f2 falls at f_LO + 10 MHz and leaves every path at 10 MHz, inside
+the IF bandwidth (pole near 40 MHz). The second-order products land at 5, 30, 35 and 40 MHz, so none
+reaches the product's IF. Each transient runs for 260 ns and is read from 60 to 260 ns, one whole
+period of 5 MHz, which starts 60 ns after the tones and clear of the circuit's start-up content (below
+9 uV from 40 ns on). The receiver's deck writer takes the stop time of the transient from the bench.
+
+The input power per tone is the available power of the 50 ohm source, at -30 and -24 dBm. The bench
+runs the model's trim search at its corner, then both levels side by side on one thread each, and gives
+the IIP3 of each path as (3 P_in - P_im3,in) / 2 at the lower level, with the worst path as iip3_dbm. It
+also prints the IM3 slope of every path between the two levels, weakly_nonlinear (1 when every slope lies
+within 2.5 to 3.5) and gain_change_db, the largest change of either tone's gain between the levels.
 
 Gain at the product
    The product is referred to the input through the conversion gain at 10 MHz, which the two-tone runs do
    not measure. A single pole makes the inverse of the squared gain a straight line in f^2, so
-   cg_10mhz_db comes from the line through each path's gains at 20 and 30 MHz in the lower level's run.
-   At -30 dBm per tone this gives 14.20 to 14.24 dB, against 14.21 dB (worst path) that the receiver
-   bench measures with one tone at f_LO + 10 MHz at the same codes (sign-off run on 1588f94, extracted
-   array, tt).
+   cg_10mhz_db comes from the line through each path's gains at 15 and 20 MHz in the lower level's run.
+   This gave 14.285 to 14.289 dB, against 14.289 to 14.304 dB that the compression bench measured with
+   one tone at f_LO + 10 MHz and -30 dBm at the same codes (runs below), so the extrapolation is within
+   0.02 dB.
 
-Runs at tt
-   Command ``signoff sim signoff/isehr10.toml linearity --corner tt -j 2``, whole circuit on transistors
+Run at tt
+   Command ``signoff sim signoff/isehr10.toml linearity --corner tt --out build/work/linearity/tt``,
+   whole circuit on transistors with the switch array and the LNA from their extractions, at gr_trim 16
+   and cs_trim 8 from the model's search.
+
+   ============================== ================================
+   Figure                         -30 and -24 dBm a tone
+   ============================== ================================
+   iip3_dbm, worst path           -0.49 (path 2)
+   iip3, all paths (dBm)          -0.49 to +0.41
+   im3_slope, worst path          2.78
+   im3_slope, all paths           2.78 to 2.96
+   weakly_nonlinear               1
+   product at 10 MHz, lower level 47 to 58 uV (-60.5 to -58.7 dBc)
+   product at 25 MHz, lower level -64.7 to -63.7 dBc
+   cg at 15 / 20 MHz (dB)         13.96 to 13.97 / 13.55 to 13.57
+   cg_10mhz_db, worst path        14.29
+   gain_change_db                 -0.066 to -0.069 dB
+   transients, minutes            15.8 and 16.8
+   bench, minutes                 18.7
+   ============================== ================================
+
+   The transients ran beside four to five other ngspice processes on the eight cores. Read as a 5 MHz DFT
+   over the same window, the tones and products of both levels agree with the fit within 6e-5 of their
+   size (0.0005 dB), as they must at an LO of 200 MHz.
+
+Second-order product of the old tone plan
+   The bench first placed its tones at f_LO + 20 and + 30 MHz and read them over 20 to 120 ns. Its IM3
+   slope was 1.1 at -30 and -24 dBm and 2.2 at -18 and -12 dBm, so iip3_dbm was no third-order figure.
+   The difference of those tones is 10 MHz, the product's own IF, so a second-order term added to the
+   product, and the window still held start-up content. The run above shows the term: the IF common mode
+   at f2 - f1 (now 5 MHz) is 3.95 mV at -30 dBm and 15.1 mV at -24 dBm, growing 2 dB a dB, about 37 dB
+   above the product. The tones were moved to f_LO + 15 and + 20 MHz and the window to 60 to 260 ns. The
+   unit test feeds a second-order term beside the cubic and checks that the IIP3 and the slope of 3 hold.
+
+First tone plan at tt
+   The bench first placed its tones at f_LO + 20 and + 30 MHz, read over 20 to 120 ns. Command
+   ``signoff sim signoff/isehr10.toml linearity --corner tt -j 2``, whole circuit on transistors
    with the switch array from the extraction of the landed layout, at gr_trim 16 and cs_trim 7 from the
    model's search. The first run (the code of revision d19098d) used -30 and -24 dBm per tone, the
    second (the code of revision e31e583) -18 and -12 dBm.
@@ -873,8 +1276,49 @@ In CI on the matched buses
    The sign-off run of ``.ci/run`` on a clean clone of revision 8b11436 ran the bench at -18 and -12 dBm a
    tone on the matched array's extraction, at gr_trim 16 and cs_trim 8. It gave iip3_dbm -5.32 dBm (path
    0, paths -5.32 to -4.63 dBm), an IM3 slope of 2.21 and cg_10mhz_db 13.27 dB, with each transient taking
-   6.7 and 6.9 minutes among the other runs. The bench printed weakly_nonlinear = 0, and the figure stands
-   open as iip3_slope in the pending list.
+   6.7 and 6.9 minutes among the other runs. The bench printed weakly_nonlinear = 0, and the figure stood
+   open as iip3_slope in the pending list until the tone plan above replaced it.
+
+Compression point
+-----------------
+
+The compression bench (``make compression``, outside CI) runs the model's trim search, then one tone at
+f_LO + 10 MHz at -30, -20, -16, -13, -10 and -7 dBm available power, three transients at a time on one
+thread each. It saves rf_in, the LNA outputs and the three branch outputs beside the IF pins. The input
+1 dB compression point of each path is read where its gain, against the -30 dBm run, falls through
+-1 dB, by linear interpolation in dB between the two levels around it. Each block's own gain change is
+the change of its output over its input at f_LO + 10 MHz: the LNA's from the source, each branch's from
+the LNA outputs, and the switch array's from the mean branch output to the worst path's IF.
+
+Run at tt
+   Command ``signoff sim signoff/isehr10.toml compression --corner tt --out build/work/linearity/compression``,
+   switch array and LNA from their extractions, gr_trim 16 and cs_trim 8. The six transients of 120 ns
+   took 8.1 and 8.9 minutes a batch, and the bench 18.3 minutes.
+
+   ========== =================== =============== =================== ============= ================
+   P_in (dBm) IF, worst path (dB) LNA output (dB) branches a / b (dB) switches (dB) rf_in level (dB)
+   ========== =================== =============== =================== ============= ================
+   -20        -0.05               -0.00           +0.06 / +0.04       -0.10         +0.03
+   -16        -0.25               -0.01           +0.14 / +0.10       -0.36         +0.09
+   -13        -1.05               -0.04           +0.20 / +0.05       -1.16         +0.19
+   -10        -2.90               -0.15           +0.10 / -0.65       -2.60         +0.42
+   -7         -5.39               -0.99           -0.38 / -1.67       -3.59         +0.85
+   ========== =================== =============== =================== ============= ================
+
+   The input 1 dB compression point is -13.18 dBm (path 1), with the five paths within -13.18 to
+   -13.07 dBm. The switch array limits it. At -13 dBm the LNA has lost 0.04 dB and the branch outputs
+   have risen by 0.05 to 0.20 dB, while the IF over the mean branch output has fallen by 1.16 dB. There
+   b_p swings from -0.01 to 0.81 V (0.12 to 0.30 V at -30 dBm), so at its peaks the gate-source voltage
+   of the switches on it, whose gates rise to 1.2 V, shrinks to about 0.4 V and their on-resistance
+   follows the signal. The branch outputs rise a little because the switches then load them less. The LNA
+   starts to compress only near -7 dBm, and branch b, with the largest swing (0.68 V peak differential
+   at -13 dBm), from -10 dBm. The mechanism was read from these waveforms and not traced further.
+
+   The gain at -30 dBm is 14.29 to 14.30 dB on the five paths, which checks the linearity bench's gain
+   at the product (see Linearity bench). In the linearity run each of the two tones at -24 dBm lost
+   0.07 dB. Under a cubic term the two-tone loss is three times the single-tone one, so a single tone
+   would lose as much 4.8 dB higher, at about -19 dBm, between this sweep's -20 dBm (0.04 dB) and
+   -16 dBm (0.22 to 0.25 dB) levels.
 
 Documentation tools
 -------------------

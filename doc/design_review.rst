@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading the requirements,
 and by arithmetic, and the plan was fixed. A second reading of the fixed plan added four cases (R1 to R4), and
 a review of the trim, mismatch, core and logic work after the first circuit landed added five (T1 to T5).
 A reading of the merged extraction and of the trim procedure after the core, logic and datasheet landed
-added eight (U1 to U8).
+added eight (U1 to U8). A reading of the plan for the drawn LNA, the power-down mode and the on-chip trim
+search, with the landed circuits, benches and notes, added seven (V1 to V7).
 Each row gives the failing case, its severity, the fix, and the test or run that covers it now. A row whose
 covering part is not built yet says so, and the part stands in the pending list (``signoff/pending``).
 
@@ -241,3 +242,70 @@ covering part is not built yet says so, and the part stands in the pending list 
        3.5 sigma of the spread either side.
      - forty front-end samples at ss_cold before and after (design notes, Trim words); mismatch_yield at
        ss_cold in CI with each sample's margins and the share of end-code picks (trim_end_codes).
+   * - V1
+     - The gr detector on IF path 0 also sees the test tone mixed by the LO fundamental, at 2 f_LO +- f_IF,
+       about 30 mV at f_LO 100 MHz against a residue of 0.68 mV at the optimum. One gr code moves that
+       ripple's power more than the residue's, so a level detector would walk the code down to 0 (HRR3 near
+       26 dB). Noise on the IF pins behind a 0.2 us low-pass leaves 16 uV rms against a 31 uV difference
+       between neighbouring codes.
+     - blocker
+     - The gr input gets its own low-pass at least 30 dB down at 2 f_LO - f_IF, and the detector's output
+       bandwidth is set from .noise (about 0.7 MHz).
+     - open: the on-chip trim search is not built yet (pending list, onchip_trim).
+   * - V2
+     - A synthesised sequencer with the trim_ext mux inside it would act in every whole-circuit run, some
+       1,800 MOS against 791, so a transient would cost about 3.3 times as much and CI would pass its limit.
+     - blocker
+     - The trim_ext mux is nine transmission gates in the bias block, the idle sequencer is held out of the
+       whole-circuit decks with that exception written into the circuit check, the divider stops while idle,
+       and the mismatch samples' search runs inside the mismatch bench.
+     - open: the on-chip trim search is not built yet (pending list, onchip_trim).
+   * - V3
+     - pd gates the clock, so a search frozen by pd would resume with its best level left on a hold capacitor
+       through the whole power-down, and with trim_ext high every level is equal, so code 0 would be kept and
+       trim_done would rise.
+     - major
+     - pd or trim_ext high aborts a search at once, trim_done falls on trim_start and stays low after an
+       abort, and the register keeps its last completed pick through power-down.
+     - open: the on-chip trim search is not built yet (pending list, onchip_trim).
+   * - V4
+     - On wake-up rf_in rises from 0 V to about 0.27 V and the coupling capacitors put about 0.23 V of it on
+       the CS gate, which then relaxes with a 0.55 us time constant and needs about 3 us to come within 1 %
+       of the CS current if a fixed fast-charge pulse has already ended.
+     - major
+     - The fast-charge path opens only once the CG replica's current and rf_in have settled, and the
+       datasheet states the largest board capacitance for which the wake-up holds.
+     - open: the power-down mode is not built yet (pending list, powerdown).
+   * - V5
+     - A power-down fault that leaves one bias mirror without its pull moves no row, because with the
+       reference off every mirror copies only leakage.
+     - minor
+     - The planted slip leaves the start-up branch free in power-down, so it draws about 0.1 mA through the
+       held reference.
+     - open: the power-down mode is not built yet (pending list, powerdown).
+   * - V6
+     - The linearity bench's tones at f_LO + 20 and + 30 MHz (finding U4) put f2 - f1 on the product's own
+       IF, so a second-order term reached the 10 MHz bin. The IM3 slope was about 2 from -30 to -24 dBm and
+       2.2 at -18 and -12 dBm, where the gain had dropped 0.9 and 3.8 dB, so iip3 was no third-order figure.
+     - major
+     - Two tones at f_LO + 15 and + 20 MHz, inside the IF bandwidth, read from 60 to 260 ns, at -30 and
+       -24 dBm a tone. The second-order products fall at 5, 30, 35 and 40 MHz and miss the product at
+       10 MHz. The bench prints every path's IM3 slope and the gain change between the levels.
+     - linearity bench at tt in CI (iip3 with weakly_nonlinear). A run at tt on the drawn LNA and array
+       (design notes, Linearity bench) gave iip3_dbm -0.49 dBm with slopes of 2.78 to 2.96 and a gain
+       change of 0.07 dB, and its gain at the product agreed within 0.02 dB with a single tone at
+       f_LO + 10 MHz. tests/test_linearity.py checks that a second-order term beside the cubic leaves the
+       IIP3 and a slope of 3.
+   * - V7
+     - The receiver's IF phasor was a 10 MHz DFT over 20 to 120 ns, which holds whole LO periods only where
+       the LO period divides 100 ns. At other LOs the ripple of the harmonic runs at k f_LO +- f_IF leaks
+       into the 10 MHz bin, and HRR3 read 47.6 dB on one path where a fit on the known frequencies read
+       54.3 dB.
+     - major
+     - Every transistor bench's phasor is a least-squares fit over the window of a constant, f_IF, and
+       k f_LO and k f_LO +- f_IF for k = 1 to 11, at the run's LO. Where every line holds whole periods in
+       the window the fit equals the DFT.
+     - tests/test_phasor.py (a ripple at 169.4 MHz on which the DFT errs by more than 50 % and the fit
+       holds within 1e-3, and equality with the DFT at 200 MHz); the receiver at tt and 169.4 MHz (design
+       notes, Receiver at an LO off the 10 MHz grid), where the DFT spread HRR3 over 53.9 to 61.6 dB on
+       the five paths and the fit over 57.1 to 60.1 dB.
