@@ -105,7 +105,7 @@ is needed to pick the codes. `make trim CORNER=tt` runs it at one corner of the 
 
 1. The front-end bench finds, by .ac, the loaded voltage of each branch output side at exactly f_LO + IF and
    3, 5 and 7 f_LO + IF (one four-point sweep, since the tones lie 2 f_LO apart) for every gr_trim code
-   (cs_trim 8) and every cs_trim code (gr_trim 16), and each side's output resistance.
+   (cs_trim 8) and every cs_trim code (gr_trim 16), and the admittance matrix of the six sides at each tone.
 2. The edges bench runs the phase generator on the switch array's gates from reset, and keeps the twenty
    half-supply crossings of one settled LO period.
 3. The connections bench finds each of the 80 connection resistances and 10 zero-slot resistances at the
@@ -125,12 +125,15 @@ by 5.4 %.
 ## Model
 
 model/ holds a real-number SystemVerilog model of the receiver, run in Icarus Verilog. Its switch network has
-sixteen nodes, the ten path plates and the six branch sides. Each side is a Thevenin source V (1 + r_out / r_load)
-behind its output resistance r_out, where V is the loaded voltage from the front-end bench and r_load the mean
-connection resistance (half of it for B, which serves two paths). Phase k closes weight (k - 2p) mod 10 on path p
-through that connection's own resistance, and the zero slot through its own. The nodes follow
-C dx/dt = -G x + drive v, where C holds c_path + c_pin on the plates and every capacitance that the array's
-netlist puts among the sixteen nodes and to ground, read by the connections bench. The network is stepped by
+sixteen nodes, the ten path plates and the six branch sides. The six sides are one coupled source: at each
+tone the front-end bench injects a current into each side in turn, with the bench's connections on, and
+writes the inverse of the resulting impedance matrix as the sides' admittance Y. Each side is driven by the
+Norton current Y V, where V holds the loaded voltages from the same bench, and the network sees Y less the
+bench's connections as the sides' own conductance and capacitance. Phase k closes weight (k - 2p) mod 10 on
+path p through that connection's own resistance, and the zero slot through its own. The nodes follow
+C dx/dt = -G x + drive, where C holds c_path + c_pin on the plates and every capacitance that the array's
+netlist puts among the sixteen nodes and to ground, read by the connections bench. Each tone has its own
+network, because the coupling through the LNA outputs has a pole of its own. The network is stepped by
 the trapezoidal rule at no more than 5 ps, split exactly at the twenty measured edges, and the periodic steady
 state in the LO period comes from the period's transition matrix, so nothing settles. The IF phasor and the
 common mode at the tone frequency are Fourier integrals over one LO period. The model's tests compare it with an
@@ -148,9 +151,12 @@ formula for a 1 % B/A error.
 | spice/phase_generator.spice | synchroniser, clock gate, windows, rings, phase gates and drivers on sg13g2_stdcell cells |
 | spice/bias.spice | constant-gm reference, start-up and trim mirrors |
 | layout/switch_array.py | the drawn switch array and path capacitors (klayout.db script on the kit's PCells) |
-| layout/merge_fingers.py | the whole-circuit benches' netlist of the extracted array, fingers merged back |
+| layout/lna.py | the drawn LNA (klayout.db script on the kit's PCells) |
+| layout/merge_fingers.py | the whole-circuit benches' netlists of the extracted array and LNA, fingers merged back and named after the schematic |
 | benches/matching.py | the matching of the branch buses' p and n sides, from the merged extraction (`make matching`) |
 | benches/linearity.py | the two-tone whole-circuit bench for the in-band IIP3 |
+| benches/compression.py | single-tone level sweep for the input 1 dB compression point and each block's gain change (`make compression`, outside CI) |
+| benches/lna_alone.sp | the drawn LNA alone on its extraction, loaded by the three branch amplifiers, for its own configuration |
 | rtl/phase_generator.sv | the phase generator's logic in SystemVerilog, with its Icarus testbench and reset test |
 | flow/ | the phase generator's OpenROAD flow: configuration, constraints, hooks and the slack and route bench |
 | model/ | the receiver's real-number model and its trim search (SystemVerilog) |
@@ -180,9 +186,10 @@ every failing item stands in `signoff/pending`, the list of what is not met or n
 | `make phases` | the phase generator bench at the typical corner |
 | `make logic` | the phase generator RTL bench and reset test in Icarus, printing the failed checks |
 | `make flow` | the phase generator RTL through the kit's OpenROAD flow into build/flow, printing setup and hold slack (worst of the slow and fast corners) and route violations |
-| `make layout` | the switch array's GDS into build/layout (`make layout_png` redraws doc/switch_array.png) |
-| `make extracted` | Magic's netlist of the array (`signoff extract`), then the merged copy that the whole-circuit benches simulate |
+| `make layout` | the switch array's and the LNA's GDS into build/layout (`make layout_png` redraws doc/switch_array.png and doc/lna.png) |
+| `make extracted` | Magic's netlists of the array and the LNA (`signoff extract`), then the merged copies that the whole-circuit benches simulate |
 | `make matching` | the p and n sides of each branch bus from the merged extraction: totals, time-constant ratios and couplings |
+| `make compression` | the input 1 dB compression point at tt from a single-tone level sweep, with each block's gain change (outside CI) |
 | `make plots` | the datasheet's plots from the model's trim at tt over the LO range (needs matplotlib, outside CI) |
 | `make branches`, `make front_end`, `make edges`, `make connections` | block benches at the typical corner |
 
