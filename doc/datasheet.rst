@@ -348,8 +348,10 @@ sample spread by 0.26 to 0.37 % (one sigma) and the edges by 3.3 to 9.8 ps rms.
    :width: 45%
 
 Conversion gain and rejection against f_LO (left) come from the model after trim at tt, with block
-parameters from the extracted array, from ``make plots`` on revision 401af23. The residue of the 3 f_LO + IF tone against the
-gr_trim code (right) is the first step of the trim search at tt and 200 MHz from the same run.
+parameters from the extracted array and LNA, from ``make plots`` on revision 895969d. Over 100 to 300 MHz
+the model gives 14.6 to 13.8 dB of conversion gain, and HRR3 rises from 49.6 to 63.7 dB, HRR5 from 56.3 to
+68.9 dB and HRR7 from 54.3 to 61.6 dB. The residue of the 3 f_LO + IF tone against the gr_trim code (right)
+is the first step of the trim search at tt and 200 MHz from the same run.
 
 Production trim
 ---------------
