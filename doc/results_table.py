@@ -13,25 +13,27 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIGURATIONS = {"isehr10": ["signoff/isehr10.limits.toml", "signoff/isehr10.toml"],
-                  "switch_array": ["signoff/switch_array.limits.toml"]}
+                  "switch_array": ["signoff/switch_array.limits.toml"], "lna": ["signoff/lna.limits.toml"]}
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-EXTRACTED = "whole circuit on transistors, switch array extracted"
+EXTRACTED = "whole circuit on transistors, switch array and LNA extracted"
+BLOCKS = "block benches, switch array and LNA extracted"
 SOURCES = {
     "hrr3": EXTRACTED, "hrr5": EXTRACTED, "hrr7": EXTRACTED, "gain_typical": EXTRACTED, "gain": EXTRACTED,
     "power": EXTRACTED, "trim_ratio": EXTRACTED, "trim_cs": EXTRACTED, "iip3": EXTRACTED,
-    "model_gain": "model against the whole circuit, switch array extracted",
-    "gr_margin": "model's search on block benches, switch array extracted",
-    "cs_margin": "model's search on block benches, switch array extracted",
-    "mismatch_yield": "model on mismatch samples of block benches, switch array extracted",
-    "trim_end_codes": "model on mismatch samples of block benches, switch array extracted",
-    "s11": "LNA schematic", "nf": "LNA and branch schematics, .noise",
+    "model_gain": "model against the whole circuit, switch array and LNA extracted",
+    "model_hrr_error": "model against the whole circuit, switch array and LNA extracted",
+    "gr_margin": "model's search on " + BLOCKS, "cs_margin": "model's search on " + BLOCKS,
+    "mismatch_yield": "model on mismatch samples of " + BLOCKS,
+    "trim_end_codes": "model on mismatch samples of " + BLOCKS,
+    "s11": "LNA extracted, branch schematics", "nf": "LNA extracted, branch schematics, .noise",
     "phase_settle": "phase generator schematic on the extracted array's gates",
     "phase_overlap": "phase generator schematic on the extracted array's gates",
     "bias_startup": "bias schematic",
     "logic_bench": "RTL in Icarus", "logic_setup": "routed layout, OpenROAD", "logic_hold": "routed layout, OpenROAD",
     "logic_route": "routed layout, OpenROAD",
     "hrr3_core": "switch array alone, Magic's extraction",
+    "s11_lna": "LNA alone, Magic's extraction, branch schematics",
 }
 
 
