@@ -86,10 +86,12 @@ Ports
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run of ``.ci/run`` on a clean clone of revision 8b11436
-(2026-12-21), bench by bench as the last column names, except the area, which comes from ``make layout``.
-The source column says what was simulated: "extracted" is the whole circuit with the switch array from
-its extraction (capacitance only) and every other block from its schematic, "Magic" is the switch array
+Every figure below comes from the sign-off run of ``.ci/run`` on a clean clone of revision 895969d
+(2026-12-22), bench by bench as the last column names, except the areas, which come from ``make layout``,
+and the compression point, which comes from one run of the compression bench at tt on the same circuit
+outside CI. The source column says what was simulated: "extracted" is the whole circuit with the switch
+array and the LNA from their extractions (capacitance only) and every other block from its schematic,
+"front end" is the LNA from its extraction loaded by the branch amplifiers, "Magic" is the switch array
 alone from Magic's own netlist, "schematic" is a block from its SPICE netlist with estimated wire loads,
 and "model" is the real-number model with block parameters from the same corner. HRR and conversion gain
 are the worst of the five paths, at f_LO 200 MHz and IF 10 MHz, at the trim codes that the model picked at
@@ -109,34 +111,34 @@ that corner.
      - Bench
    * - Conversion gain (dB)
      - >= 12 at tt, >= 9
-     - 14.21
-     - 13.25
-     - 13.33
-     - 14.90
+     - 14.29
+     - 13.31
+     - 13.38
+     - 14.93
      - extracted
      - receiver
    * - HRR3 after trim (dB)
      - >= 38
-     - 58.7
-     - 61.9
-     - 61.0
-     - 56.6
+     - 58.3
+     - 61.2
+     - 60.0
+     - 56.5
      - extracted
      - receiver
    * - HRR5 after trim (dB)
      - >= 38
-     - 63.8
-     - 62.7
-     - 65.7
-     - 61.3
+     - 63.9
+     - 65.0
+     - 65.6
+     - 61.2
      - extracted
      - receiver
    * - HRR7 after trim (dB)
      - >= 38
-     - 59.2
-     - 57.9
+     - 59.1
      - 58.5
-     - 58.7
+     - 58.6
+     - 58.4
      - extracted
      - receiver
    * - HRR3 of the array alone (dB)
@@ -152,7 +154,7 @@ that corner.
      - 16, 8
      - 16, 9
      - 16, 11
-     - 16, 6
+     - 16, 5
      - model
      - receiver
    * - Codes from the nearer end of the word, gr_trim / cs_trim
@@ -160,33 +162,49 @@ that corner.
      - 15 / 7
      - 15 / 6
      - 15 / 4
-     - 15 / 6
+     - 15 / 5
      - model
      - receiver
    * - Model conversion gain against the transistors (dB)
      - <= 0.5
-     - 0.18
-     - 0.23
-     - 0.25
-     - 0.18
+     - 0.02
+     - 0.07
+     - 0.10
+     - 0.03
      - model, extracted
+     - receiver
+   * - Model HRR against the transistors, largest of HRR3, HRR5, HRR7 (dB)
+     - <= 3
+     - 1.35
+     - 1.71
+     - 2.06
+     - 1.41
+     - extracted, model
      - receiver
    * - Supply power, 1 GHz clock (mW)
      - <= 40 at tt
      - 31.2
      - 18.5
      - 25.4
-     - 37.2
+     - 37.0
      - extracted
      - receiver
    * - S11, worst from 100 to 300 MHz (dB)
      - <= -9
-     - -15.5
-     - -15.0
-     - -13.8
-     - -16.0
-     - schematic
+     - -16.3
+     - -15.6
+     - -14.3
+     - -16.9
+     - front end
      - lna
+   * - S11 of the LNA alone on Magic's netlist, worst from 100 to 300 MHz (dB)
+     - <= -9
+     - -14.6
+     - -14.2
+     - -13.2
+     - -15.1
+     - LNA extracted
+     - lna_alone
    * - Phase settling after reset, 1.0 / 1.5 GHz (clock cycles)
      - <= 20
      - 3.8 / 4.1
@@ -213,8 +231,8 @@ that corner.
      - phases
    * - Bias settling after a 10 ns / 100 us supply ramp (us)
      - <= 2
-     - 0.042 / 0
-     - 0.059 / 0
+     - 0.041 / 0
+     - 0.060 / 0
      - 0.057 / 0
      - 0.047 / 0
      - schematic
@@ -229,20 +247,28 @@ that corner.
      - startup
    * - Noise figure at 200 MHz, LNA chain, from .noise (dB)
      - <= 5, stretch, tt
-     - 4.62
+     - 4.59
      -
      -
      -
-     - schematic
+     - front end
      - noise
-   * - In-band IIP3 at -18 and -12 dBm a tone (dBm)
+   * - In-band IIP3, two tones at f_LO + 15 and + 20 MHz, -30 and -24 dBm a tone (dBm)
      - >= -10, stretch, tt
-     - -5.3, IM3 slope 2.2
+     - -0.49, IM3 slope 2.8
      -
      -
      -
      - extracted
      - linearity
+   * - Input 1 dB compression point, tone at f_LO + 10 MHz, worst path (dBm)
+     -
+     - -13.2
+     -
+     -
+     -
+     - extracted
+     - compression
    * - One-LSB neighbours below the gr_trim pick
      - 0 at tt
      - 0
@@ -299,20 +325,29 @@ that corner.
      -
      - layout
      - make layout
+   * - Area of the LNA (mm2)
+     -
+     - 0.036
+     -
+     -
+     -
+     - layout
+     - make layout
 
 The phases bench drives the extracted array from the phase generator's schematic. The setup slack of the
 flow reads exactly 0 because the enable and start latches borrow time, and the worst phase port has
-+0.051 ns at the slow corner. The IIP3 figure is not a weakly nonlinear one: between -18 and -12 dBm a tone
-the product at 10 MHz grows 2.2 dB a dB, not 3, and the gain has dropped by then, while at lower levels
-the product is hidden by start-up content that the transient's window still holds (design notes,
-Linearity bench). The figure stands open in the pending list.
++0.051 ns at the slow corner. The IIP3 is read from two tones at f_LO + 15 and + 20 MHz at -30 and -24 dBm,
+where the product at 10 MHz grows 2.78 to 2.96 dB a dB on the five paths and the tones' gain changes by
+0.07 dB between the levels. The input 1 dB compression point is set by the switch array, whose
+on-resistance follows the branch outputs' swing, while the LNA compresses only near -7 dBm (design notes,
+Compression point).
 
 Harmonic rejection before and after trim
 ----------------------------------------
 
 Without mismatch the nominal codes sit at or next to the optimum, so the model's HRR at gr_trim 16 and
-cs_trim 8 and after trim differ by less than 0.1 dB at every corner (receiver bench, model on the
-extracted array's parameters).
+cs_trim 8 and after trim differ by less than 0.01 dB at every corner (receiver bench, model on the
+block parameters of the extracted array and LNA).
 
 .. list-table::
    :header-rows: 1
@@ -323,23 +358,25 @@ extracted array's parameters).
      - ss_hot
      - ff_cold
    * - before trim (gr_trim 16, cs_trim 8)
-     - 51.8 / 62.4 / 68.2
-     - 52.2 / 62.5 / 64.6
-     - 52.6 / 62.8 / 70.6
-     - 50.8 / 60.8 / 67.4
+     - 59.7 / 64.4 / 58.8
+     - 59.5 / 64.7 / 58.0
+     - 62.1 / 64.9 / 58.5
+     - 56.6 / 62.6 / 59.0
    * - after trim
-     - 51.8 / 62.4 / 68.2
-     - 52.2 / 62.5 / 64.6
-     - 52.6 / 62.8 / 70.6
-     - 50.8 / 60.7 / 67.4
+     - 59.7 / 64.4 / 58.8
+     - 59.5 / 64.7 / 58.0
+     - 62.1 / 64.9 / 58.5
+     - 56.6 / 62.6 / 59.0
 
-The model's HRR3 lies 6 to 10 dB below the transistors' at every corner, so it is the cautious figure.
+The model drives the branch sides through their measured six-port admittance at each tone, and its worst
+paths lie within 1.35 to 2.06 dB of the transistors' at the four corners (row model_hrr_error). Single
+paths can still differ by a few dB, so the worst path may not be the same one in both.
 The trim matters under mismatch. In the mismatch bench (40 fixed-seed samples of branch gains, phase edges
 and all ninety connection and zero-slot resistances at ss_cold, model), the worst of HRR3, HRR5 and HRR7
-before trim fell below 35 dB in 2 samples (34.6 dB at the least). After trim every sample held 35 dB, with
-37.1 dB at the least. The samples' gr_trim picks ran from code 13 to code 24 and their cs_trim picks from 7
-to 11, so every pick kept at least 7 and 4 codes from the ends of its word. The connection resistances of a
-sample spread by 0.26 to 0.37 % (one sigma) and the edges by 3.3 to 9.8 ps rms.
+before trim was 35.1 dB at the least, so no sample fell below 35 dB untrimmed. After trim every sample held
+35 dB, with 39.4 dB at the least. The samples' gr_trim picks ran from code 13 to code 23 and their cs_trim
+picks from 6 to 11, so every pick kept at least 8 and 4 codes from the ends of its word. The connection
+resistances of a sample spread by 0.26 to 0.37 % (one sigma) and the edges by 3.3 to 9.8 ps rms.
 
 .. image:: gain_hrr_flo.png
    :width: 45%
@@ -361,8 +398,8 @@ simulation is needed. ``make trim CORNER=tt`` runs the procedure at one corner o
 ``make trim CORNER=tt FLO=169.4e6`` at any f_LO from 100 to 300 MHz.
 
 1. The front-end bench finds, by .ac, the loaded voltage of each branch output side at f_LO + IF and at 3, 5
-   and 7 f_LO + IF exactly, for every gr_trim code (cs_trim 8) and every cs_trim code (gr_trim 16), and each
-   side's output resistance.
+   and 7 f_LO + IF exactly, for every gr_trim code (cs_trim 8) and every cs_trim code (gr_trim 16), and the
+   admittance matrix of the six sides at each tone.
 2. The edges bench runs the phase generator on the switch array from reset and keeps the twenty half-supply
    crossings of one settled LO period.
 3. The connections bench finds each of the 80 connection resistances and 10 zero-slot resistances at the
@@ -426,6 +463,9 @@ Sources of the figures
      - the whole circuit in ngspice, with the switch array and the LNA from Magic's extraction (capacitance
        only), each device's fingers merged back into one and Magic's floating rppd strips dropped
        (``make extracted``), and the amplifiers, bias and phase generator from their schematics
+   * - front end
+     - the LNA from its merged extraction, with the bias block and the three branch amplifiers from their
+       schematics and each branch output loaded by copies of the array's connections
    * - LNA extracted
      - the LNA alone from Magic's own netlist, finger by finger, with the bias block and the three branch
        amplifiers from their schematics as its source and load (the LNA's own configuration)

@@ -28,66 +28,74 @@ parameters come from short block simulations of the part. The supply is 1.08 to 
 ## Results
 
 Every row of the specification and the project's own rows, at each corner, from the sign-off run of
-`.ci/run` on a clean clone of revision 8b11436 (2026-12-21). Whole-circuit figures are on transistors with
-the switch array from its extraction (capacitance only) and the other blocks from their schematics, at the
-codes that the model's search picked at that corner, and HRR and gain are the worst of the five paths at
-f_LO 200 MHz and IF 10 MHz. The table is made by `doc/results_table.py` from the run's values.
+`.ci/run` on a clean clone of revision 895969d (2026-12-22). Whole-circuit figures are on transistors with
+the switch array and the LNA from their extractions (capacitance only) and the other blocks from their
+schematics, at the codes that the model's search picked at that corner, and HRR and gain are the worst of
+the five paths at f_LO 200 MHz and IF 10 MHz. The table is made by `doc/results_table.py` from the run's
+values.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| hrr3 | at least 38 dB | 58.65 | 61.93 | 61.01 | 56.63 | whole circuit on transistors, switch array extracted |
-| hrr5 | at least 38 dB | 63.75 | 62.65 | 65.73 | 61.27 | whole circuit on transistors, switch array extracted |
-| hrr7 | at least 38 dB | 59.19 | 57.88 | 58.54 | 58.68 | whole circuit on transistors, switch array extracted |
-| gain_typical | at least 12 dB | 14.21 |  |  |  | whole circuit on transistors, switch array extracted |
-| gain | at least 9 dB | 14.21 | 13.25 | 13.33 | 14.9 | whole circuit on transistors, switch array extracted |
-| s11 | at most -9 dB | -15.51 | -14.97 | -13.84 | -15.98 | LNA schematic |
+| hrr3 | at least 38 dB | 58.31 | 61.22 | 60.04 | 56.51 | whole circuit on transistors, switch array and LNA extracted |
+| hrr5 | at least 38 dB | 63.94 | 64.95 | 65.64 | 61.2 | whole circuit on transistors, switch array and LNA extracted |
+| hrr7 | at least 38 dB | 59.12 | 58.51 | 58.6 | 58.39 | whole circuit on transistors, switch array and LNA extracted |
+| gain_typical | at least 12 dB | 14.29 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
+| gain | at least 9 dB | 14.29 | 13.31 | 13.38 | 14.93 | whole circuit on transistors, switch array and LNA extracted |
+| s11 | at most -9 dB | -16.33 | -15.64 | -14.34 | -16.85 | LNA extracted, branch schematics |
 | phase_settle (fclk=1.0g) | at most 20 | 3.784 | 4.14 | 4.132 | 3.381 | phase generator schematic on the extracted array's gates |
 | phase_settle (fclk=1.5g) | at most 20 | 4.1 | 4.833 | 4.822 | 3.795 | phase generator schematic on the extracted array's gates |
 | phase_overlap (fclk=1.0g) | at most 1 | 1 | 1 | 1 | 1 | phase generator schematic on the extracted array's gates |
 | phase_overlap (fclk=1.5g) | at most 1 | 1 | 1 | 1 | 1 | phase generator schematic on the extracted array's gates |
-| power | at most 40 mW | 31.17 |  |  |  | whole circuit on transistors, switch array extracted |
-| bias_startup (ramp=10n) | at most 2 us | 0.04162 | 0.05934 | 0.05715 | 0.04715 | bias schematic |
+| power | at most 40 mW | 31.18 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
+| bias_startup (ramp=10n) | at most 2 us | 0.04127 | 0.05961 | 0.05732 | 0.04701 | bias schematic |
 | bias_startup (ramp=100u) | at most 2 us | 0 | 0 | 0 | 0 | bias schematic |
-| model_gain | at most 0.5 dB | 0.1812 | 0.227 | 0.2517 | 0.1835 | model against the whole circuit, switch array extracted |
-| trim_ratio | at most 0 | 0 |  |  |  | whole circuit on transistors, switch array extracted |
-| trim_cs | at most 0 | 0 |  |  |  | whole circuit on transistors, switch array extracted |
-| mismatch_yield (mean of 40 samples) | at least 0.9 |  | 1 |  |  | model on mismatch samples of block benches, switch array extracted |
+| model_gain | at most 0.5 dB | 0.01551 | 0.06802 | 0.09508 | 0.02973 | model against the whole circuit, switch array and LNA extracted |
+| trim_ratio | at most 0 | 0 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
+| trim_cs | at most 0 | 0 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
+| mismatch_yield (mean of 40 samples) | at least 0.9 |  | 1 |  |  | model on mismatch samples of block benches, switch array and LNA extracted |
 | logic_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
 | logic_setup | at least 0 ns | 0 |  |  |  | routed layout, OpenROAD |
 | logic_hold | at least 0 ns | 0.0896 |  |  |  | routed layout, OpenROAD |
 | logic_route | at most 0 | 0 |  |  |  | routed layout, OpenROAD |
-| nf | at most 5 dB, stretch | 4.619 |  |  |  | LNA and branch schematics, .noise |
-| iip3 | at least -10 dBm, stretch | -5.319 |  |  |  | whole circuit on transistors, switch array extracted |
-| gr_margin | at least 3 | 15 | 15 | 15 | 15 | model's search on block benches, switch array extracted |
-| cs_margin | at least 3 | 7 | 6 | 4 | 6 | model's search on block benches, switch array extracted |
-| trim_end_codes (mean of 40 samples) | at most 0, stretch |  | 0 |  |  | model on mismatch samples of block benches, switch array extracted |
+| nf | at most 5 dB, stretch | 4.589 |  |  |  | LNA extracted, branch schematics, .noise |
+| iip3 | at least -10 dBm, stretch | -0.4944 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
+| gr_margin | at least 3 | 15 | 15 | 15 | 15 | model's search on block benches, switch array and LNA extracted |
+| cs_margin | at least 3 | 7 | 6 | 4 | 5 | model's search on block benches, switch array and LNA extracted |
+| model_hrr_error | at most 3 dB | 1.348 | 1.708 | 2.062 | 1.414 | model against the whole circuit, switch array and LNA extracted |
+| trim_end_codes (mean of 40 samples) | at most 0, stretch |  | 0 |  |  | model on mismatch samples of block benches, switch array and LNA extracted |
 | hrr3_core | at least 38 dB | 52.9 | 49.01 | 53.44 | 52.77 | switch array alone, Magic's extraction |
+| s11_lna | at most -9 dB | -14.62 | -14.23 | -13.25 | -15.06 | LNA alone, Magic's extraction, branch schematics |
 
-Both configurations ended SIGNOFF PASS. Every binding row is met at every
-corner, trim_ratio among them (the model's pick 16 lies 7.5 dB and 3.3 dB below its neighbours on
-transistors at tt). The stretch row iip3 reads -5.3 dBm, but its IM3 slope between the two levels is 2.2,
-outside 2.5 to 3.5, so the figure is no weakly nonlinear IIP3 and stands in `signoff/pending` as iip3_slope
-(design notes, Linearity bench). The datasheet (doc/datasheet.rst) gives the same figures with more detail.
+All three configurations ended SIGNOFF PASS. Every binding row is met at every corner, trim_ratio among
+them (the model's pick 16 lies 7.3 dB and 3.1 dB below its neighbours on transistors at tt). The stretch
+row iip3 reads -0.49 dBm from two tones at f_LO + 15 and + 20 MHz at -30 and -24 dBm a tone, where the
+IM3 slope is 2.78 to 2.96 on the five paths (design notes, Linearity bench). The input 1 dB compression
+point is -13.2 dBm at tt, set by the switch array (`make compression`, outside CI). The model's HRR lies
+within 1.35 to 2.06 dB of the transistors' at the four corners (row model_hrr_error). The pending list
+holds only the parts not built yet, the on-chip trim search and the power-down mode. The datasheet
+(doc/datasheet.rst) gives the same figures with more detail.
 
 ### From schematic to extraction
 
 The change of each receiver figure at tt from the schematic array with estimated wire loads (sign-off run
-on a clean clone of 67d79f5), to the first drawn array (1588f94) and to the array with matched buses
-(8b11436). The last column also carries the three-finger gate devices, the coarser trim steps and the
-sixteen-node model, so its model figures and codes differ for those reasons as well.
+on a clean clone of 67d79f5), to the first drawn array (1588f94), to the array with matched buses
+(8b11436) and to the drawn LNA (895969d). The last two columns also carry other changes. The third carries
+the three-finger gate devices, the coarser trim steps and the sixteen-node model. The fourth carries the
+model's six-port branch sources, the receiver's 10 ps step ceiling and the phasor fit, so its model figures
+differ for those reasons as well.
 
-| Figure at tt | Schematic array | First drawn array | Matched buses |
-|---|---|---|---|
-| conversion gain, worst path (dB) | 14.27 | 14.21 | 14.21 |
-| HRR3 after trim (dB) | 58.4 | 59.3 | 58.7 |
-| HRR5 after trim (dB) | 63.7 | 61.7 | 63.8 |
-| HRR7 after trim (dB) | 59.0 | 54.6 | 59.2 |
-| power (mW) | 30.7 | 30.8 | 31.2 |
-| model conversion gain against the transistors (dB) | 0.13 | 0.18 | 0.18 |
-| model HRR3 / HRR5 / HRR7 after trim (dB) | 58.3 / 62.6 / 59.0 | 56.3 / 62.2 / 58.0 | 51.8 / 62.4 / 68.2 |
-| gr_trim, cs_trim picked | 16, 7 | 16, 7 | 16, 8 |
-| one-LSB neighbours below the gr_trim pick | 0 | 1 | 0 |
-| one-LSB neighbours below the cs_trim pick | 0 | 0 | 0 |
+| Figure at tt | Schematic array | First drawn array | Matched buses | Drawn LNA |
+|---|---|---|---|---|
+| conversion gain, worst path (dB) | 14.27 | 14.21 | 14.21 | 14.29 |
+| HRR3 after trim (dB) | 58.4 | 59.3 | 58.7 | 58.3 |
+| HRR5 after trim (dB) | 63.7 | 61.7 | 63.8 | 63.9 |
+| HRR7 after trim (dB) | 59.0 | 54.6 | 59.2 | 59.1 |
+| power (mW) | 30.7 | 30.8 | 31.2 | 31.2 |
+| model conversion gain against the transistors (dB) | 0.13 | 0.18 | 0.18 | 0.02 |
+| model HRR3 / HRR5 / HRR7 after trim (dB) | 58.3 / 62.6 / 59.0 | 56.3 / 62.2 / 58.0 | 51.8 / 62.4 / 68.2 | 59.7 / 64.4 / 58.8 |
+| gr_trim, cs_trim picked | 16, 7 | 16, 7 | 16, 8 | 16, 8 |
+| one-LSB neighbours below the gr_trim pick | 0 | 1 | 0 | 0 |
+| one-LSB neighbours below the cs_trim pick | 0 | 0 | 0 | 0 |
 
 On the first drawn array the p and n sides of each branch bus differed by 6 to 54 % in capacitance and the
 later phases coupled 18 to 21 fF onto b against 4 to 8 fF from the earlier ones, which cost 4.4 dB of HRR7.
@@ -96,6 +104,15 @@ both sides of a branch within 0.6 fF (`make matching`, design notes, Matched bra
 at the schematic's figure. The model now carries the buses' capacitance and one resistance a connection, and
 the 0.72 % gr_trim step puts the transistors' optimum 0.10 to 0.19 code from the model's at tt, ss_hot and
 ff_cold (design notes, Model switch network on the extracted array).
+
+The drawn LNA alone changes little. Two receiver runs at tt with the same code and a 20 ps step ceiling,
+one on the schematic LNA with its estimated wire loads and one on the drawn LNA's merged extraction
+(design notes, Transient on the drawn LNA), read a conversion gain of 14.21 and 14.29 dB, HRR3 of 58.65 and
+58.58 dB, HRR5 of 63.75 and 64.01 dB, HRR7 of 59.19 and 59.37 dB and 31.17 mW in both. The balance
+capacitor on out_n was resized for the drawn wiring, which keeps the LNA's output common mode 66 dB below
+its differential output at tt. The model's HRR came within 2.1 dB of the transistors' at every corner once
+it drove the branch sides through their measured six-port admittance (design notes, Model HRR against the
+transistors).
 
 ## Production trim
 
@@ -195,29 +212,33 @@ every failing item stands in `signoff/pending`, the list of what is not met or n
 
 `.ci/run` installs what the checks use and calls `make test`.
 
-The last full run of `.ci/run` on a clean clone (revision 8b11436, 8 cores, `signoff run -j 8`, 2026-12-21,
-with an empty HOME) took 58.9 minutes of wall time: 2.0 minutes of unit tests, the layout and its
-extraction in under a minute, 41.9 minutes for the rows of isehr10, 8.8 minutes for its three planted faults
-and 6.5 minutes for the switch array's configuration (DRC, LVS, extraction, hrr3_core and the layout
-fault). isehr10 and switch_array both ended SIGNOFF PASS. Each bench's runs took the minutes below in that
-run, from the start of a run to its last file, with the other benches sharing the cores, against the
-allowance that the configuration gives them.
+The last full run of `.ci/run` on a clean clone (revision 895969d, 8 cores, `signoff run -j 8`, 2026-12-22,
+with an empty HOME and shared/ beside it) took 86.1 minutes of wall time: 4.3 minutes of unit tests, both
+layouts and their extractions in under a minute, 64.2 minutes for the rows of isehr10, 9.8 minutes for its
+three planted faults, under a minute for the LNA's configuration (DRC, LVS, extraction, s11_lna and its
+layout fault) and about 7 minutes for the switch array's (DRC, LVS, extraction, hrr3_core and its layout
+fault). All three configurations ended SIGNOFF PASS. Each bench's runs took the minutes below in that run,
+from the start of a run to its last file, with the other benches sharing the cores, against the allowance
+that the configuration gives them. The receiver's transients run at a 10 ps step ceiling (design notes,
+HRR of single paths against the step ceiling), which makes the ss_cold receiver the longest run of CI.
 
 | Bench | Runs | Minutes a run | Allowance |
 |---|---|---|---|
-| receiver | 4 corners, block benches, the model's search and four transients each | 18.4 (ss_hot) to 30.6 (ss_cold) | 60 |
-| trim_ratio | tt, three transients | 21.0 | 60 |
-| trim_cs | tt, four transients | 21.8 | 60 |
-| linearity | tt, two transients | 8.1 | 60 |
-| mismatch | 40 samples at ss_cold | 0.9 to 3.9 | 20 |
-| phases | 4 corners at 1.0 and 1.5 GHz | 4.1 to 9.9 | 30 |
-| startup | 4 corners, two ramps | 0.03 to 0.3 | 30 |
+| receiver | 4 corners, block benches, the model's search and four transients each | 27.6 (ss_hot) to 45.9 (ss_cold) | 60 |
+| trim_ratio | tt, three transients | 29.0 | 60 |
+| trim_cs | tt, four transients | 30.8 | 60 |
+| linearity | tt, two 260 ns transients | 16.4 | 60 |
+| mismatch | 40 samples at ss_cold | 1.4 to 6.8 | 20 |
+| phases | 4 corners at 1.0 and 1.5 GHz | 4.2 to 12.0 | 30 |
+| startup | 4 corners, two ramps | under 0.5 | 30 |
 | lna, noise, logic | 4 corners, tt, no corner | under 0.1 | 30 |
 | flow | no corner | 1.2 | 15 |
-| array (switch_array) | 4 corners, two transients each on Magic's netlist | 5.3 to 5.6 for both | 45 |
+| lna_alone (lna) | 4 corners on Magic's netlist | under 0.1 | 30 |
+| array (switch_array) | 4 corners, two transients each on Magic's netlist | 5.8 to 6.9 for both | 45 |
 
 The planted faults rerun the phases bench at its eight points (window swap), run `make trim CORNER=tt` with
-B's load left without its scaling, run the RTL testbench with ring B on the rising edge, and run LVS on the
-array with one switch on the wrong branch bus. The whole-circuit transients ran with some twenty ngspice
+B's load left without its scaling, run the RTL testbench with ring B on the rising edge, run LVS on the
+array with one switch on the wrong branch bus, and run LVS on the LNA with one CS piece's gate on the CG
+gate line. The whole-circuit transients ran with some twenty ngspice
 processes sharing the eight cores. A machine with two cores would need about four times the wall time, past
 CI's limit.
