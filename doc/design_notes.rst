@@ -611,10 +611,10 @@ Open observations
 These were seen in block runs and are not failures of a limit row, but they bound the margins.
 
 cs_trim margin
-   The model's cs_trim pick is code 8 at tt, 9 at ss_cold, 11 at ss_hot and 6 at ff_cold (receiver bench in
-   the sign-off run on revision 8b11436), so ss_hot keeps four codes below the top end of the word. Over the
-   crossings the picks run from 4 (ff_wcs) to 11 (ff_hot_low), at least four codes from either end (see
-   Trim words).
+   The model's cs_trim pick is code 8 at tt, 9 at ss_cold, 11 at ss_hot and 5 at ff_cold (receiver bench in
+   the sign-off run on revision 895969d, drawn LNA), so ss_hot keeps four codes below the top end of the
+   word. Over the crossings the picks ran from 4 (ff_wcs) to 11 (ff_hot_low) on the schematic LNA, at least
+   four codes from either end (see Trim words). The crossings were not run again on the drawn LNA.
 
 Phase edges at the phases bench's step ceiling
    The phases bench runs gear with a 20 ps step ceiling, which put edges up to 2.2 ps off in the edges
@@ -622,11 +622,12 @@ Phase edges at the phases bench's step ceiling
    size, but its gap_min_ps is a slight underestimate.
 
 gr_trim range under mismatch
-   In the 40 mismatch samples at ss_cold (sign-off run on revision 8b11436) the model's gr_trim picks ran
-   from code 13 to code 24 and its cs_trim picks from 7 to 11, so every pick kept at least seven and four
-   codes from the ends of its word. Every sample met 35 dB after trim (37.1 dB at the least), and 2 of them
-   missed it untrimmed. The edge spread of the samples was 3.3 to 9.8 ps rms (datasheet, same run), above the
-   plan's 5 ps.
+   In the 40 mismatch samples at ss_cold (sign-off run on revision 895969d) the model's gr_trim picks ran
+   from code 13 to code 23 (sigma 2.3 codes) and its cs_trim picks from 6 to 11, so every pick kept at least
+   eight and four codes from the ends of its word. Every sample met 35 dB after trim (39.4 dB at the least)
+   and untrimmed (35.1 dB at the least). The run on revision 8b11436, with the earlier model, had 37.1 dB
+   trimmed and 2 samples below 35 dB untrimmed. The edge spread of the samples was 3.3 to 9.8 ps rms, above
+   the plan's 5 ps.
 
 Gain-ratio error in quadrature
    In the model with realistic source resistances and ideal edges, B's shared output node leaves about
