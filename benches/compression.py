@@ -42,11 +42,9 @@ def run_name(dbm):
 def rf_amplitudes(table, flo):
     """Amplitude (V) at f_LO + IF of rf_in and of each differential node pair, from a fit on the pins' lines."""
     frequency = flo + circuit.FIF
-    known = circuit.pin_lines(flo, [circuit.FIF])
-    index = min(range(len(known)), key=lambda position: abs(known[position] - frequency))
     signals = [table[pair[0]] - table[pair[1]] if len(pair) == 2 else table[pair[0]] for pair in NODES.values()]
-    fitted = phasor.fit(table["time"], signals, known, *circuit.WINDOW)
-    return {name: abs(value) for name, value in zip(NODES, fitted[:, index])}
+    fitted = circuit.line_phasors(table, signals, [frequency], flo)[frequency]
+    return {name: abs(value) for name, value in zip(NODES, fitted)}
 
 
 def crossing(powers, changes, drop=-1.0):
@@ -117,12 +115,9 @@ def measure(folder, flo=circuit.FLO):
 def write_deck(folder, dbm, header, cells, gr_code, cs_code, level, flo):
     """A receiver deck with a tone at f_LO + IF of available power dbm, saving the chain's inner nodes too."""
     emf = float(f"{linearity.source_emf(dbm):.6g}")
-    name = run_name(dbm)
     title = f"isehr10 compression, tone at f_lo + if, {emf:g} V emf, f_lo {flo:g} Hz, gr_trim {gr_code}, cs_trim {cs_code}"
-    parameters = {"tone": 1, "rf_emf": emf, "gr_code": gr_code, "cs_code": cs_code, "fclk": 5 * flo}
-    after = [".nodeset " + " ".join(f"v({pin})={level:.4g}" for pin in circuit.PINS)]
-    return circuit.transient_deck(folder, name, title, header, cells, circuit.ROOT / "benches/receiver_circuit.sp", parameters,
-                                  after, includes=[circuit.ROOT / "spice/isehr10.spice"], saved=SAVED)
+    return circuit.receiver_deck(folder, run_name(dbm), title, header, cells, 1, emf, gr_code, cs_code, level, flo,
+                                 saved=SAVED)
 
 
 def main():

@@ -32,7 +32,7 @@ def residue(kind, table, flo):
     if kind == "ratio":
         values = [abs(value) for value in circuit.if_phasors(table, flo=flo)]
     else:
-        values = circuit.common_mode(table, flo + circuit.FIF)
+        values = circuit.common_mode(table, flo + circuit.FIF, flo=flo)
     return max(values) / circuit.RF_EMF
 
 

@@ -80,9 +80,9 @@ def transient_deck(folder, name, title, header, cells, circuit, parameters, afte
 
 
 def receiver_deck(folder, name, title, header, cells, tone, emf, gr_code, cs_code, level, flo=FLO, sources=None,
-                  ceiling=CEILING, stop=STOP):
+                  ceiling=CEILING, stop=STOP, saved=SAVED):
     """A deck of the receiver's test circuit. level is the branch output level (V), emf the RF source's
-    peak EMF (V), ceiling bounds the time step (s) and stop ends the run (s).
+    peak EMF (V), ceiling bounds the time step (s), stop ends the run (s) and saved lists the vectors kept.
 
     sources sets the RF source's parameters on a .param line behind the test circuit, which overrides its
     defaults because ngspice keeps the last value of a parameter. In reset every switch is open and the
@@ -95,7 +95,7 @@ def receiver_deck(folder, name, title, header, cells, tone, emf, gr_code, cs_cod
     after = [f".param {parameter_line(sources)}"] if sources else []
     after.append(".nodeset " + " ".join(f"v({pin})={level:.4g}" for pin in PINS))
     return transient_deck(folder, name, title, header, cells, ROOT / "benches/receiver_circuit.sp", parameters, after,
-                          includes=[ROOT / "spice/isehr10.spice"], ceiling=ceiling, stop=stop)
+                          includes=[ROOT / "spice/isehr10.spice"], saved=saved, ceiling=ceiling, stop=stop)
 
 
 def write_deck(folder, name, header, cells, tone, gr_code, cs_code, level, flo=FLO, ceiling=CEILING):
@@ -149,8 +149,9 @@ def pin_lines(flo, lines, baseband=()):
     return found
 
 
-def _fitted(table, signal, frequencies, flo, lines, baseband, window):
-    """Phasors of signal(table, p) of every path at frequencies, from one fit."""
+def line_phasors(table, signals, frequencies, flo=None, lines=(FIF,), baseband=(), window=WINDOW):
+    """Phasors of each of signals (sampled at table's time) at frequencies, from one fit on the lines the IF
+    pins carry at flo, the run's LO unless given, as one row a signal keyed by frequency."""
     flo = run_lo() if flo is None else flo
     lowest = min(list(lines) + list(baseband))
     if (window[1] - window[0]) * lowest < 1 - 1e-6:
@@ -162,7 +163,7 @@ def _fitted(table, signal, frequencies, flo, lines, baseband, window):
         if not near:
             known.append(frequency)
         wanted.append(near[0] if near else len(known) - 1)
-    fitted = phasor.fit(table["time"], [signal(table, p) for p in range(PATHS)], known, *window)
+    fitted = phasor.fit(table["time"], signals, known, *window)
     return {frequency: list(fitted[:, index]) for frequency, index in zip(frequencies, wanted)}
 
 
@@ -182,7 +183,7 @@ def if_spectrum(table, frequencies, flo=None, lines=(FIF,), baseband=(), window=
     are too weak to leave a ripple of note. They hold at an LO whose period does not divide the window. The
     window must keep a whole period of the lowest line, because the ripple does not average out over less.
     """
-    return _fitted(table, _differential, frequencies, flo, lines, baseband, window)
+    return line_phasors(table, [_differential(table, p) for p in range(PATHS)], frequencies, flo, lines, baseband, window)
 
 
 def if_phasors(table, frequency=FIF, flo=None, lines=(FIF,), baseband=(), window=WINDOW):
@@ -192,7 +193,8 @@ def if_phasors(table, frequency=FIF, flo=None, lines=(FIF,), baseband=(), window
 
 def common_mode(table, frequency, flo=None, lines=(FIF,), baseband=(), window=WINDOW):
     """Each path's common-mode amplitude (if_p + if_n)/2 at frequency, volts."""
-    return [abs(value) for value in _fitted(table, _common, [frequency], flo, lines, baseband, window)[frequency]]
+    signals = [_common(table, p) for p in range(PATHS)]
+    return [abs(value) for value in line_phasors(table, signals, [frequency], flo, lines, baseband, window)[frequency]]
 
 
 def supply_power(table, vdd):
