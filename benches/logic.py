@@ -1,4 +1,5 @@
-"""The phase generator's RTL bench and reset test in Icarus Verilog; prints the total of failed checks."""
+"""The phase generator's RTL bench and reset test in Icarus Verilog; prints the total of failed checks and the
+latest first phase after a release of rst_n and of pd, in clock cycles."""
 
 import os
 import pathlib
@@ -9,11 +10,13 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "phase_generator.sv", ROOT / "rtl" / "phase_generator_tb.sv"]
 TOP = "phase_generator_tb"
-CHECKS = ("unknown", "overlap", "reset", "window", "order", "width", "gap", "settle")
+CHECKS = ("unknown", "overlap", "reset", "window", "order", "width", "gap", "settle", "gated")
 COUNTS = ("lanes", "releases", "slots", "samples")
 SUMMARY = re.compile(
     rf"{TOP}: (\d+) lanes, (\d+) releases, (\d+) slots, (\d+) samples, (\d+) failures "
-    r"\(" + ", ".join(rf"{check} (\d+)" for check in CHECKS) + r"\)")
+    r"\(" + ", ".join(rf"{check} (\d+)" for check in CHECKS) + r"\); "
+    r"first phase at most (\d+\.\d\d) cycles after rst_n and (\d+\.\d\d) after pd")
+SETTLES = ("settle_cycles", "pd_settle_cycles")
 SECONDS = 300
 MESSAGES = 10
 
@@ -32,10 +35,11 @@ def parse(text):
     match = SUMMARY.fullmatch(lines[0])
     if not match:
         raise LogicError(f"garbled summary line: {lines[0]!r}")
-    numbers = [int(word) for word in match.groups()]
+    numbers = [int(word) for word in match.groups()[:5 + len(CHECKS)]]
     found = dict(zip(COUNTS, numbers[:4]))
     found["failures"] = numbers[4]
     found.update(zip(CHECKS, numbers[5:]))
+    found.update(zip(SETTLES, (float(word) for word in match.groups()[5 + len(CHECKS):])))
     if found["failures"] != sum(found[check] for check in CHECKS):
         raise LogicError(f"the failures on the summary line do not add up: {lines[0]!r}")
     empty = [name for name in COUNTS if found[name] == 0]
@@ -69,6 +73,19 @@ def run(folder, sources=SOURCES):
     return output
 
 
+def figures(found):
+    """The lines of figures that signoff reads, from parse's result."""
+    lines = [f"failures = {found['failures']}"]
+
+    # A release kind without any first phase leaves its figure at zero, which the settle failures count.
+    for name, pin in zip(SETTLES, ("rst_n", "pd")):
+        if found[name] > 0:
+            lines.append(f"{name} = {found[name]:.2f}")
+        else:
+            lines.append(f"logic: no first phase after any release of {pin}")
+    return lines
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic"
     try:
@@ -83,7 +100,8 @@ def main():
     if len(messages) > MESSAGES:
         print(f"logic: {len(messages) - MESSAGES} more failure lines in {pathlib.Path(folder) / 'vvp.log'}")
     print(next(line for line in lines if SUMMARY.fullmatch(line)))
-    print(f"failures = {found['failures']}")
+    for line in figures(found):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -11,10 +11,16 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# Reset is asynchronous. Its release must reach every register well within the two cycles of the
-# enable synchroniser, and its assertion clears the phases whatever the clock does.
-set_max_delay [expr {2 * $period}] -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# Reset and power-down are asynchronous. A release must reach every register well within the two
+# cycles of the enable synchroniser, and an assertion clears the phases whatever the clock does.
+set_max_delay [expr {2 * $period}] -ignore_clock_latency -from [get_ports {rst_n pd}]
+set_false_path -hold -from [get_ports {rst_n pd}]
+
+# pd also stops the clock at its first gate. Timed as data, that path runs through the whole clock
+# tree, and repair rebuilt the tree for it. Its assertion only ends a clock pulse early while the
+# reset takes hold, and its release can give a first edge that the synchroniser takes, so it is
+# not timed.
+set_false_path -from [get_ports pd] -through [get_cells pd_gate]
 
 # Each phase is a window of the clock gated by a ring bit. The clock reaches the port through the
 # window gate, so the port is its own reference: the ring bit must settle before the phase's rising

@@ -6,6 +6,9 @@ cd "$(dirname "$0")/.."
 
 root=$PWD
 work=$root/build/flow
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+	work=$(realpath -m "$SIGNOFF_DIR")/flow
+fi
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/phase_generator/base
 reports=$work/reports/ihp-sg13g2/phase_generator/base

@@ -16,21 +16,40 @@ SUMMARY = next(line for line in PASSED.splitlines() if " lanes, " in line)
 def test_a_passing_run():
     found = logic.parse(PASSED)
     assert found["failures"] == 0
-    assert (found["lanes"], found["releases"], found["slots"], found["samples"]) == (24, 48, 2680, 3584)
+    assert (found["lanes"], found["releases"], found["slots"], found["samples"]) == (48, 192, 10893, 13711)
+    assert (found["settle_cycles"], found["pd_settle_cycles"]) == (3.0, 2.5)
+    assert logic.figures(found) == ["failures = 0", "settle_cycles = 3.00", "pd_settle_cycles = 2.50"]
 
 
 def test_a_failing_run_counts_its_failures_and_skips_the_messages():
     found = logic.parse((CASES / "logic_ring_b_rising_edge.log").read_text())
-    assert found["failures"] == found["order"] == 2680
-    assert found["width"] == found["overlap"] == 0
+    assert found["failures"] == found["order"] == 10893
+    assert found["width"] == found["overlap"] == found["gated"] == 0
+
+
+@pytest.mark.parametrize("reset, pd", [("4.25", "17.50"), ("17.50", "4.25")])
+def test_each_settle_figure_keeps_its_pin(reset, pd):
+    found = logic.parse(PASSED.replace("3.00 cycles after rst_n and 2.50 after pd",
+                                       f"{reset} cycles after rst_n and {pd} after pd"))
+    assert (found["settle_cycles"], found["pd_settle_cycles"]) == (float(reset), float(pd))
+
+
+def test_a_release_kind_without_a_first_phase_prints_no_figure():
+    found = logic.parse(PASSED.replace("and 2.50 after pd", "and 0.00 after pd"))
+    lines = logic.figures(found)
+    assert "logic: no first phase after any release of pd" in lines
+    assert not any(line.startswith("pd_settle_cycles") for line in lines)
 
 
 @pytest.mark.parametrize("text", [
-    PASSED.replace(" lanes, 48 releases", " lanes, 48 resets"),
+    PASSED.replace(" lanes, 192 releases", " lanes, 192 resets"),
     PASSED.replace("unknown 0, ", ""),
-    PASSED.replace("3584 samples", "3584.0 samples"),
+    PASSED.replace("13711 samples", "13711.0 samples"),
     PASSED.replace(SUMMARY, SUMMARY[:60]),
-], ids=["renamed", "short", "number", "cut"])
+    PASSED.replace(", gated 0)", ")"),
+    PASSED.replace("2.50 after pd", "2.5 after pd"),
+    PASSED.replace("; first phase at most 3.00 cycles after rst_n and 2.50 after pd", ""),
+], ids=["renamed", "short", "number", "cut", "no gated count", "settle digits", "no settle"])
 def test_a_garbled_summary_fails(text):
     with pytest.raises(logic.LogicError, match="garbled"):
         logic.parse(text)
@@ -48,12 +67,12 @@ def test_two_summaries_fail():
 
 def test_failures_that_do_not_add_up_fail():
     with pytest.raises(logic.LogicError, match="do not add up"):
-        logic.parse(PASSED.replace("0 failures", "3 failures"))
+        logic.parse(PASSED.replace(" 0 failures", " 3 failures"))
 
 
 def test_a_bench_that_checked_nothing_fails():
     with pytest.raises(logic.LogicError, match="checked no slots"):
-        logic.parse(PASSED.replace("2680 slots", "0 slots"))
+        logic.parse(PASSED.replace("10893 slots", "0 slots"))
 
 
 def test_a_missing_source_fails(tmp_path):
