@@ -13,8 +13,10 @@ vclk clk_source 0 pulse(0 {vdd} {release + period/2} {edge} {edge} {period/2 - e
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {release} 0 {release + edge} {vdd})
 rrst rst_source rst_n 50
+vpd pd_source 0 0
+rpd pd_source pd 50
 
-xdut clk rst_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vdd 0 phase_generator
+xdut clk rst_n pd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vdd 0 phase_generator
 
 * switch array, branches held at their output levels
 * The levels set the switches' gate load, which moves the edges by up to 0.6 ps between 0.15 and 0.08 V

@@ -1,4 +1,4 @@
-phase generator driving the switch array, reset released at five points of the clock period
+phase generator driving the switch array, reset released at five points of the clock period, then one power-down pulse
 
 .param vdd=1.2
 .param fclk=1.0g
@@ -9,6 +9,8 @@ phase generator driving the switch array, reset released at five points of the c
 .param run={11*period}
 .param step={run + hold + period/5}
 .param release0={ramp + 2.3*period}
+.param down={release0 + 4*step + run}
+.param up={down + 3.5*period}
 
 * supply
 * The operating point of the phase generator with the switch array fails at ss_cold, so the
@@ -27,8 +29,12 @@ vrst rst_source 0 pwl(0 0
 + {release0 + 3*step} 0 {release0 + 3*step + edge} {vdd} {release0 + 3*step + run} {vdd} {release0 + 3*step + run + edge} 0
 + {release0 + 4*step} 0 {release0 + 4*step + edge} {vdd})
 rrst rst_source rst_n 50
+* pd rises in the low half of the clock after the last run and falls in the high half 3.5 cycles
+* later, where the ungated clock's first edge races the reset's release through the synchroniser.
+vpd pd_source 0 pwl(0 0 {down} 0 {down + edge} {vdd} {up} {vdd} {up + edge} 0)
+rpd pd_source pd 50
 
-xdut clk rst_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vdd 0 phase_generator
+xdut clk rst_n pd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vdd 0 phase_generator
 
 * switch array, branches at their output level
 vbranch branch 0 0.15
@@ -63,14 +69,14 @@ rif4 if_p4 if_n4 10k
 * Gear with a 20 ps ceiling on the step runs several times faster than the default here. The
 * measurement interpolates every half-supply crossing, so an overlap between points still counts.
 .options method=gear
-.tran 1p {release0 + 4*step + run} 0 20p uic
-.save v(clk) v(rst_n) v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
+.tran 1p {up + run} 0 20p uic
+.save v(clk) v(rst_n) v(pd) v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
 
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata phases.txt v(clk) v(rst_n) v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
+wrdata phases.txt v(clk) v(rst_n) v(pd) v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
 .endc
 .end

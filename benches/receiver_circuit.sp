@@ -23,6 +23,9 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
 rrst rst_src rst_n 50
 
+* power-down held low
+vpd pd 0 0
+
 * trim words, one source a bit
 vgr4 gr_trim4 0 {vdd*floor(gr_code/16)}
 vgr3 gr_trim3 0 {vdd*(floor(gr_code/8) - 2*floor(gr_code/16))}
@@ -34,7 +37,7 @@ vcs2 cs_trim2 0 {vdd*(floor(cs_code/4) - 2*floor(cs_code/8))}
 vcs1 cs_trim1 0 {vdd*(floor(cs_code/2) - 2*floor(cs_code/4))}
 vcs0 cs_trim0 0 {vdd*(cs_code - 2*floor(cs_code/2))}
 
-xdut rf_in clk rst_n gr_trim4 gr_trim3 gr_trim2 gr_trim1 gr_trim0 cs_trim3 cs_trim2 cs_trim1 cs_trim0
+xdut rf_in clk rst_n pd gr_trim4 gr_trim3 gr_trim2 gr_trim1 gr_trim0 cs_trim3 cs_trim2 cs_trim1 cs_trim0
 + if_p0 if_n0 if_p1 if_n1 if_p2 if_n2 if_p3 if_n3 if_p4 if_n4 vdd 0 isehr10
 
 * if loads: 1 pf a pin, 10 kohm a pair

@@ -17,9 +17,10 @@ vcs0 cs_trim0 0 pwl(0 0 {ramp} {vdd*(cs_code - 2*floor(cs_code/2))})
 rrf rf_src rf_board 50
 cboard rf_board rf_in 1n
 vrf rf_src 0 0
-xbias gr_trim4 gr_trim3 gr_trim2 gr_trim1 gr_trim0 cs_trim3 cs_trim2 cs_trim1 cs_trim0
-+ cg_bias cs_bias ac_bias b_bias vdd 0 bias
-xlna rf_in lna_p lna_n cg_bias cs_bias vdd 0 lna
+vpd pd 0 0
+xbias gr_trim4 gr_trim3 gr_trim2 gr_trim1 gr_trim0 cs_trim3 cs_trim2 cs_trim1 cs_trim0 pd rf_in
++ cg_bias cs_bias ac_bias b_bias fast vdd 0 bias
+xlna rf_in lna_p lna_n cg_bias cs_bias fast vdd 0 lna
 xa lna_p lna_n ac_bias a_p a_n vdd 0 amp pair=1 load=1 lift=17
 xb lna_p lna_n b_bias b_p b_n vdd 0 amp pair=3.236 load=1.95 lift=1
 xc lna_p lna_n ac_bias c_p c_n vdd 0 amp pair=1 load=1 lift=17

@@ -19,7 +19,7 @@ WINDOW = (START, STOP)
 # the IF phasors fit these LO harmonics, alone and offset by each IF line
 LO_HARMONICS = 11
 RF_EMF = 0.02
-BLOCKS = ("lna", "amp", "bias", "switch_array", "phase_generator", "isehr10")
+BLOCKS = ("lna", "amp", "bias", "switch_array", "phase_generator", "if_hold", "isehr10")
 # A 20 ps step ceiling took 60 % of the time of ngspice's own 5 ps at reltol 1e-3, for the same
 # conversion gain within 0.02 dB and worst-path HRR3 within 0.2 dB at tt. Single paths' HRR moves by up to
 # 3 dB at ss_cold, so the receiver bench runs at its own finer ceiling.

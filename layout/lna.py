@@ -156,6 +156,24 @@ via_array(3, bias_end + 0.13, -3.9, bias_end + 2.6, -1.6)
 stack(bias_end - 62.6, -3.9, bias_end - 60.13, -1.6, M1, M2)
 label(M2, "cs_bias", bias_end - 61.4, -2.75, 0.5)
 
+# wake-up switch left of the cs_bias pin, its left strip rising to the first coupling capacitor's plate
+switch_x, switch_y = bias_end - 68.0, -3.3
+place("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}, switch_x, switch_y)
+rect(POLY, switch_x + 0.25, switch_y - 0.58, switch_x + 0.56, switch_y - 0.15)
+rect(CONT, switch_x + 0.325, switch_y - 0.45, switch_x + 0.485, switch_y - 0.29)
+rect(METAL[M1], switch_x - 3.0, switch_y - 0.62, switch_x + 0.61, switch_y - 0.24)
+label(M1, "fast", switch_x - 2.6, switch_y - 0.43, 0.19)
+rect(METAL[M1], switch_x - 1.6, switch_y, switch_x + 0.23, switch_y + 2.0)
+stack(switch_x - 1.6, switch_y, switch_x - 0.1, switch_y + 2.0, M1, M5)
+rect(METAL[M5], switch_x - 1.6, switch_y, switch_x + 4.0, 1.5)
+# its substrate tie, on the left gate capacitor's vss plate
+place("ptap1", {"w": "2u", "l": "0.78u"}, switch_x - 6.0, switch_y + 0.1)
+stack(switch_x - 6.1, switch_y, switch_x - 3.9, switch_y + 1.0, M1, M5)
+rect(METAL[M5], DCG_PLATE - 1.2, switch_y, switch_x - 3.9, 0.5)
+rect(METAL[M1], switch_x + 0.535, switch_y, switch_x + 0.785, switch_y + 2.0)
+rect(METAL[M2], switch_x + 0.535, switch_y + 0.4, bias_end - 62.4, switch_y + 1.2)
+via_array(0, switch_x + 0.535, switch_y + 0.4, switch_x + 0.785, switch_y + 1.2)
+
 # output lines along the row, drawn alike, both reaching the balance capacitor's column
 for line in (OUT_N_Y, OUT_P_Y):
     rect(METAL[M4], ROW_X[0], line[0], WIDTH - DCG_PLATE - 4.8, line[1])

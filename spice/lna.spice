@@ -1,4 +1,4 @@
-.subckt lna rf_in out_p out_n cg_bias cs_bias vdd vss
+.subckt lna rf_in out_p out_n cg_bias cs_bias fast vdd vss
 
 * common gate
 * 40 fingers of the bias replica's 6 um finger, 1.0 ma and 15.6 ms, which with the sink gives 50 ohm
@@ -25,6 +25,10 @@ xcc5 rf_in cs_gate cap_cmim w=40u l=42u
 xcc6 rf_in cs_gate cap_cmim w=40u l=42u
 * 31 kohm, high-pass corner near 0.3 mhz
 xrbcs cs_bias cs_gate vss rppd w=0.5u l=60u b=0 m=1
+* wake-up fast charge
+* Closed from the release of pd until rf_in has settled, about 2 kohm against the 31 kohm, so the
+* gate follows cs_bias and not the step that rf_in puts on it through the coupling capacitors.
+xfast cs_gate fast cs_bias vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * The cg output sees 320 ohm and the cs output 108 ohm behind the same branch gates. This 1.0 pF
 * matches the two output time constants with the drawn wiring (out_n 185 ff, out_p 82 ff), so the
 * common mode at out_p and out_n has no quadrature part.

@@ -27,8 +27,9 @@ def sequence(first, count, start_phase=1, gap=GAP):
     return [(first + j * SLOT + gap / 2, first + (j + 1) * SLOT - gap / 2, (start_phase + j) % 10) for j in range(count)]
 
 
-def table(pulses, resets, stop, rise=50e-12, fall=50e-12, slow=None):
-    """Columns as the bench writes them. resets holds (release, assertion) pairs; slow maps a pulse index to its (rise, fall)."""
+def table(pulses, resets, stop, rise=50e-12, fall=50e-12, slow=None, power_down=None):
+    """Columns as the bench writes them. resets holds (release, assertion) pairs and power_down (assertion,
+    release) pairs of pd; slow maps a pulse index to its (rise, fall)."""
     marks = [0.0, stop]
     phase_corners = [[(0.0, 0.0)] for _ in range(10)]
     for index, (start, end, k) in enumerate(pulses):
@@ -38,14 +39,17 @@ def table(pulses, resets, stop, rise=50e-12, fall=50e-12, slow=None):
     reset_corners = [(0.0, 0.0)]
     for release, assertion in resets:
         reset_corners += pulse_corners(release, assertion, 50e-12, 50e-12)
+    down_corners = [(0.0, 0.0)]
+    for assertion, release in power_down or []:
+        down_corners += pulse_corners(assertion, release, 50e-12, 50e-12)
     clock_corners = [(0.0, 0.0)]
     for cycle in range(int(stop / PERIOD)):
         clock_corners += pulse_corners(cycle * PERIOD + 0.25e-9, cycle * PERIOD + 0.75e-9, 50e-12, 50e-12)
-    marks += [t for t, _ in reset_corners + clock_corners]
+    marks += [t for t, _ in reset_corners + down_corners + clock_corners]
     time = np.unique(np.concatenate([np.arange(0, stop, 7e-12), marks]))
     time = time[(time >= 0) & (time <= stop)]
     columns = {"time": time, "v(clk)": wave(clock_corners, time), "v(rst_n)": wave(reset_corners, time),
-               "v(vdd)": np.full(len(time), SUPPLY)}
+               "v(vdd)": np.full(len(time), SUPPLY), "v(pd)": wave(down_corners, time)}
     for k in range(10):
         columns[f"v(ph{k})"] = wave(phase_corners[k], time)
     return columns
@@ -201,7 +205,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "phases.txt"
-    path.write_text(" ".join(["time"] + phases.COLUMNS) + "\n" + " ".join(["0"] * 13) + " x\n")
+    path.write_text(" ".join(["time"] + phases.BENCH_COLUMNS) + "\n" + " ".join(["0"] * 14) + " x\n")
     with pytest.raises(waves.WaveError):
         phases.measure_file(path)
 
@@ -234,6 +238,77 @@ def test_edge_short_of_the_rail_fails():
     columns["v(ph5)"] = np.minimum(columns["v(ph5)"], 0.85 * SUPPLY)
     with pytest.raises(phases.PhaseError):
         phases.measure(columns)
+
+
+def power_down_run(reset_settle, power_down_settle, late_phase=None):
+    """One reset release at 2.3 ns, a pd pulse at 13.5 to 15.35 ns, and a settled sequence after each release."""
+    release, down, up = 2.3e-9, 13.5e-9, 15.35e-9
+    pulses = [pulse for pulse in sequence(release + reset_settle * PERIOD, 20) if pulse[1] < down]
+    for start, end, k in sequence(up + power_down_settle * PERIOD, 14):
+        if k == late_phase:
+            start, end = start + 12e-12, end + 12e-12
+        pulses.append((start, end, k))
+    return table(pulses, [(release, 30e-9)], 25e-9, power_down=[(down, up)])
+
+
+def test_power_down_release_known_answers():
+    figures = phases.measure(power_down_run(3.2, 4.6))
+    assert figures["settle_cycles"] == pytest.approx(3.2 + GAP / 2 / PERIOD, abs=1e-6)
+    assert figures["pd_settle_cycles"] == pytest.approx(4.6 + GAP / 2 / PERIOD, abs=1e-6)
+    assert figures["overlap_max"] == 1
+
+
+def test_edges_come_from_reset_releases_alone():
+    figures = phases.measure(power_down_run(3.2, 4.6, late_phase=6))
+    for k in range(10):
+        assert figures[f"edge_rise{k}_ps"] == pytest.approx(20, abs=0.01)
+        assert figures[f"edge_fall{k}_ps"] == pytest.approx(-20, abs=0.01)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_worst_settle_of_two_power_down_releases(late_first):
+    settles = [5.7, 3.9] if late_first else [3.9, 5.7]
+    release = 2.3e-9
+    pulses = [pulse for pulse in sequence(release + 3.2 * PERIOD, 20) if pulse[1] < 13.5e-9]
+    power_down = []
+    for index, settle in enumerate(settles):
+        down, up = 13.5e-9 + index * 16e-9, 15.35e-9 + index * 16e-9
+        power_down.append((down, up))
+        pulses += [pulse for pulse in sequence(up + settle * PERIOD, 16) if pulse[1] < down + 16e-9]
+    figures = phases.measure(table(pulses, [(release, 50e-9)], 46e-9, power_down=power_down))
+    assert figures["settle_cycles"] == pytest.approx(3.2 + GAP / 2 / PERIOD, abs=1e-6)
+    assert figures["pd_settle_cycles"] == pytest.approx(5.7 + GAP / 2 / PERIOD, abs=1e-6)
+
+
+def test_power_down_release_never_settles():
+    release, down, up = 2.3e-9, 13.5e-9, 15.35e-9
+    pulses = [pulse for pulse in sequence(release + 3.2 * PERIOD, 20) if pulse[1] < down]
+    pulses += [(start, end, {4: 5, 5: 4}.get(k, k)) for start, end, k in sequence(up + 4.6 * PERIOD, 14)]
+    figures = phases.measure(table(pulses, [(release, 30e-9)], 25e-9, power_down=[(down, up)]))
+    assert figures["pd_settle_cycles"] == math.inf
+    assert figures["settle_cycles"] == pytest.approx(3.2 + GAP / 2 / PERIOD, abs=1e-6)
+
+
+def test_missing_pd_column_fails():
+    columns = power_down_run(3.2, 4.6)
+    del columns["v(pd)"]
+    with pytest.raises(phases.PhaseError, match="v\\(pd\\)"):
+        phases.measure(columns)
+
+
+def test_pd_never_released_gives_no_settle():
+    release = 2.3e-9
+    figures = phases.measure(table(sequence(release + 3.2 * PERIOD, 14), [(release, 12.3e-9)], 13e-9))
+    assert figures["pd_settle_cycles"] == math.inf
+    assert figures["settle_cycles"] == pytest.approx(3.2 + GAP / 2 / PERIOD, abs=1e-6)
+
+
+def test_pd_released_under_reset_is_no_power_down_release():
+    release = 4.3e-9
+    columns = table(sequence(release + 3.2 * PERIOD, 14), [(release, 14.3e-9)], 15e-9, power_down=[(1e-9, 3e-9)])
+    figures = phases.measure(columns)
+    assert figures["pd_settle_cycles"] == math.inf
+    assert figures["settle_cycles"] == pytest.approx(3.2 + GAP / 2 / PERIOD, abs=1e-6)
 
 
 def steady(pulses, release=2.3e-9, stop=13e-9):
