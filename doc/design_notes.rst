@@ -605,6 +605,125 @@ Receiver at an LO off the 10 MHz grid
    HRR5 and HRR7 (model_cg_error_db 0.17 dB), and the supply power is 30.3 mW. The DFT spread HRR3 over
    53.9 to 61.6 dB on the five paths, the fit over 57.1 to 60.1 dB. Every receiver row is met at this LO.
 
+Power-down
+----------
+
+pd high turns the reference off (vbn to vss, vbp to vdd), holds the start-up branch off, puts every bias
+gate at its off rail, holds both rings in reset with every phase low, gates the clock at its first stage and
+pulls the ten IF pins to vss through if_hold. rf_in keeps its DC path through the LNA's 270 ohm sink and sits
+at 0 V. Unless a run is named, the figures below come from design runs with ``signoff sim`` on the working
+tree, with the LNA and switch array from their merged extractions and every other block from its schematic.
+
+Long mirror copies leak more than short devices
+   The kit's lv NMOS has a reverse short-channel effect. At ff, 1.32 V and 85 C a 10 um device held off with
+   its drain at the supply leaks 37 nA at l = 0.13 um, 200 nA at 0.3 um, 228 nA at 1 um and 57 nA at 8 um, so
+   the bias block's long mirror copies leaked 2.09 uA with only their gates held. The reference and the unit
+   mirror now return to vss through gated feet of l = 0.13 um (ref_foot and foot). Each foot carries a whole
+   mirror, so its drop of 0.6 to 2.9 mV leaves the ratios alone, and the reference current moved from 50.000
+   to 49.986 uA at tt. The bias alone draws 0.011 uA at tt and 0.40 uA at ff, 1.32 V and 85 C in power-down.
+
+Front end over the leakage budget at ff and 85 C
+   The LNA's CS device (720 um) and CG device (240 um), both at l = 0.3 um, keep their drains near the supply
+   through their loads in power-down. At ff, 1.32 V and 85 C they leak 8.1 and 3.6 uA with their gates at
+   vss, and the three branch pairs 2.1 uA, so the front end alone draws 14.65 uA (12.9 uA at 1.08 V), against
+   0.26 uA at tt and under 0.05 uA at -40 C at every corner (design decks, schematics). With the phase
+   generator and if_hold the whole circuit drew 15.8 uA at 1.32 V and 13.9 uA at 1.08 V there, and 3.8 uA at
+   most at every other corner and condition. pd_current is open on the pending list (attempt 1 of 3). The
+   bias cannot hold a gate below vss, so the next attempt must cut the CS and CG devices, and then the branch
+   pairs, from a rail in power-down. A header or gated source in the 7.5 mA of the LNA sets the LNA's headroom
+   and adds a shared impedance to both outputs, so it needs its own decoupling and a new drawing of the LNA.
+
+Wake-up detector
+   On release the reference restarts within 0.07 us, cg_bias charges its 7.5 pF, rf_in rises to about 0.27 V
+   as the CG current charges the board capacitor, and the coupling capacitors put most of that step on the CS
+   gate. The LNA's xfast (2 um, about 7 kohm at ss_cold) ties the CS gate to cs_bias while fast is high. A
+   latch set by pd drives fast, and settled resets it once rf_in has risen about 40 mV over a tap at 0.6 of
+   the CG replica's sink and no longer runs ahead of lag, a follower of rf_in on 3.2 pF. The detector runs
+   from the reference, so it draws nothing in power-down, and 1.3 to 2.3 uA in operation. At rest it sits
+   several sigma of mismatch inside its settled state, so fast is low in every operating point with pd low.
+   During a supply ramp with pd low fast stayed under 0.31 V, so pd should be held high while the supply
+   comes up.
+
+   =========  ==================  ===========  ===========
+   corner     currents settled    fast falls   settle_us
+   =========  ==================  ===========  ===========
+   tt         0.91 us             1.27 us      1.27
+   ss_cold    1.40 us             1.67 us      1.67
+   ss_hot     1.10 us             1.59 us      1.59
+   ff_cold    0.76 us             0.96 us      0.96
+   =========  ==================  ===========  ===========
+
+   In 20 mismatch samples a corner (design decks, seeds 1 to 20, schematics) fast fell in every sample and
+   the wake-up took 1.22 to 1.31, 1.59 to 1.74, 1.54 to 1.64 and 0.93 to 1.00 us. With a 10 nF board
+   capacitor it took 5.64 us at tt and 6.08 us at ss_cold, set by the CG current while the board capacitor
+   charges. The wake-up holds up to 2.2 nF at every corner (1.71 us at ss_cold) and takes 2.04 us at 2.4 nF.
+   A wider xfast (8 um) brought the 2.4 nF case to 1.78 us but left the 1 nF figures alone, which the fall
+   of fast sets.
+
+Comparator pulled the wrong way in power-down
+   The first detector pulled its comparator outputs to a rail in power-down. The pull-up on the output of a
+   PMOS-input comparator reversed the pair, and the bias drew 25 uA at tt with pd high. The outputs now start
+   from the state that the idle comparator holds, and the stages behind them are pulled instead.
+
+Follower too slow for the release
+   A PMOS source follower from rf_in into an RC low-pass slewed at about 0.4 V/us, and fast fell 2.2 us after
+   pd at tt. The low-pass became an OTA follower that starts at 0 V together with rf_in.
+
+Latch reset at the release
+   At the release the mirror of the above comparator lagged its output side, above rose for about 20 ns, and
+   the latch was reset within 60 ns of pd falling at three corners. The mirror is now short and above carries
+   about 60 fF, so above peaks under 0.11 V at the release in every sample.
+
+Offset against the settle threshold
+   A separate comparator of rf_in against lag had a threshold of 18 mV at -40 C against about 7 mV of offset
+   (follower and comparator together), so about one part in two hundred would have kept fast high, which
+   shorts the CS gate's 31 kohm and removes the CS gain. The decision moved to the ratio of the follower's
+   own branch currents, which no pair offset moves.
+
+Sense gates on rf_in
+   Sense gates of 20 um2 on rf_in moved S11 by 0.13 dB. The gates are now two of 0.5 um2, 4.3 fF in all,
+   and S11 moved from -16.335 to -16.317 dB at tt (lna bench, LNA extracted). The top level carries 10 fF of
+   estimated wire from rf_in to the bias block.
+
+Wake-up switch in the drawn LNA
+   xfast sits left of the cs_bias pin, with its drain rising to the first coupling capacitor's plate. Its
+   first drawing had no substrate tie within 20 um (LU.b), so a ptap on the left gate capacitor's vss plate
+   was added. The LNA keeps its 382.0 x 94.0 um, and DRC and LVS pass in the lna configuration.
+
+Power-down benches
+   The supply current comes from transients that start at the operating point with pd high. With the clock
+   stopped the deck runs 1 us at a 50 ns step ceiling and compares the mean current over 500 to 750 ns with
+   that over 750 ns to 1 us. With the clock running at 1.5 GHz it runs 30 ns and compares two windows of 15
+   clock periods. A figure is printed only when the two windows agree, within 2 % or 1 nA stopped and 2 % or
+   50 nA clocked, which is half a percent of the limit. At ff_cold the clocked windows differed by 16 nA. A first deck ran both cases in one 60 ns transient of two whole circuits and took 6 minutes
+   a run, as the stopped circuit shared the clocked one's time step, so they are now two decks of about
+   10 s and 1.7 minutes. At reltol 1e-3 the clocked current read -0.43 uA at tt and at 1e-4 -0.05 uA, so the
+   clocked deck runs at 1e-4. The running clock pumps a small current back into the supply through the gate
+   capacitance of the gated first stage, so idd_clock_ua is the magnitude of the mean supply current.
+
+Phase generator RTL with pd
+   pd is asynchronous and acts like rst_n. The RTL forms ``clk_in = clk & ~pd`` at the clock's first gate and
+   ``reset_n = rst_n & ~pd``, and everything that took clk or rst_n takes clk_in or reset_n. In synthesis the
+   clock gate is a kept sg13g2_nand2_2 and sg13g2_inv_2 and reset_n a kept sg13g2_nor2b_1. The enable and
+   start latches clear through their inputs, held open by reset. The testbench adds 24 power-down lanes at
+   1.0 and 1.5 GHz (power-up with pd high and rst_n unknown, pd mid-run, pd with rst_n in every order, a pd
+   pulse shorter than half a period) with the checks of an rst_n release, and a gated check that fails when
+   clk_in or the ring clock moves while pd is high. It ran 192 releases and 10893 slots with 0 failures, the
+   first phase at most 3.00 cycles after an rst_n release and 2.50 after a pd release, and the planted ring
+   fault still gave 10893 failures. pd asserted in a high half drops clk_in, which would open the low window
+   until the start latch clears, so both windows take reset_n directly. The RTL bench has zero delays and
+   cannot see that race, which the phases bench covers on transistors.
+
+Flow with pd
+   pd is constrained like rst_n, and its path through the clock gate is false. With the gate in plain RTL
+   synthesis merged it into the latches' enables and the enable latch missed setup by 0.257 ns at the slow
+   corner, so the gate is made of kept cells. With reset_n left to synthesis pd went into each phase gate and
+   left 0.0018 ns, so the reset gate is kept as well. The and2 that synthesis added for the start latch's
+   reset took 0.128 ns and left -0.0018 ns, so both latches clear through their inputs. Timing pd's path
+   through the clock gate as data rebuilt the clock tree and left -0.024 ns, so that path is false. The
+   routed layout has 84 cells, 0.0388 ns of setup slack (ph[8], slow corner), 0.0989 ns of hold slack and no
+   route violations, against 0.000, 0.0896 and 78 cells before.
+
 Open observations
 -----------------
 

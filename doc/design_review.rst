@@ -273,16 +273,22 @@ covering part is not built yet says so, and the part stands in the pending list 
        the CS gate, which then relaxes with a 0.55 us time constant and needs about 3 us to come within 1 %
        of the CS current if a fixed fast-charge pulse has already ended.
      - major
-     - The fast-charge path opens only once the CG replica's current and rf_in have settled, and the
-       datasheet states the largest board capacitance for which the wake-up holds.
-     - open: the power-down mode is not built yet (pending list, powerdown).
+     - The LNA's xfast ties the CS gate to cs_bias from the release of pd until a detector in the bias
+       block finds rf_in above a tap of the CG replica's sink and no longer rising, and a latch set by pd
+       holds it open after that. The datasheet states the largest board capacitance for which the wake-up
+       holds (2.2 nF).
+     - wakeup row (wakeup bench, 1 nF board capacitor) at every corner in CI. Design runs before it gave
+       0.96 to 1.67 us over the corners, 20 mismatch samples a corner with fast falling in every one, 5.6
+       to 6.1 us with a 10 nF board capacitor and 1.71 us at 2.2 nF at ss_cold (design notes, Power-down).
    * - V5
      - A power-down fault that leaves one bias mirror without its pull moves no row, because with the
        reference off every mirror copies only leakage.
      - minor
      - The planted slip leaves the start-up branch free in power-down, so it draws about 0.1 mA through the
        held reference.
-     - open: the power-down mode is not built yet (pending list, powerdown).
+     - tests/faults/startup_free_in_powerdown.patch on the rows pd_current (every corner at -40 and 85 C
+       and 1.08 and 1.32 V) and pd_current_typical in CI. A design deck with the same change drew 128 to
+       393 uA over the four corners with pd high.
    * - V6
      - The linearity bench's tones at f_LO + 20 and + 30 MHz (finding U4) put f2 - f1 on the product's own
        IF, so a second-order term reached the 10 MHz bin. The IM3 slope was about 2 from -30 to -24 dBm and
