@@ -1,4 +1,4 @@
-"""Timing of the ten phases against the clock, from one transient with several reset releases."""
+"""Timing of the ten phases against the clock, from one transient with several reset releases and a power-down pulse."""
 
 import math
 
@@ -8,6 +8,7 @@ from measure import waves
 
 PHASES = 10
 COLUMNS = ["v(clk)", "v(rst_n)", "v(vdd)"] + [f"v(ph{k})" for k in range(PHASES)]
+BENCH_COLUMNS = COLUMNS + ["v(pd)"]
 
 # a steady run starts one clock cycle after the first pulse of a settled sequence
 SKIPPED_PULSES = 2
@@ -86,6 +87,29 @@ def segments(time, reset, level):
     return found
 
 
+def releases_by_cause(time, reset, power_down, level):
+    """(release, assertion) of every release, split into those of rst_n and those of pd.
+
+    The generator runs while rst_n is high and pd low. A rise of rst_n while pd is low is a reset release,
+    a fall of pd while rst_n is high a power-down release, and either of rst_n falling or pd rising ends
+    the run that a release started.
+    """
+    reset_rises, reset_falls = crossings(time, reset, level)
+    down_rises, down_falls = crossings(time, power_down, level)
+    assertions = np.sort(np.concatenate([reset_falls, down_rises]))
+    by_reset = [release for release in reset_rises if np.interp(release, time, power_down) < level]
+    by_power_down = [release for release in down_falls if np.interp(release, time, reset) > level]
+
+    def ended(releases):
+        found = []
+        for release in releases:
+            later = assertions[assertions > release]
+            found.append((release, later[0] if len(later) else time[-1]))
+        return found
+
+    return ended(by_reset), ended(by_power_down)
+
+
 def clock_period(time, clock, level):
     rising, _ = crossings(time, clock, level)
     if len(rising) < 2:
@@ -106,27 +130,44 @@ def transition_time(time, values, low, high, instant, rising):
     return after[0] - before[-1]
 
 
-def measure(columns):
-    """Figures of a table with the clock, the reset, the supply and the ten phases (names as in COLUMNS).
+def settle(time, every_pulse, period, release, assertion):
+    """Clock cycles from release to the first pulse of a settled run before assertion, with that run;
+    inf and no run when no settled run of ten pulses follows."""
+    complete = [pulse for pulse in every_pulse if release < pulse[1] < assertion]
+    run = settled_run(complete, period)
+    if len(run) < PHASES:
+        return math.inf, []
+    return (run[0][0] - release) / period, run
 
-    settle_cycles is inf when some release is never followed by a settled run, and the edge figures
-    are then left out if no release is.
+
+def measure(columns):
+    """Figures of a table with the clock, the reset, the supply, the ten phases and pd (names as in BENCH_COLUMNS).
+
+    settle_cycles is the worst over the releases of rst_n and pd_settle_cycles the worst over those of pd,
+    each inf when some release is never followed by a settled run; pd_settle_cycles is inf too when pd never
+    falls while rst_n is high. The edge figures come from the settled runs after rst_n alone, and are left
+    out if there is none.
     """
     time, supply, phases, period = _checked(columns)
+    if "v(pd)" not in columns:
+        raise PhaseError("no column v(pd)")
     half = supply / 2
     every_pulse = pulses(time, phases, half)
+    reset_runs, power_down_runs = releases_by_cause(
+        time, np.asarray(columns["v(rst_n)"], dtype=float), np.asarray(columns["v(pd)"], dtype=float), half)
+    if not reset_runs:
+        raise PhaseError("reset is never released while pd is low")
 
-    settle = []
+    settles = []
     steady = []
-    for release, assertion in segments(time, np.asarray(columns["v(rst_n)"], dtype=float), half):
-        complete = [pulse for pulse in every_pulse if pulse[1] > release and pulse[1] < assertion]
-        run = settled_run(complete, period)
-        if len(run) < PHASES:
-            settle.append(math.inf)
-        else:
-            settle.append((run[0][0] - release) / period)
+    for release, assertion in reset_runs:
+        cycles, run = settle(time, every_pulse, period, release, assertion)
+        settles.append(cycles)
+        if run:
             steady.append(run[SKIPPED_PULSES:])
-    figures = {"settle_cycles": max(settle), "overlap_max": most_at_once([pulse[:2] for pulse in every_pulse])}
+    power_down_settles = [settle(time, every_pulse, period, release, assertion)[0] for release, assertion in power_down_runs] or [math.inf]
+    figures = {"settle_cycles": max(settles), "pd_settle_cycles": max(power_down_settles),
+               "overlap_max": most_at_once([pulse[:2] for pulse in every_pulse])}
     if not steady:
         return figures
 
@@ -216,4 +257,4 @@ def edge_figures(rises, falls, lo_period):
 
 
 def measure_file(path):
-    return measure(waves.read(path, COLUMNS))
+    return measure(waves.read(path, BENCH_COLUMNS))
