@@ -70,6 +70,10 @@ Ports
      - input
      - active-low reset. It clears both rings and holds every phase low. Hold it low across at least one
        falling clock edge.
+   * - pd
+     - input
+     - power-down, active high, CMOS levels. It turns off every current, holds every phase low and stops
+       the clock at its first gate. Hold it high while the supply comes up (see Power-down).
    * - gr_trim[4:0]
      - input
      - gain-ratio word, current of branch B, about 0.72 % of B/A a code (0.59 to 0.88 %), 16 nominal
@@ -341,6 +345,88 @@ where the product at 10 MHz grows 2.78 to 2.96 dB a dB on the five paths and the
 0.07 dB between the levels. The input 1 dB compression point is set by the switch array, whose
 on-resistance follows the branch outputs' swing, while the LNA compresses only near -7 dBm (design notes,
 Compression point).
+
+Power-down
+----------
+
+With pd high the reference is off and its start-up branch held off, every bias gate sits at its off rail,
+both rings of the phase generator are in reset with every phase low, the drivers' supply rail is cut by a
+thick-oxide header, and the clock is stopped at its first gate, so a clock that keeps running draws nothing
+behind it. The pins then stand as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - In power-down
+   * - if_p[4:0], if_n[4:0]
+     - pulled to vss, each through an NMOS of 2.7 to 4.8 kohm (if_hold), every switch open
+   * - rf_in
+     - 0 V, through the LNA's 270 ohm sink to vss
+   * - clk
+     - a gate load only, and may keep running
+   * - rst_n, gr_trim, cs_trim
+     - gate loads only, any level
+
+Supply current with pd high comes from transients that show it flat (powerdown and powerdown_clock
+benches, ``signoff sim`` on the circuit of revision 1e1c1eb, switch array and LNA extracted, every other
+block from its schematic). The clock-stopped figures are in uA, at each corner's process and the given
+temperature and supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - corner's own supply and temperature, clock stopped
+     - 0.28
+     - 0.0013 (ss_cold), 0.64 (ss_hot)
+     - 0.076 (ff_cold)
+     - 1 at tt, 10
+   * - -40 C, 1.08 V
+     - 0.0076
+     - 0.0013
+     - 0.049
+     - 10
+   * - -40 C, 1.32 V
+     - 0.014
+     - 0.0031
+     - 0.076
+     - 10
+   * - 85 C, 1.08 V
+     - 3.37
+     - 0.64
+     - 13.87
+     - 10
+   * - 85 C, 1.32 V
+     - 3.83
+     - 0.72
+     - 15.79
+     - 10
+   * - clock running at 1.5 GHz, corner's own conditions
+     - 0.05
+     - 0.35 (ss_cold), 0.28 (ss_hot)
+     - 0.19 (ff_cold)
+     - 10
+
+The power-down current misses its 10 uA at ff and 85 C, where the LNA's CS and CG devices leak 8.1 and
+3.6 uA and the branch pairs 2.1 uA with their gates held off. That row is open (design notes, Power-down).
+With the clock running the magnitude of the mean supply current is given, because the clock pumps a
+fraction of a microampere back into the supply at some corners.
+
+On release the reference restarts through its start-up branch and rf_in rises to about 0.27 V as the CG
+current charges the board capacitor. The LNA's CS gate is held to its bias through a fast-charge switch
+until a detector in the bias block finds rf_in settled, so the step that the coupling capacitors put on
+the gate does not have to relax through the 31 kohm. The wake-up time, from pd falling until the
+reference is live and the CG, CS and branch currents are within 1 % of their final values, is 1.27, 1.67,
+1.59 and 0.96 us at tt, ss_cold, ss_hot and ff_cold with a 1 nF board capacitor (limit 2 us). It holds at
+every corner for a board capacitance up to 2.2 nF, and with 10 nF it takes 5.6 to 6.1 us. The phases are
+one-hot and in order 3.1 to 4.6 clock cycles after pd falls (limit 20). The wake-up detector draws 1.3 to
+2.3 uA in operation. With pd low during a supply ramp the CS gate is not fast-charged, so pd should be held
+high while the supply comes up and released after it.
 
 Harmonic rejection before and after trim
 ----------------------------------------

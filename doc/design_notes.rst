@@ -701,6 +701,19 @@ Power-down benches
    clocked deck runs at 1e-4. The running clock pumps a small current back into the supply through the gate
    capacitance of the gated first stage, so idd_clock_ua is the magnitude of the mean supply current.
 
+Transient on the power-down top level
+   Before any row moved, one receiver run at tt on the new top level (``signoff sim signoff/isehr10.toml
+   receiver --corner tt``, LNA and array extracted, with a phase generator that differed from the committed
+   one only in the size of its clock input stage) ran its four transients in 12.1 to 12.4 minutes side by
+   side, with three other ngspice runs on the machine. The top level holds 879 MOS devices against 794
+   before (bias 45 to 90, if_hold 10, phase generator with its gates and header). The last record at tt,
+   9.3 to 9.7 minutes on the drawn LNA, was at the earlier 20 ps ceiling, and the 10 ps transients had
+   taken about 14 minutes at ss_cold. That run read a conversion gain of 14.30 dB, HRR3, HRR5 and HRR7 of
+   59.4, 62.4 and 59.4 dB, 32.3 mW and model_hrr_error 2.72 dB at the codes 16 and 8, against 14.29 dB,
+   58.3, 63.9 and 59.1 dB, 31.18 mW and 1.35 dB in the sign-off run on revision 895969d. The wake-up
+   detector's 2.2 uA does not explain the 1.1 mW rise. The phase generator's larger gates and first driver
+   stages are the likely cause, which that run did not measure alone.
+
 Phase generator RTL with pd
    pd is asynchronous and acts like rst_n. The RTL forms ``clk_in = clk & ~pd`` at the clock's first gate and
    ``reset_n = rst_n & ~pd``, and everything that took clk or rst_n takes clk_in or reset_n. In synthesis the

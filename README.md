@@ -9,7 +9,8 @@ two 5-stage shift-register rings on complementary edges of a clock at 5 f_LO. A 
 block and carries two trim words, one for the gain ratio of the middle branch and one for the LNA's CS
 current. The codes are set in production by a search on a real-number model of the receiver, whose
 parameters come from short block simulations of the part. The supply is 1.08 to 1.32 V and the temperature
--40 to 85 C.
+-40 to 85 C. A power-down pin (pd) turns every current off and stops the clock, and the receiver wakes up within
+2 us of its release.
 
 ```
             +-------+  lna_p   +-----------------+  a_p a_n  +-----------------+
@@ -22,7 +23,8 @@ parameters come from short block simulations of the part. The supply is 1.08 to 
             +-------------------------------+               +-----------------+
             | bias: constant-gm, start-up   |  clk (5 f_LO)>| phase_generator |
             | gr_trim[4:0]  cs_trim[3:0]    |  rst_n ------>| 2 rings, 10 AND |
-            +-------------------------------+               +-----------------+
+            +-------------------------------+  pd --------->|                 |
+                  ^ pd (also if_hold on the IF pins)        +-----------------+
 ```
 
 ## Results
@@ -165,14 +167,17 @@ formula for a 1 % B/A error.
 | spice/lna.spice | CG-CS noise-cancelling LNA |
 | spice/amp.spice | branch amplifier, used three times (A and C with `lift=17`, and B with `pair=3.236 load=1.95 lift=1`) |
 | spice/switch_array.spice | 80 connection switches, 10 zero-slot switches and 10 path capacitors |
-| spice/phase_generator.spice | synchroniser, clock gate, windows, rings, phase gates and drivers on sg13g2_stdcell cells |
-| spice/bias.spice | constant-gm reference, start-up and trim mirrors |
+| spice/phase_generator.spice | pd clock gate, synchroniser, clock gate, windows, rings, phase gates and drivers (sg13g2_stdcell cells and own transistor gates), drivers on a rail gated in power-down |
+| spice/bias.spice | constant-gm reference, start-up, trim mirrors, power-down pulls and the wake-up detector |
+| spice/if_hold.spice | the IF pins' pull-downs in power-down |
 | layout/switch_array.py | the drawn switch array and path capacitors (klayout.db script on the kit's PCells) |
 | layout/lna.py | the drawn LNA (klayout.db script on the kit's PCells) |
 | layout/merge_fingers.py | the whole-circuit benches' netlists of the extracted array and LNA, fingers merged back and named after the schematic |
 | benches/matching.py | the matching of the branch buses' p and n sides, from the merged extraction (`make matching`) |
 | benches/linearity.py | the two-tone whole-circuit bench for the in-band IIP3 |
 | benches/compression.py | single-tone level sweep for the input 1 dB compression point and each block's gain change (`make compression`, outside CI) |
+| benches/powerdown.sp, benches/powerdown_clock.sp | supply current with pd high, clock stopped and running at 1.5 GHz |
+| benches/wakeup.sp | wake-up of bias, LNA and branch amplifiers from pd falling, with the 1 nF board capacitor |
 | benches/lna_alone.sp | the drawn LNA alone on its extraction, loaded by the three branch amplifiers, for its own configuration |
 | rtl/phase_generator.sv | the phase generator's logic in SystemVerilog, with its Icarus testbench and reset test |
 | flow/ | the phase generator's OpenROAD flow: configuration, constraints, hooks and the slack and route bench |
