@@ -714,6 +714,15 @@ Transient on the power-down top level
    detector's 2.2 uA does not explain the 1.1 mW rise. The phase generator's larger gates and first driver
    stages are the likely cause, which that run did not measure alone.
 
+Sign-off run on revision 1e1c1eb
+   The CI run on that revision measured the wake-up at 1.27, 1.67, 1.59 and 0.96 us, pd_settle_cycles of
+   3.05 to 4.57 and the same power-down currents as the design runs (15.79 uA at ff, 85 C and 1.32 V). In its
+   40 mismatch samples at ss_cold the edge spread was 2.15 to 5.22 ps rms, against 3.3 to 9.8 ps on revision
+   895969d, so the worst sample is under 7 ps. model_hrr_error rose to 3.74 dB at ss_cold (2.60, 2.67 and
+   1.78 dB at tt, ss_hot and ff_cold), where the transistors' HRR3 rose to 65.6 dB and the model read
+   61.9 dB, so that row failed and is now open on the pending list (attempt 1 of 3). The run took longer than
+   90 minutes while design runs shared the machine.
+
 Phase generator RTL with pd
    pd is asynchronous and acts like rst_n. The RTL forms ``clk_in = clk & ~pd`` at the clock's first gate and
    ``reset_n = rst_n & ~pd``, and everything that took clk or rst_n takes clk_in or reset_n. In synthesis the
