@@ -720,8 +720,10 @@ Sign-off run on revision 1e1c1eb
    40 mismatch samples at ss_cold the edge spread was 2.15 to 5.22 ps rms, against 3.3 to 9.8 ps on revision
    895969d, so the worst sample is under 7 ps. model_hrr_error rose to 3.74 dB at ss_cold (2.60, 2.67 and
    1.78 dB at tt, ss_hot and ff_cold), where the transistors' HRR3 rose to 65.6 dB and the model read
-   61.9 dB, so that row failed and is now open on the pending list (attempt 1 of 3). The run took longer than
-   90 minutes while design runs shared the machine.
+   61.9 dB, so that row failed and is now open on the pending list (attempt 1 of 3). Sign-off also refused
+   the start-up fault on pd_current, since that row already fails at ff and 85 C without it, so the fault
+   now stands on pd_current_typical alone. The run ended SIGNOFF FAIL for isehr10 after 126 minutes, past
+   CI's limit, with design runs sharing the machine, and the lna and switch_array configurations did not run.
 
 Phase generator RTL with pd
    pd is asynchronous and acts like rst_n. The RTL forms ``clk_in = clk & ~pd`` at the clock's first gate and

@@ -287,8 +287,8 @@ covering part is not built yet says so, and the part stands in the pending list 
      - The planted slip leaves the start-up branch free in power-down, so it draws about 0.1 mA through the
        held reference.
      - tests/faults/startup_free_in_powerdown.patch on the row pd_current_typical in CI. On pd_current it
-       cannot count while that row is open at ff and 85 C, and sign-off refused it there. A design deck with the same change drew 128 to
-       393 uA over the four corners with pd high.
+       cannot count while that row is open at ff and 85 C, and sign-off refused it there. A design deck
+       with the same change drew 128 to 393 uA over the four corners with pd high.
    * - V6
      - The linearity bench's tones at f_LO + 20 and + 30 MHz (finding U4) put f2 - f1 on the product's own
        IF, so a second-order term reached the 10 MHz bin. The IM3 slope was about 2 from -30 to -24 dBm and

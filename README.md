@@ -9,8 +9,8 @@ two 5-stage shift-register rings on complementary edges of a clock at 5 f_LO. A 
 block and carries two trim words, one for the gain ratio of the middle branch and one for the LNA's CS
 current. The codes are set in production by a search on a real-number model of the receiver, whose
 parameters come from short block simulations of the part. The supply is 1.08 to 1.32 V and the temperature
--40 to 85 C. A power-down pin (pd) turns every current off and stops the clock, and the receiver wakes up within
-2 us of its release.
+-40 to 85 C. A power-down pin (pd) turns the bias off and stops the clock, and with a board capacitor of up
+to 2.2 nF the receiver wakes up within 2 us of its release (datasheet, Power-down).
 
 ```
             +-------+  lna_p   +-----------------+  a_p a_n  +-----------------+
