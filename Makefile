@@ -1,6 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= $(shell nproc)
+# Sign-off dispatches a configuration's runs in the order of its rows, JOBS at a time, and gives each
+# planted fault JOBS/4 threads. Twice the cores starts the long whole-circuit runs early instead of
+# behind the mismatch samples; the runs then share the cores (design notes, Sign-off threads).
+JOBS ?= $(shell echo $$((2 * $$(nproc))))
 CORNER ?= tt
 # the kit's PCells need KLayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -9,17 +12,25 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 all: test
 
-test: unit signoff
+# the unit tests run beside the sign-off runs, on one core, and print when both have ended
+test:
+	@mkdir -p build
+	@$(MAKE) --no-print-directory unit > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$unit; unit_status=$$?; \
+	echo "unit tests (exit $$unit_status):"; cat build/unit.log; \
+	test $$status -eq 0 -a $$unit_status -eq 0
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: extracted
 	cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+		signoff run $$config -j $(JOBS) || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 layout:
 	$(LAYOUT_PYTHON) layout/switch_array.py build/layout/switch_array.gds

@@ -71,7 +71,8 @@ rl4 if_p4 if_n4 10k
 .ic v(if_p0)={level} v(if_n0)={level} v(if_p1)={level} v(if_n1)={level} v(if_p2)={level}
 + v(if_n2)={level} v(if_p3)={level} v(if_n3)={level} v(if_p4)={level} v(if_n4)={level}
 
-.options method=gear reltol=1e-4
+* KLU solves the matrix, as in the whole-circuit decks
+.options method=gear reltol=1e-4 klu
 
 .control
 save v(if_p0) v(if_n0) v(if_p1) v(if_n1) v(if_p2) v(if_n2) v(if_p3) v(if_n3) v(if_p4) v(if_n4)

@@ -29,10 +29,11 @@ SWEEP_POINTS = 4
 # A mismatch sample can leave reset one clock cycle later (ss_cold), so the stop leaves about 1.2 ns after the
 # last pulse that the measurement needs in such a run. Gear with a 10 ps ceiling keeps every edge within 0.7 ps
 # of the same run at a 2 ps ceiling and reltol 1e-4 (edges bench, tt and ss_cold, schematic). A 20 ps ceiling
-# ran 1.2 times faster but put edges up to 2.2 ps off, because each edge then gets too few points.
+# ran 1.2 times faster but put edges up to 2.2 ps off, because each edge then gets too few points. KLU solves
+# the matrix, as in the whole-circuit decks.
 EDGE_RAMP, EDGE_RELEASE = 0.3e-9, 0.35e-9
 EDGE_STOP = 12e-9
-EDGE_OPTIONS = "method=gear"
+EDGE_OPTIONS = "method=gear klu"
 EDGE_MAX_STEP = 10e-12
 
 

@@ -68,7 +68,8 @@ rif4 if_p4 if_n4 10k
 
 * Gear with a 20 ps ceiling on the step runs several times faster than the default here. The
 * measurement interpolates every half-supply crossing, so an overlap between points still counts.
-.options method=gear
+* KLU solves the matrix, as in the whole-circuit decks.
+.options method=gear klu
 .tran 1p {up + run} 0 20p uic
 .save v(clk) v(rst_n) v(pd) v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
 

@@ -45,7 +45,8 @@ cl_p4 if_p4 0 1p
 cl_n4 if_n4 0 1p
 rl4 if_p4 if_n4 10k
 
-.options method=gear reltol=1e-4
+* KLU solves the matrix, as in the whole-circuit decks
+.options method=gear reltol=1e-4 klu
 .save i(vsup)
 .tran 5p 30n 0 20p
 

@@ -27,7 +27,9 @@ CEILING = 20e-12
 PINS = [f"if_p{p}" for p in range(PATHS)] + [f"if_n{p}" for p in range(PATHS)]
 SAVED = [f"v({pin})" for pin in PINS] + ["i(vsup)"]
 
-OPTIONS = "method=gear reltol=1e-3"
+# KLU in place of ngspice's default sparse solver: the same time points and a supply current within
+# 3 nA of 41 mA over a 12 ns transient at tt, and 68 s in place of 87 s for 30 ns (design notes, Solver)
+OPTIONS = "method=gear reltol=1e-3 klu"
 
 DECK = """{title}
 .include "{header}"

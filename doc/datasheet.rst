@@ -360,7 +360,7 @@ behind it. The pins then stand as follows.
    * - Pin
      - In power-down
    * - if_p[4:0], if_n[4:0]
-     - pulled to vss, each through an NMOS of 2.7 to 4.8 kohm (if_hold), every switch open
+     - pulled to vss, each through an NMOS of 2.5 to 5.2 kohm (if_hold), every switch open
    * - rf_in
      - 0 V, through the LNA's 270 ohm sink to vss
    * - clk

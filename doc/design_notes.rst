@@ -461,6 +461,32 @@ Receiver time-out at ss_cold
    the same figures, and the bench allows 90 minutes. A receiver run at ss_cold then took 26.5 minutes on
    four cores and met every receiver row there.
 
+Solver
+   ngspice ran every deck on its default sparse solver. With KLU (``.options klu``) one whole-circuit
+   transient at tt (trim_cs deck at code 8, cut to 30 ns) took 68 s against 87 s, the two side by side on
+   an otherwise idle machine, and cut to 12 ns 28 s against 40 s, with the same 1136 time points and the
+   supply current within 2.5 nA of 41 mA. trim_cs at tt read -66.72 dB at code 8 against -66.74 dB on the
+   sparse solver. The whole-circuit decks (receiver, trim checks, linearity, compression and the array
+   alone), the edges bench, the phases deck and the clocked power-down deck now run on KLU. The phases
+   deck at tt took 206 s on KLU and 183 s on the sparse solver, but under different loads, so its gain
+   was not measured. ngspice refuses a noise analysis under KLU ("Noise simulation is not (yet)
+   supported"), so the noise deck and every other small deck keep the sparse solver.
+
+Sign-off threads
+   Eight copies of the 12 ns deck side by side took 26.8 s each against 25.5 s alone, and 24 copies took
+   93 s in all against 80 s for three rounds of eight, so the machine's eight cores scale and three runs a
+   core cost about 16 % more. The sign-off run of revision e86403d took 99.5 minutes, 79.4 of them for
+   the rows of isehr10 and 15.6 for its faults, although the runs of the rows add up to some 330 minutes of
+   one core (design runs above and in Power-down: four receiver corners of four transients of about 9
+   minutes, seven trim-check and two linearity transients, forty mismatch samples of about 1.5 minutes,
+   eight phases runs of about 3 minutes). Sign-off dispatches the runs in the order of the rows, as many
+   at a time as its -j, and each whole-circuit command counts as one although it starts up to five
+   ngspice processes. With -j 8 the forty mismatch samples stand before the linearity run in that order,
+   and the linearity run started some 22 minutes into the run on 1e1c1eb. Each planted fault gets -j / 4
+   threads, and the phases fault ran its eight runs two at a time. ``make test`` now passes twice the
+   cores, runs the unit tests beside the sign-off runs, and the whole-circuit benches allow 90 minutes
+   a run.
+
 Phase edges in the whole circuit
    The edges bench gives the edges of the whole circuit. A receiver transient at ss_cold (tone at
    3 f_LO + IF, gr_trim 16, cs_trim 9, the netlists and parameter files of receiver run rx2_ss_cold) was
@@ -724,6 +750,26 @@ Sign-off run on revision 1e1c1eb
    the start-up fault on pd_current, since that row already fails at ff and 85 C without it, so the fault
    now stands on pd_current_typical alone. The run ended SIGNOFF FAIL for isehr10 after 126 minutes, past
    CI's limit, with design runs sharing the machine, and the lna and switch_array configurations did not run.
+
+Sign-off run on revision e86403d
+   That CI run took 99.5 minutes and ended SIGNOFF FAIL for isehr10 with three rows failed: trim_cs at tt,
+   and model_hrr_error (3.74 dB at ss_cold) and pd_current (15.79 uA at ff, 85 C and 1.32 V), both open on
+   the pending list. The four faults were caught. The lna and switch_array configurations did not run, as
+   make stopped at the first failing configuration; it now runs every configuration and fails at the end.
+
+IF hold devices and the cs_trim check
+   In that run trim_cs read common modes of -44.74, -49.55 and -53.67 dB at cs_trim 7, 8 and 9 on the
+   transistors, so code 9 lay below the model's pick of 8, where the model read -52.45, -66.74 and
+   -50.15 dB. On revision 895969d the transistors had read -53.38, -63.22 and -49.63 dB. In copies of the
+   working tree, each with one change, trim_cs at tt (design runs) kept the miss with the phase generator,
+   the bias or the LNA of 895969d (-49.3 to -49.6 dB at code 8) and without the 10 fF of rf_in wire,
+   and passed without if_hold (-63.63 dB at code 8). With if_hold's gates on vss in place of pd the miss
+   stayed. if_hold now uses minimum devices (0.15 by 0.13 um) in place of 1 by 1 um: 2.5 to 5.2 kohm on
+   from ff_cold to ss_hot (operating point at 0.1 V) against 2.1 to 5.1 kohm, and 0.24 nA into a pin off
+   at ff and 85 C against 5.8 nA. trim_cs at tt then read -52.28, -66.72 and -50.20 dB on the transistors,
+   against the model's -52.45, -66.74 and -50.15 dB, and passed. Which property of the larger devices
+   moved the null was not found. A receiver run at ss_cold with the new devices read model_hrr_error
+   3.47 dB, with HRR3 of 65.32 dB on the transistors (path 4) and 61.85 dB in the model (path 4).
 
 Phase generator RTL with pd
    pd is asynchronous and acts like rst_n. The RTL forms ``clk_in = clk & ~pd`` at the clock's first gate and

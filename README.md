@@ -202,7 +202,7 @@ every failing item stands in `signoff/pending`, the list of what is not met or n
 
 | Command | What it does |
 |---|---|
-| `make test` | unit tests (measurement code, model, block-parameter chain), then `signoff run` on each configuration in `signoff/` |
+| `make test` | `signoff run` on each configuration in `signoff/` with `-j` of twice the cores (every configuration runs, and the target fails at the end if one failed), and beside it the unit tests (measurement code, model, block-parameter chain), whose output follows |
 | `make sim` | the receiver bench at the typical corner, printing its figures |
 | `make trim CORNER=tt [FLO=169.4e6]` | the production trim on the model at one corner and LO, ending with its report |
 | `make phases` | the phase generator bench at the typical corner |
