@@ -90,9 +90,9 @@ Ports
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run of ``.ci/run`` on a clean clone of revision 895969d
+Every figure below comes from the sign-off run of ``.ci/run`` on a clean clone of revision ca96d31
 (2026-12-22), bench by bench as the last column names, except the areas, which come from ``make layout``,
-and the compression point, which comes from one run of the compression bench at tt on the same circuit
+and the compression point, which comes from one run of the compression bench at tt on revision 895969d
 outside CI. The source column says what was simulated: "extracted" is the whole circuit with the switch
 array and the LNA from their extractions (capacitance only) and every other block from its schematic,
 "front end" is the LNA from its extraction loaded by the branch amplifiers, "Magic" is the switch array
@@ -116,32 +116,32 @@ that corner.
    * - Conversion gain (dB)
      - >= 12 at tt, >= 9
      - 14.29
-     - 13.31
-     - 13.38
-     - 14.93
+     - 13.33
+     - 13.42
+     - 14.92
      - extracted
      - receiver
    * - HRR3 after trim (dB)
      - >= 38
-     - 58.3
-     - 61.2
-     - 60.0
-     - 56.5
+     - 59.5
+     - 65.4
+     - 62.5
+     - 56.6
      - extracted
      - receiver
    * - HRR5 after trim (dB)
      - >= 38
+     - 62.8
+     - 64.2
      - 63.9
-     - 65.0
-     - 65.6
-     - 61.2
+     - 60.9
      - extracted
      - receiver
    * - HRR7 after trim (dB)
      - >= 38
      - 59.1
-     - 58.5
-     - 58.6
+     - 58.4
+     - 59.1
      - 58.4
      - extracted
      - receiver
@@ -172,25 +172,25 @@ that corner.
    * - Model conversion gain against the transistors (dB)
      - <= 0.5
      - 0.02
-     - 0.07
-     - 0.10
+     - 0.04
+     - 0.05
      - 0.03
      - model, extracted
      - receiver
    * - Model HRR against the transistors, largest of HRR3, HRR5, HRR7 (dB)
      - <= 3
-     - 1.35
-     - 1.71
-     - 2.06
-     - 1.41
+     - 2.18
+     - 3.57 (open)
+     - 2.77
+     - 1.77
      - extracted, model
      - receiver
    * - Supply power, 1 GHz clock (mW)
      - <= 40 at tt
-     - 31.2
-     - 18.5
-     - 25.4
-     - 37.0
+     - 32.4
+     - 19.5
+     - 26.3
+     - 38.4
      - extracted
      - receiver
    * - S11, worst from 100 to 300 MHz (dB)
@@ -198,7 +198,7 @@ that corner.
      - -16.3
      - -15.6
      - -14.3
-     - -16.9
+     - -16.8
      - front end
      - lna
    * - S11 of the LNA alone on Magic's netlist, worst from 100 to 300 MHz (dB)
@@ -206,15 +206,15 @@ that corner.
      - -14.6
      - -14.2
      - -13.2
-     - -15.1
+     - -15.0
      - LNA extracted
      - lna_alone
    * - Phase settling after reset, 1.0 / 1.5 GHz (clock cycles)
      - <= 20
-     - 3.8 / 4.1
-     - 4.1 / 4.8
-     - 4.1 / 4.8
-     - 3.4 / 3.8
+     - 3.7 / 4.2
+     - 4.5 / 5.1
+     - 4.5 / 5.1
+     - 3.6 / 3.8
      - extracted
      - phases
    * - Phases above half supply at once, most
@@ -227,18 +227,18 @@ that corner.
      - phases
    * - Dead time between phases, least, 1.0 / 1.5 GHz (ps)
      -
-     - 29.2 / 32.1
-     - 62.5 / 83.5
-     - 55.5 / 77.6
-     - 20.3 / 20.3
+     - 28.7 / 30.2
+     - 56.7 / 59.6
+     - 51.1 / 53.1
+     - 18.9 / 19.1
      - extracted
      - phases
    * - Bias settling after a 10 ns / 100 us supply ramp (us)
      - <= 2
-     - 0.041 / 0
-     - 0.060 / 0
-     - 0.057 / 0
-     - 0.047 / 0
+     - 0.043 / 0
+     - 0.061 / 0
+     - 0.058 / 0
+     - 0.049 / 0
      - schematic
      - startup
    * - Reference current (uA)
@@ -259,7 +259,7 @@ that corner.
      - noise
    * - In-band IIP3, two tones at f_LO + 15 and + 20 MHz, -30 and -24 dBm a tone (dBm)
      - >= -10, stretch, tt
-     - -0.49, IM3 slope 2.8
+     - -0.28, IM3 slope 2.8
      -
      -
      -
@@ -307,7 +307,7 @@ that corner.
      - logic
    * - Setup / hold slack of the routed phase generator, slow and fast corners, 5 % derate (ns)
      - >= 0
-     - 0.000 / 0.090
+     - 0.039 / 0.099
      -
      -
      -
@@ -339,10 +339,10 @@ that corner.
      - make layout
 
 The phases bench drives the extracted array from the phase generator's schematic. The setup slack of the
-flow reads exactly 0 because the enable and start latches borrow time, and the worst phase port has
-+0.051 ns at the slow corner. The IIP3 is read from two tones at f_LO + 15 and + 20 MHz at -30 and -24 dBm,
-where the product at 10 MHz grows 2.78 to 2.96 dB a dB on the five paths and the tones' gain changes by
-0.07 dB between the levels. The input 1 dB compression point is set by the switch array, whose
+flow is 0.039 ns, at ph[8] at the slow corner (design notes, Flow with pd). The IIP3 is read from two
+tones at f_LO + 15 and + 20 MHz at -30 and -24 dBm,
+where the product at 10 MHz grows 2.84 to 2.93 dB a dB on the five paths and the tones' gain changes by
+0.06 to 0.07 dB between the levels. The input 1 dB compression point is set by the switch array, whose
 on-resistance follows the branch outputs' swing, while the LNA compresses only near -7 dBm (design notes,
 Compression point).
 
@@ -369,8 +369,8 @@ behind it. The pins then stand as follows.
      - gate loads only, any level
 
 Supply current with pd high comes from transients that show it flat (powerdown and powerdown_clock
-benches, ``signoff sim`` on the circuit of revision 1e1c1eb, switch array and LNA extracted, every other
-block from its schematic). The clock-stopped figures are in uA, at each corner's process and the given
+benches in the sign-off run on ca96d31, switch array and LNA extracted, every other block from its
+schematic). The clock-stopped figures are in uA, at each corner's process and the given
 temperature and supply.
 
 .. list-table::
@@ -409,7 +409,7 @@ temperature and supply.
    * - clock running at 1.5 GHz, corner's own conditions
      - 0.05
      - 0.35 (ss_cold), 0.28 (ss_hot)
-     - 0.19 (ff_cold)
+     - 0.23 (ff_cold)
      - 10
 
 The power-down current misses its 10 uA at ff and 85 C, where the LNA's CS and CG devices leak 8.1 and
@@ -432,8 +432,8 @@ Harmonic rejection before and after trim
 ----------------------------------------
 
 Without mismatch the nominal codes sit at or next to the optimum, so the model's HRR at gr_trim 16 and
-cs_trim 8 and after trim differ by less than 0.01 dB at every corner (receiver bench, model on the
-block parameters of the extracted array and LNA).
+cs_trim 8 and after trim differ by less than 0.01 dB at every corner (receiver bench in the sign-off run
+on ca96d31, model on the block parameters of the extracted array and LNA).
 
 .. list-table::
    :header-rows: 1
@@ -444,25 +444,26 @@ block parameters of the extracted array and LNA).
      - ss_hot
      - ff_cold
    * - before trim (gr_trim 16, cs_trim 8)
-     - 59.7 / 64.4 / 58.8
-     - 59.5 / 64.7 / 58.0
-     - 62.1 / 64.9 / 58.5
-     - 56.6 / 62.6 / 59.0
+     - 59.7 / 65.0 / 59.1
+     - 61.9 / 66.4 / 58.8
+     - 63.7 / 66.6 / 59.5
+     - 56.9 / 62.7 / 59.4
    * - after trim
-     - 59.7 / 64.4 / 58.8
-     - 59.5 / 64.7 / 58.0
-     - 62.1 / 64.9 / 58.5
-     - 56.6 / 62.6 / 59.0
+     - 59.7 / 65.0 / 59.1
+     - 61.9 / 66.4 / 58.8
+     - 63.7 / 66.6 / 59.5
+     - 56.9 / 62.7 / 59.4
 
 The model drives the branch sides through their measured six-port admittance at each tone, and its worst
-paths lie within 1.35 to 2.06 dB of the transistors' at the four corners (row model_hrr_error). Single
-paths can still differ by a few dB, so the worst path may not be the same one in both.
+paths lie within 1.77 to 2.77 dB of the transistors' at tt, ss_hot and ff_cold and 3.57 dB at ss_cold, where
+the row model_hrr_error is open. Single paths can still differ by a few dB, so the worst path may not be
+the same one in both.
 The trim matters under mismatch. In the mismatch bench (40 fixed-seed samples of branch gains, phase edges
 and all ninety connection and zero-slot resistances at ss_cold, model), the worst of HRR3, HRR5 and HRR7
-before trim was 35.1 dB at the least, so no sample fell below 35 dB untrimmed. After trim every sample held
-35 dB, with 39.4 dB at the least. The samples' gr_trim picks ran from code 13 to code 23 and their cs_trim
-picks from 6 to 11, so every pick kept at least 8 and 4 codes from the ends of its word. The connection
-resistances of a sample spread by 0.26 to 0.37 % (one sigma) and the edges by 3.3 to 9.8 ps rms.
+before trim was 33.9 dB at the least. After trim every sample held 35 dB, with 43.5 dB at the least. The
+samples' gr_trim picks ran from code 7 to code 22 and their cs_trim picks from 6 to 12, so every pick kept
+at least 7 and 3 codes from the ends of its word. The connection resistances of a sample spread by 0.27
+to 0.40 % (one sigma) and the edges by 2.2 to 5.2 ps rms (sign-off run on ca96d31).
 
 .. image:: gain_hrr_flo.png
    :width: 45%

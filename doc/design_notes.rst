@@ -486,6 +486,10 @@ Sign-off threads
    threads, and the phases fault ran its eight runs two at a time. ``make test`` now passes twice the
    cores, runs the unit tests beside the sign-off runs, and the whole-circuit benches allow 90 minutes
    a run.
+   With these changes and KLU the run on ca96d31 took 48.5 minutes: 38.8 for the rows of isehr10, whose
+   receiver runs took 21.5 to 27.4 minutes, 5.9 for its faults and 3.4 for the switch array. The
+   linearity run still started 22 minutes in, behind the forty mismatch samples, and ended the rows at
+   38.7 minutes, 11 minutes after the last receiver run.
 
 Phase edges in the whole circuit
    The edges bench gives the edges of the whole circuit. A receiver transient at ss_cold (tone at
@@ -771,6 +775,33 @@ IF hold devices and the cs_trim check
    moved the null was not found. A receiver run at ss_cold with the new devices read model_hrr_error
    3.47 dB, with HRR3 of 65.32 dB on the transistors (path 4) and 61.85 dB in the model (path 4).
 
+Sign-off run on revision ca96d31
+   The CI run on that revision, with the minimum IF hold devices, KLU and -j 16, took 48.5 minutes and
+   ended SIGNOFF OPEN for isehr10 and SIGNOFF PASS for lna and switch_array. trim_cs passed at tt. The
+   power-down rows read as the design runs above: pd_current 0.0013 to 3.83 uA everywhere but ff at 85 C,
+   where it reads 13.87 uA at 1.08 V and 15.79 uA at 1.32 V (open); pd_current_typical 0.28 uA;
+   pd_current_clock 0.05 to 0.35 uA; wakeup 1.27, 1.67, 1.59 and 0.96 us at tt, ss_cold, ss_hot and
+   ff_cold; pd_settle_cycles 3.05 to 4.57. model_hrr_error read 2.18, 3.57, 2.77 and 1.77 dB, so it stays
+   open at ss_cold. The four planted faults were caught, the start-up fault on pd_current_typical.
+
+   Edge spread and the worst trimmed sample under mismatch, 40 samples at ss_cold (mismatch bench in the
+   sign-off runs):
+
+   ========================== ================== ==================
+   Figure                     895969d            ca96d31
+   ========================== ================== ==================
+   edge spread, ps rms        3.3 to 9.8         2.15 to 5.22
+   worst trimmed HRR, dB      39.4               43.5 (HRR5)
+   worst untrimmed HRR, dB    35.1               33.9 (HRR3)
+   gr_trim picks              13 to 23           7 to 22
+   cs_trim picks              6 to 11            6 to 12
+   ========================== ================== ==================
+
+   So the worst sample is now under the 7 ps rms that the resizing aimed at. Which stage of the phase
+   generator carried the spread before (clock input, windows, phase gates or drivers) was not recorded:
+   the resizing changed the first driver stages and the gates together, and no run split the spread by
+   stage.
+
 Phase generator RTL with pd
    pd is asynchronous and acts like rst_n. The RTL forms ``clk_in = clk & ~pd`` at the clock's first gate and
    ``reset_n = rst_n & ~pd``, and everything that took clk or rst_n takes clk_in or reset_n. In synthesis the
@@ -816,7 +847,9 @@ gr_trim range under mismatch
    eight and four codes from the ends of its word. Every sample met 35 dB after trim (39.4 dB at the least)
    and untrimmed (35.1 dB at the least). The run on revision 8b11436, with the earlier model, had 37.1 dB
    trimmed and 2 samples below 35 dB untrimmed. The edge spread of the samples was 3.3 to 9.8 ps rms, above
-   the plan's 5 ps.
+   the plan's 5 ps. In the sign-off run on revision ca96d31 the picks ran from 7 to 22 and 6 to 12,
+   every sample held 43.5 dB after trim and the edges spread by 2.15 to 5.22 ps rms (Power-down, Sign-off
+   run on revision ca96d31).
 
 Gain-ratio error in quadrature
    In the model with realistic source resistances and ideal edges, B's shared output node leaves about

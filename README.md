@@ -30,7 +30,7 @@ to 2.2 nF the receiver wakes up within 2 us of its release (datasheet, Power-dow
 ## Results
 
 Every row of the specification and the project's own rows, at each corner, from the sign-off run of
-`.ci/run` on a clean clone of revision 895969d (2026-12-22). Whole-circuit figures are on transistors with
+`.ci/run` on a clean clone of revision ca96d31 (2026-12-22). Whole-circuit figures are on transistors with
 the switch array and the LNA from their extractions (capacitance only) and the other blocks from their
 schematics, at the codes that the model's search picked at that corner, and HRR and gain are the worst of
 the five paths at f_LO 200 MHz and IF 10 MHz. The table is made by `doc/results_table.py` from the run's
@@ -38,44 +38,53 @@ values.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| hrr3 | at least 38 dB | 58.31 | 61.22 | 60.04 | 56.51 | whole circuit on transistors, switch array and LNA extracted |
-| hrr5 | at least 38 dB | 63.94 | 64.95 | 65.64 | 61.2 | whole circuit on transistors, switch array and LNA extracted |
-| hrr7 | at least 38 dB | 59.12 | 58.51 | 58.6 | 58.39 | whole circuit on transistors, switch array and LNA extracted |
+| hrr3 | at least 38 dB | 59.49 | 65.42 | 62.51 | 56.56 | whole circuit on transistors, switch array and LNA extracted |
+| hrr5 | at least 38 dB | 62.8 | 64.18 | 63.87 | 60.89 | whole circuit on transistors, switch array and LNA extracted |
+| hrr7 | at least 38 dB | 59.07 | 58.37 | 59.08 | 58.36 | whole circuit on transistors, switch array and LNA extracted |
 | gain_typical | at least 12 dB | 14.29 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
-| gain | at least 9 dB | 14.29 | 13.31 | 13.38 | 14.93 | whole circuit on transistors, switch array and LNA extracted |
-| s11 | at most -9 dB | -16.33 | -15.64 | -14.34 | -16.85 | LNA extracted, branch schematics |
-| phase_settle (fclk=1.0g) | at most 20 | 3.784 | 4.14 | 4.132 | 3.381 | phase generator schematic on the extracted array's gates |
-| phase_settle (fclk=1.5g) | at most 20 | 4.1 | 4.833 | 4.822 | 3.795 | phase generator schematic on the extracted array's gates |
+| gain | at least 9 dB | 14.29 | 13.33 | 13.42 | 14.92 | whole circuit on transistors, switch array and LNA extracted |
+| s11 | at most -9 dB | -16.32 | -15.62 | -14.32 | -16.83 | LNA extracted, branch schematics |
+| phase_settle (fclk=1.0g) | at most 20 | 3.739 | 4.47 | 4.46 | 3.551 | phase generator schematic on the extracted array's gates |
+| phase_settle (fclk=1.5g) | at most 20 | 4.232 | 5.13 | 5.116 | 3.751 | phase generator schematic on the extracted array's gates |
 | phase_overlap (fclk=1.0g) | at most 1 | 1 | 1 | 1 | 1 | phase generator schematic on the extracted array's gates |
 | phase_overlap (fclk=1.5g) | at most 1 | 1 | 1 | 1 | 1 | phase generator schematic on the extracted array's gates |
-| power | at most 40 mW | 31.18 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
-| bias_startup (ramp=10n) | at most 2 us | 0.04127 | 0.05961 | 0.05732 | 0.04701 | bias schematic |
+| power | at most 40 mW | 32.36 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
+| bias_startup (ramp=10n) | at most 2 us | 0.04267 | 0.06089 | 0.05778 | 0.04887 | bias schematic |
 | bias_startup (ramp=100u) | at most 2 us | 0 | 0 | 0 | 0 | bias schematic |
-| model_gain | at most 0.5 dB | 0.01551 | 0.06802 | 0.09508 | 0.02973 | model against the whole circuit, switch array and LNA extracted |
+| model_gain | at most 0.5 dB | 0.02349 | 0.0386 | 0.05261 | 0.02814 | model against the whole circuit, switch array and LNA extracted |
 | trim_ratio | at most 0 | 0 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
 | trim_cs | at most 0 | 0 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
 | mismatch_yield (mean of 40 samples) | at least 0.9 |  | 1 |  |  | model on mismatch samples of block benches, switch array and LNA extracted |
 | logic_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
-| logic_setup | at least 0 ns | 0 |  |  |  | routed layout, OpenROAD |
-| logic_hold | at least 0 ns | 0.0896 |  |  |  | routed layout, OpenROAD |
+| logic_setup | at least 0 ns | 0.0388 |  |  |  | routed layout, OpenROAD |
+| logic_hold | at least 0 ns | 0.0989 |  |  |  | routed layout, OpenROAD |
 | logic_route | at most 0 | 0 |  |  |  | routed layout, OpenROAD |
-| nf | at most 5 dB, stretch | 4.589 |  |  |  | LNA extracted, branch schematics, .noise |
-| iip3 | at least -10 dBm, stretch | -0.4944 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
+| nf | at most 5 dB, stretch | 4.591 |  |  |  | LNA extracted, branch schematics, .noise |
+| iip3 | at least -10 dBm, stretch | -0.2843 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
 | gr_margin | at least 3 | 15 | 15 | 15 | 15 | model's search on block benches, switch array and LNA extracted |
 | cs_margin | at least 3 | 7 | 6 | 4 | 5 | model's search on block benches, switch array and LNA extracted |
-| model_hrr_error | at most 3 dB | 1.348 | 1.708 | 2.062 | 1.414 | model against the whole circuit, switch array and LNA extracted |
+| model_hrr_error | at most 3 dB | 2.181 | 3.566 | 2.771 | 1.77 | model against the whole circuit, switch array and LNA extracted |
 | trim_end_codes (mean of 40 samples) | at most 0, stretch |  | 0 |  |  | model on mismatch samples of block benches, switch array and LNA extracted |
+| pd_current (temp=-40 vdd=1.08) | at most 10 uA | 0.007587 | 0.001282 | 0.001282 | 0.04917 | whole circuit on transistors, switch array and LNA extracted |
+| pd_current (temp=-40 vdd=1.32) | at most 10 uA | 0.01423 | 0.00309 | 0.00309 | 0.0763 | whole circuit on transistors, switch array and LNA extracted |
+| pd_current (temp=85 vdd=1.08) | at most 10 uA | 3.37 | 0.6367 | 0.6367 | 13.87 | whole circuit on transistors, switch array and LNA extracted |
+| pd_current (temp=85 vdd=1.32) | at most 10 uA | 3.829 | 0.7229 | 0.7229 | 15.79 | whole circuit on transistors, switch array and LNA extracted |
+| pd_current_typical | at most 1 uA | 0.2773 |  |  |  | whole circuit on transistors, switch array and LNA extracted |
+| pd_current_clock | at most 10 uA | 0.04864 | 0.3548 | 0.2779 | 0.2275 | whole circuit on transistors, switch array and LNA extracted |
+| wakeup | at most 2 us | 1.267 | 1.668 | 1.594 | 0.9629 | bias, LNA extracted and branch amplifiers, 1 nF board capacitor |
+| pd_phase_settle | at most 20 | 3.239 | 4.569 | 4.56 | 3.051 | phase generator schematic on the extracted array's gates |
 | hrr3_core | at least 38 dB | 52.9 | 49.01 | 53.44 | 52.77 | switch array alone, Magic's extraction |
-| s11_lna | at most -9 dB | -14.62 | -14.23 | -13.25 | -15.06 | LNA alone, Magic's extraction, branch schematics |
+| s11_lna | at most -9 dB | -14.61 | -14.22 | -13.23 | -15.04 | LNA alone, Magic's extraction, branch schematics |
 
-All three configurations ended SIGNOFF PASS. Every binding row is met at every corner, trim_ratio among
-them (the model's pick 16 lies 7.3 dB and 3.1 dB below its neighbours on transistors at tt). The stretch
-row iip3 reads -0.49 dBm from two tones at f_LO + 15 and + 20 MHz at -30 and -24 dBm a tone, where the
-IM3 slope is 2.78 to 2.96 on the five paths (design notes, Linearity bench). The input 1 dB compression
-point is -13.2 dBm at tt, set by the switch array (`make compression`, outside CI). The model's HRR lies
-within 1.35 to 2.06 dB of the transistors' at the four corners (row model_hrr_error). The pending list
-holds only the parts not built yet, the on-chip trim search and the power-down mode. The datasheet
-(doc/datasheet.rst) gives the same figures with more detail.
+isehr10 ended SIGNOFF OPEN and the lna and switch_array configurations SIGNOFF PASS. Every row of the
+specification is met at every corner, trim_ratio and trim_cs among them. Two of the project's own rows
+are open on the pending list: pd_current at ff and 85 C (15.79 uA at 1.32 V and 13.87 uA at 1.08 V
+against 10 uA; 3.83 uA at most at every other corner and condition), and model_hrr_error at ss_cold
+(3.57 dB against 3 dB, 1.77 to 2.77 dB at the other corners). The stretch row iip3 reads -0.28 dBm from
+two tones at f_LO + 15 and + 20 MHz at -30 and -24 dBm a tone (design notes, Linearity bench). The input
+1 dB compression point is -13.2 dBm at tt, set by the switch array (`make compression` on revision
+895969d, outside CI). The pending list also holds the on-chip trim search, which is not built. The
+datasheet (doc/datasheet.rst) gives the same figures with more detail.
 
 ### From schematic to extraction
 
@@ -217,33 +226,37 @@ every failing item stands in `signoff/pending`, the list of what is not met or n
 
 `.ci/run` installs what the checks use and calls `make test`.
 
-The last full run of `.ci/run` on a clean clone (revision 895969d, 8 cores, `signoff run -j 8`, 2026-12-22,
-with an empty HOME and shared/ beside it) took 86.1 minutes of wall time: 4.3 minutes of unit tests, both
-layouts and their extractions in under a minute, 64.2 minutes for the rows of isehr10, 9.8 minutes for its
-three planted faults, under a minute for the LNA's configuration (DRC, LVS, extraction, s11_lna and its
-layout fault) and about 7 minutes for the switch array's (DRC, LVS, extraction, hrr3_core and its layout
-fault). All three configurations ended SIGNOFF PASS. Each bench's runs took the minutes below in that run,
-from the start of a run to its last file, with the other benches sharing the cores, against the allowance
-that the configuration gives them. The receiver's transients run at a 10 ps step ceiling (design notes,
-HRR of single paths against the step ceiling), which makes the ss_cold receiver the longest run of CI.
+The last full run of `.ci/run` on a clean clone (revision ca96d31, 8 cores, `signoff run -j 16`,
+2026-12-22, with an empty HOME and shared/ beside it) took 48.5 minutes of wall time: both layouts and
+their extractions in under a minute, 38.8 minutes for the rows of isehr10, 5.9 minutes for its four planted
+faults, under a minute for the LNA's configuration (DRC, LVS, extraction, s11_lna and its layout fault)
+and 3.4 minutes for the switch array's (DRC, LVS, extraction, hrr3_core and its layout fault). The unit
+tests ran beside the sign-off runs and took 6.1 minutes there. isehr10 ended SIGNOFF OPEN (pending:
+pd_current and model_hrr_error) and the other two SIGNOFF PASS. Each bench's runs took the minutes below
+in that run, from the first to the last file of a run's folder, with the other benches sharing the cores,
+against the allowance that the configuration gives them. The runs start in the order of the rows, sixteen
+at a time, so the linearity run, whose row stands behind the forty mismatch samples, started 22 minutes in
+and ended the rows of isehr10 (design notes, Sign-off threads).
 
 | Bench | Runs | Minutes a run | Allowance |
 |---|---|---|---|
-| receiver | 4 corners, block benches, the model's search and four transients each | 27.6 (ss_hot) to 45.9 (ss_cold) | 60 |
-| trim_ratio | tt, three transients | 29.0 | 60 |
-| trim_cs | tt, four transients | 30.8 | 60 |
-| linearity | tt, two 260 ns transients | 16.4 | 60 |
-| mismatch | 40 samples at ss_cold | 1.4 to 6.8 | 20 |
-| phases | 4 corners at 1.0 and 1.5 GHz | 4.2 to 12.0 | 30 |
+| receiver | 4 corners, block benches, the model's search and four transients each | 21.5 (ss_hot) to 27.4 (ff_cold) | 90 |
+| trim_ratio | tt, three transients | 25.6 | 90 |
+| trim_cs | tt, four transients | 25.6 | 90 |
+| linearity | tt, two 260 ns transients | 16.7 | 90 |
+| mismatch | 40 samples at ss_cold | 3.0 to 4.9 | 20 |
+| phases | 4 corners at 1.0 and 1.5 GHz, and the 4 corners of pd_phase_settle | 2.9 to 12.8 | 30 |
+| powerdown | 4 corners at -40 and 85 C and 1.08 and 1.32 V, and tt | 0.2 to 0.3 | 30 |
+| powerdown_clock | 4 corners | 2.0 to 2.1 | 30 |
+| wakeup | 4 corners | 0.4 | 30 |
 | startup | 4 corners, two ramps | under 0.5 | 30 |
 | lna, noise, logic | 4 corners, tt, no corner | under 0.1 | 30 |
-| flow | no corner | 1.2 | 15 |
+| flow | no corner | 3.0 | 30 |
 | lna_alone (lna) | 4 corners on Magic's netlist | under 0.1 | 30 |
-| array (switch_array) | 4 corners, two transients each on Magic's netlist | 5.8 to 6.9 for both | 45 |
+| array (switch_array) | 4 corners, two transients each on Magic's netlist | 2.7 to 3.2 for both | 45 |
 
 The planted faults rerun the phases bench at its eight points (window swap), run `make trim CORNER=tt` with
-B's load left without its scaling, run the RTL testbench with ring B on the rising edge, run LVS on the
-array with one switch on the wrong branch bus, and run LVS on the LNA with one CS piece's gate on the CG
-gate line. The whole-circuit transients ran with some twenty ngspice
-processes sharing the eight cores. A machine with two cores would need about four times the wall time, past
-CI's limit.
+B's load left without its scaling, run the powerdown bench at tt with the start-up branch free in
+power-down, run the RTL testbench with ring B on the rising edge, run LVS on the array with one switch on
+the wrong branch bus, and run LVS on the LNA with one CS piece's gate on the CG gate line. A machine with
+two cores would need about four times the wall time, past CI's limit.
