@@ -236,7 +236,9 @@ pd_current and model_hrr_error) and the other two SIGNOFF PASS. Each bench's run
 in that run, from the first to the last file of a run's folder, with the other benches sharing the cores,
 against the allowance that the configuration gives them. The runs start in the order of the rows, sixteen
 at a time, so the linearity run, whose row stands behind the forty mismatch samples, started 22 minutes in
-and ended the rows of isehr10 (design notes, Sign-off threads).
+and ended the rows of isehr10 (design notes, Sign-off threads). A second run on the next revision,
+5d78e88, which changed only documents and the results table's generator, gave the same figures in
+50.8 minutes (42.5 for the rows of isehr10, 5.5 for its faults).
 
 | Bench | Runs | Minutes a run | Allowance |
 |---|---|---|---|
