@@ -79,7 +79,8 @@ Ports
      - gain-ratio word, current of branch B, about 0.72 % of B/A a code (0.59 to 0.88 %), 16 nominal
    * - cs_trim[3:0]
      - input
-     - CS word, current of the LNA's CS device, 5.4 % a code (-43 % to +38 % about code 8), 8 nominal
+     - CS word, 8 nominal, sets the LNA's CS device current through its gate mirror. The mirror's
+       reference moves 5.4 % a code (-43 % to +38 % about code 8), and the device's own current by less
    * - if_p[4:0], if_n[4:0]
      - output
      - five differential IF outputs, path p at 72 degrees times p, DC level that of the branch outputs

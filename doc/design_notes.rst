@@ -403,10 +403,10 @@ gr_trim word too narrow for B/A mismatch
 cs_trim optimum too close to the ends
    Over the corners and crossings the cs_trim optimum spanned codes 1 to 12, more than a 16-code word holds
    with three codes spare at each end. The CS gate now takes 32 fixed units and three units a code into six
-   fingers of the CS device (48 times fewer), so a code moves the CS current 5.4 % instead of 3.4 %, and
-   code 8 gives what code 7 gave before. The model's search (``signoff sim signoff/isehr10.toml trim
-   --corner CORNER`` and ``signoff sim crossings/isehr10.toml trim --corner CROSSING``, revision 401af23 on
-   the matched array's extraction with the sixteen-node model) picks these codes, so every corner and
+   fingers of the CS device (48 times fewer), so a code moves the mirror's reference 5.4 % instead of
+   3.4 %, and code 8 gives what code 7 gave before. The model's search (``signoff sim signoff/isehr10.toml
+   trim --corner CORNER`` and ``signoff sim crossings/isehr10.toml trim --corner CROSSING``, revision 401af23
+   on the matched array's extraction with the sixteen-node model) picks these codes, so every corner and
    crossing keeps at least four codes from either end of the CS word. Revision ccd0601, on the landed
    array with the earlier model, picked the same codes.
 
@@ -989,11 +989,11 @@ Trim procedure on the model (trim)
    ============== ======= ======= ========= ========= ====== ====== ====== ====== ==================
 
    These are the runs of revision 401af23, with the coarser CS step, the matched buses and the sixteen-node
-   model. Before it (revision 1588f94 and earlier, 3.4 % of CS current a code) the ff_wcs optimum was code
-   1, one code from the end, with its common-mode null between codes 1 and 2 (-55.3 and -54.7 dB against
-   -48.0 dB at code 0), because the cold, high-supply cases and the wcs resistors want a low CS current.
-   ff_hot_low then sat exactly 3 codes from the top. The CS word now holds every corner and crossing at
-   least four codes from either end (Trim words, cs_trim optimum too close to the ends).
+   model. Before it (revision 1588f94 and earlier, 3.4 % of the CS gate reference a code) the ff_wcs
+   optimum was code 1, one code from the end, with its common-mode null between codes 1 and 2 (-55.3 and
+   -54.7 dB against -48.0 dB at code 0), because the cold, high-supply cases and the wcs resistors want a
+   low CS current. ff_hot_low then sat exactly 3 codes from the top. The CS word now holds every corner and
+   crossing at least four codes from either end (Trim words, cs_trim optimum too close to the ends).
 
 Receiver at the ends of the band
    Commands ``signoff sim crossings/isehr10.toml receiver --corner tt -j 4 --at flo=100e6`` and the same

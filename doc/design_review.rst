@@ -215,8 +215,8 @@ covering part is not built yet says so, and the part stands in the pending list 
      - Over the corners and crossings the cs_trim optimum spanned codes 1 to 12, more than a 16-code word
        holds with three codes spare at each end, and no row failed on a thin margin.
      - minor
-     - The CS step is 1.55 times coarser (5.4 % of the CS current a code), and the project's rows gr_margin
-       and cs_margin hold each pick three codes from the ends at every corner.
+     - The CS step is 1.55 times coarser (5.4 % of the CS gate mirror's reference a code), and the
+       project's rows gr_margin and cs_margin hold each pick three codes from the ends at every corner.
      - receiver gr_margin and cs_margin at every corner in CI; the model's search at the four crossings
        (design notes, Trim words).
    * - U6

@@ -75,8 +75,8 @@ xip3 cs_trim3_n cs_trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 
 * cs gate
 * 32 fixed units plus three a code, 56 at code 8, into six fingers of the cs device (48 times
-* fewer). A code moves the cs current 5.4 %, and the word spans -43 % to +38 %, which holds the
-* optimum at every corner and crossing three codes from either end.
+* fewer). A code moves the diode's current 5.4 % (-43 % to +38 %) and the cs device's by less, as
+* its drain sits at another voltage. Each corner's and crossing's optimum stays 3 codes from the ends.
 xpc0 cs_bias punit vdd vdd sg13_lv_pmos w=64u l=2u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u
 xpt0 cs_cell0 punit vdd vdd sg13_lv_pmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 xpt1 cs_cell1 punit vdd vdd sg13_lv_pmos w=12u l=2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u

@@ -147,8 +147,9 @@ is needed to pick the codes. `make trim CORNER=tt` runs it at one corner of the 
 The procedure ends with its own report: both picks with their margins to the ends of the words, the
 conversion gain and HRR before and after trim, and the file that holds every code's residue. It fails when
 a pick is an end code, where the optimum may lie outside the word. The three block benches and the search
-take about a minute at tt. A gr_trim code moves B/A by about 0.72 % (front-end bench at tt, schematic) and a cs_trim code moves the CS current
-by 5.4 %.
+take about a minute at tt. A gr_trim code moves B/A by about 0.72 % (front-end bench at tt, schematic). A
+cs_trim code moves the reference of the CS gate mirror by 5.4 %, and the CS device copies that reference at
+a different drain voltage, so its own current moves by less.
 
 ## Model
 
